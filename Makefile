@@ -1,0 +1,89 @@
+# Icor cell library
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+# lclayout orders its rows through sets of net names, so string hashing is fixed
+export PYTHONHASHSEED := 0
+
+HOST_PYTHON ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+
+# target library
+HS := build/icor_hs
+HS_TEMPLATE := templates/hs333.py
+HS_ROUTED := dvnand2_1
+HS_DRAWN := tap_1
+HS_CELLS := $(HS_ROUTED) $(HS_DRAWN)
+HS_GDS := $(HS_CELLS:%=$(HS)/gds/icor_hs__%.gds)
+HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
+
+PLACE_SOURCES := icor/place.py icor/draw.py icor/netlist.py icor/template.py icor/sky130.py
+FINISH_SOURCES := icor/finish.py icor/template.py icor/sky130.py
+
+.PHONY: all library venv views refinish test clean
+
+all: library
+
+library: $(HS_GDS) $(HS_LEF)
+
+venv: $(STAMP)
+
+$(STAMP): pyproject.toml constraints.txt
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test]'
+	touch $@
+
+# schematics
+$(HS)/spice/icor_hs__%.spice: cells/%.sch $(HS_TEMPLATE) icor/netlist.py | $(STAMP)
+	@mkdir -p $(@D) $(HS)/$*
+	$(PYTHON) -m icor.netlist schematic --template $(HS_TEMPLATE) --cell $* $< $@
+
+$(HS)/%/lclayout.sp: $(HS)/spice/icor_hs__%.spice icor/netlist.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.netlist view $< $@
+
+# drawings
+$(HS_ROUTED:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCES)
+	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* $< $(@D)
+
+$(HS_DRAWN:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS_TEMPLATE) icor/draw.py | $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* $@
+
+$(HS)/gds/icor_hs__%.gds: $(HS)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+
+# abstracts
+$(HS)/lef/icor_hs__%.lef: $(HS)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+
+$(HS)/lef/icor_hs_site.lef: $(HS_TEMPLATE) icor/template.py | $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.template site-lef $(HS_TEMPLATE) -o $@
+
+# Finish and abstract again from the raw drawings already built, whatever their age.
+refinish: | $(STAMP)
+	for cell in $(HS_CELLS); do \
+	  $(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$$cell \
+	    --schematic $(HS)/spice/icor_hs__$$cell.spice $(HS)/$$cell/raw.gds $(HS)/gds/icor_hs__$$cell.gds && \
+	  $(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$$cell \
+	    --schematic $(HS)/spice/icor_hs__$$cell.spice $(HS)/gds/icor_hs__$$cell.gds $(HS)/lef/icor_hs__$$cell.lef \
+	  || exit 1; \
+	done
+	$(PYTHON) -m icor.template site-lef $(HS_TEMPLATE) -o $(HS)/lef/icor_hs_site.lef
+
+# committed views
+views: library
+	cp $(HS_LEF) lef/
+
+test: library
+	$(PYTHON) -m pytest -v -s tests
+	signoff run signoff/icor_hs.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,189 @@
+# Cell netlists
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from dataclasses import dataclass, field
+
+from icor import template as templates
+
+SUPPLIES = {'VPWR': 'VPB', 'VGND': 'VNB'}
+BODIES = {'VPB': 'VPWR', 'VNB': 'VGND'}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    width: float
+    length: float
+    fingers: int = 1
+    multiplier: int = 1
+
+    @property
+    def channel(self):
+        if 'nfet' in self.model:
+            return 'n'
+        if 'pfet' in self.model:
+            return 'p'
+        raise NetlistError(f'{self.name}: model {self.model} is neither an nfet nor a pfet')
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+
+
+def _number(text, where):
+    match = re.fullmatch(r'([0-9.eE+-]+)(u)?', text)
+    if not match:
+        raise NetlistError(f'{where}: cannot read the number {text!r}')
+    return float(match.group(1))
+
+
+def parse(path):
+    """Read the one subcircuit of an xschem LVS netlist."""
+    lines = []
+    with open(path) as handle:
+        for raw in handle:
+            line = raw.rstrip('\n')
+            if line.startswith('+') and lines:
+                lines[-1] += ' ' + line[1:]
+            else:
+                lines.append(line)
+
+    circuit = None
+    ended = False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        where = f'{path}:{number}'
+        if not words or words[0].startswith('*'):
+            continue
+        head = words[0].lower()
+        if head == '.subckt':
+            if circuit is not None:
+                raise NetlistError(f'{where}: more than one subcircuit')
+            circuit = Subcircuit(words[1], words[2:])
+        elif head == '.ends':
+            ended = True
+        elif head[0] == 'x' and circuit is not None and not ended:
+            params = dict(word.split('=', 1) for word in words[6:] if '=' in word)
+            if len(words) < 6 or 'W' not in params or 'L' not in params:
+                raise NetlistError(f'{where}: device line needs four nets, a model, W and L')
+            model = words[5].split('__')[-1]
+            circuit.devices.append(Device(
+                words[0][1:], words[1], words[2], words[3], words[4], model,
+                _number(params['W'], where), _number(params['L'], where),
+                int(params.get('nf', 1)), int(params.get('m', 1))))
+        else:
+            raise NetlistError(f'{where}: unexpected line {line!r}')
+    if circuit is None or not ended:
+        raise NetlistError(f'{path}: no complete .subckt')
+    return circuit
+
+
+def write_spice(circuit, path, title):
+    lines = [f'* {title}', f'.subckt {circuit.name} {" ".join(circuit.ports)}']
+    for device in circuit.devices:
+        lines.append(f'X{device.name} {device.drain} {device.gate} {device.source} {device.body} '
+                     f'sky130_fd_pr__{device.model} L={device.length:g} W={device.width:g} '
+                     f'nf={device.fingers} m={device.multiplier}')
+    lines += ['.ends', '']
+    with open(path, 'w') as handle:
+        handle.write('\n'.join(lines))
+
+
+def write_lclayout_view(circuit, path):
+    """M devices with NMOS and PMOS models, sizes in um and no body ports."""
+    ports = [port for port in circuit.ports if port not in BODIES]
+    lines = [f'* lclayout view of {circuit.name}', f'.subckt {circuit.name} {" ".join(ports)}']
+    for device in circuit.devices:
+        if device.fingers != 1 or device.multiplier != 1:
+            raise NetlistError(f'{device.name}: lclayout takes one finger per device')
+        body = BODIES.get(device.body, device.body)
+        model = 'NMOS' if device.channel == 'n' else 'PMOS'
+        lines.append(f'M{device.name} {device.drain} {device.gate} {device.source} {body} {model} '
+                     f'L={device.length:g}u W={device.width:g}u')
+    lines += ['.ends', '']
+    with open(path, 'w') as handle:
+        handle.write('\n'.join(lines))
+
+
+def run_xschem(schematic, out_dir):
+    """Netlist one schematic with the kit's xschemrc, keeping the .subckt line."""
+    pdk_root = os.environ.get('PDK_ROOT', '')
+    rcfile = os.path.join(pdk_root, os.environ.get('PDK', 'sky130A'), 'libs.tech', 'xschem', 'xschemrc')
+    if not os.path.isfile(rcfile):
+        raise NetlistError(f'no xschemrc at {rcfile}')
+    if shutil.which('xschem') is None:
+        raise NetlistError('xschem is not on PATH')
+
+    # xschem exits without a netlist when HOME has no .xschem folder
+    home = os.path.abspath(os.path.join(out_dir, 'xschem_home'))
+    os.makedirs(os.path.join(home, '.xschem'), exist_ok=True)
+    name = os.path.splitext(os.path.basename(schematic))[0] + '.spice'
+    command = ['xschem', '-n', '-s', '-q', '-x', '--rcfile', rcfile,
+               '--tcl', 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory',
+               '-o', os.path.abspath(out_dir), '-N', name, os.path.abspath(schematic)]
+    result = subprocess.run(command, env=dict(os.environ, HOME=home), capture_output=True, text=True)
+    netlist = os.path.join(out_dir, name)
+    if result.returncode != 0 or not os.path.isfile(netlist):
+        raise NetlistError(f'xschem failed on {schematic}: {result.stderr.strip() or result.stdout.strip()}')
+    return netlist
+
+
+def schematic(template_path, cell, sch_path, out_path):
+    """LVS schematic of a cell: the xschem netlist under the library's name."""
+    tech = templates.load(template_path)
+    with tempfile.TemporaryDirectory() as work:
+        circuit = parse(run_xschem(sch_path, work))
+    if circuit.name != cell:
+        raise NetlistError(f'{sch_path} holds {circuit.name}, not {cell}')
+    circuit.name = f'{tech.library}__{cell}'
+    for device in circuit.devices:
+        templates.check_width(tech, device.width, device.name)
+    write_spice(circuit, out_path, f'{circuit.name}, netlisted by xschem from {sch_path}')
+    return circuit
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog='icor.netlist')
+    commands = parser.add_subparsers(dest='command', required=True)
+    step = commands.add_parser('schematic', help='netlist a schematic for LVS')
+    step.add_argument('--template', required=True)
+    step.add_argument('--cell', required=True)
+    step.add_argument('schematic')
+    step.add_argument('output')
+    step = commands.add_parser('view', help='write the lclayout view of a netlist')
+    step.add_argument('netlist')
+    step.add_argument('output')
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == 'schematic':
+            circuit = schematic(args.template, args.cell, args.schematic, args.output)
+        else:
+            circuit = parse(args.netlist)
+            write_lclayout_view(circuit, args.output)
+    except (NetlistError, templates.TemplateError) as error:
+        print(f'icor.netlist: {error}', file=sys.stderr)
+        return 1
+    print(f'icor.netlist: {args.output}: {circuit.name}, {len(circuit.devices)} devices')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

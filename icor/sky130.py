@@ -1,0 +1,113 @@
+# SKY130 rules shared by the templates
+from lclayout.layout.layers import *
+
+db_unit = 1e-9
+transistor_channel_width_sizing = 1
+
+# devices
+gate_length = 150
+gate_length_nmos = 150
+gate_length_pmos = 150
+gate_extension = 130
+minimum_gate_width_nfet = 420
+minimum_gate_width_pfet = 420
+
+# spacing (poly.2, poly.4, licon.2, licon.11, licon.14, li.3, nwell.2a, difftap.3)
+min_spacing = {
+    (l_ndiffusion, l_ndiffusion): 270,
+    (l_pdiffusion, l_ndiffusion): 270,
+    (l_pdiffusion, l_pdiffusion): 270,
+    (l_ndiffusion, l_poly_contact): 190,
+    (l_pdiffusion, l_poly_contact): 190,
+    (l_nwell, l_nwell): 1270,
+    (l_nwell, l_pwell): 0,
+    (l_pwell, l_pwell): 1270,
+    (l_poly, l_ndiffusion): 75,
+    (l_poly, l_pdiffusion): 75,
+    (l_poly, l_poly): 210,
+    (l_poly, l_pdiff_contact): 55,
+    (l_poly, l_ndiff_contact): 55,
+    (l_pdiff_contact, l_pdiff_contact): 170,
+    (l_ndiff_contact, l_ndiff_contact): 170,
+    (l_pdiff_contact, l_ndiff_contact): 170,
+    (l_poly_contact, l_pdiff_contact): 170,
+    (l_poly_contact, l_ndiff_contact): 170,
+    (l_poly_contact, l_poly_contact): 170,
+    (l_metal1, l_metal1): 170,
+}
+
+# widths; lclayout's metal1 is li1 and its metal2 is met1
+wire_width = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170}
+wire_width_horizontal = dict(wire_width)
+minimum_width = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170}
+minimum_pin_width = 170
+via_size = {l_poly_contact: 170, l_ndiff_contact: 170, l_pdiff_contact: 170, l_via1: 170}
+
+# Enclosures that lclayout draws as squares. The directional parts of li.5
+# and licon.8a are added by icor.place, so only the all-round part is here.
+minimum_enclosure = {
+    (l_ndiffusion, l_ndiff_contact): 60,
+    (l_pdiffusion, l_pdiff_contact): 60,
+    (l_poly, l_poly_contact): 50,
+    (l_metal1, l_ndiff_contact): 0,
+    (l_metal1, l_pdiff_contact): 0,
+    (l_metal1, l_poly_contact): 0,
+    (l_metal1, l_via1): 0,
+    (l_nplus, l_ndiff_contact): 120,
+    (l_pplus, l_pdiff_contact): 120,
+}
+
+# extra enclosure of a poly contact in x and y: poly (licon.8a), li1 (li.5)
+poly_contact_pads = {l_poly: (50, 80), l_metal1: (0, 80)}
+diff_contact_pitch = 340
+diff_contact_enclosure = 60
+li1_contact_extension = 80
+
+minimum_notch = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170}
+min_area = {l_metal1: 56100}
+connectable_layers = {l_nwell, l_pwell}
+
+# router costs
+orientation_change_penalty = 100
+weights_horizontal = {l_poly: 5000, l_metal1: 100}
+weights_vertical = {l_poly: 5000, l_metal1: 100}
+via_weights = {
+    (l_metal1, l_ndiffusion): 500,
+    (l_metal1, l_pdiffusion): 500,
+    (l_metal1, l_poly): 500,
+    (l_metal1, l_metal2): 500,
+    (l_metal1, l_nplus): 500,
+    (l_metal1, l_pplus): 500,
+}
+multi_via = {}
+routing_layers = {l_poly: 'hv', l_metal1: 'hv'}
+power_layer = [l_metal1]
+pin_layer = l_metal1
+power_rail_width = 170
+
+# GDS layers of the kit
+gds = {
+    'diff': (65, 20), 'tap': (65, 44), 'nwell': (64, 20), 'poly': (66, 20),
+    'licon': (66, 44), 'li1': (67, 20), 'mcon': (67, 44), 'met1': (68, 20),
+    'nsdm': (93, 44), 'psdm': (94, 20), 'npc': (95, 20), 'lvtn': (125, 44),
+    'standardc': (81, 4), 'boundary': (235, 4),
+    'li1_label': (67, 5), 'li1_pin': (67, 16), 'met1_label': (68, 5), 'met1_pin': (68, 16),
+    'nwell_label': (64, 5), 'nwell_pin': (64, 16), 'pwell_label': (64, 59), 'pwell_pin': (122, 16),
+}
+
+output_map = {
+    l_ndiffusion: gds['diff'], l_pdiffusion: gds['diff'], l_poly: gds['poly'],
+    l_poly_contact: gds['licon'], l_ndiff_contact: gds['licon'], l_pdiff_contact: gds['licon'],
+    l_metal1: gds['li1'], l_metal1_label: gds['li1_label'], l_metal1_pin: gds['li1_pin'],
+    l_via1: gds['mcon'], l_metal2: gds['met1'], l_abutment_box: gds['boundary'],
+}
+output_writers = []
+
+# npc grown around poly contacts and bridged as the kit's Magic rules do
+npc = {'enclosure': 100, 'space': 270}
+implant_enclosure = 125
+tap_contact_enclosure = 120
+body_pin = 170
+
+# half spacings that finish keeps inside the cell side
+edge_margins = {'diff': 135, 'tap': 135, 'poly': 105, 'licon': 85, 'li1': 85, 'npc': 135}

@@ -1,0 +1,44 @@
+# Icor high-speed template, 3.33 um rows
+from icor.sky130 import *
+
+kit = 'sky130A'
+library = 'icor_hs'
+site = {'name': 'icor_hs_site', 'width': 480, 'height': 3330}
+
+# rows and gates
+unit_cell_width = 480
+unit_cell_height = 3330
+transistor_offset_y = 235
+
+# routing grid, in lclayout's coordinates
+routing_grid_pitch_x = 120
+grid_offset_x = 120
+routing_grid_pitch_y = 185
+grid_offset_y = 0
+grid_ys = list(range(0, unit_cell_height + 1, routing_grid_pitch_y))
+
+# pin tracks of the finished cell (pitch, offset) and the met1 pitch above them
+pin_track = (480, 240)
+met1_pitch = 370
+
+# device widths (nm)
+widths = {
+    'min': 420,
+    'step': 150,
+    'tree': [420, 570, 720],
+    'tree_fingers': [1, 2],
+    'load': [420, 570, 720, 870, 1020],
+}
+sizing_band = 0.05
+
+# wells and implants, the same y in every cell
+nwell_y = 1595
+nwell_overhang = 190
+implant_y = 1595
+lvtn_y = 1595
+
+# rails: met1 and li1 widths, mcons on the site centres
+rails = {'met1': 480, 'li1': 170, 'mcon_pitch': 480, 'mcon_offset': 240}
+
+# well and substrate ties of the tap cell: y spans of the two tap diffusions
+tap = {'width': 170, 'ptap': (300, 1090), 'ntap': (2100, 3030)}
