@@ -45,6 +45,11 @@ def write_lef(tech, gds, cell, schematic, lef):
                             env=env, capture_output=True, text=True, cwd=os.path.dirname(os.path.abspath(lef)))
     if result.returncode != 0 or not os.path.isfile(lef):
         raise AbstractError(f'magic wrote no LEF for {cell}: {result.stderr.strip()[-500:]}')
+    with open(lef) as handle:
+        text = handle.read()
+    with open(lef, 'w') as handle:
+        handle.write(f'# {cell}: written by icor.abstract (Magic lef write) from its finished GDS; '
+                     f'make views commits it\n{text}')
 
 
 def main(argv=None):

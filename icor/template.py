@@ -62,6 +62,7 @@ def site_lef(tech):
     width = tech.site['width'] / 1000
     height = tech.site['height'] / 1000
     return '\n'.join([
+        f'# {tech.site["name"]}: written by icor.template site-lef from the template; make views commits it',
         'VERSION 5.7 ;',
         f'SITE {tech.site["name"]}',
         '  CLASS CORE ;',

@@ -1,3 +1,4 @@
+# icor_hs_site: written by icor.template site-lef from the template; make views commits it
 VERSION 5.7 ;
 SITE icor_hs_site
   CLASS CORE ;

@@ -2,6 +2,7 @@
 import klayout.db as db
 import pytest
 
+from conftest import built
 from icor import finish
 
 
@@ -51,3 +52,27 @@ def test_close_npc_shapes_are_bridged(target):
     assert npc.space_check(target.npc['space']).is_empty()
     assert npc.width_check(target.npc['space']).is_empty()
     assert (licon & poly - npc).is_empty()
+
+
+@pytest.mark.parametrize('tall', [True, False])
+def test_pin_takes_the_longer_straight_run(tall):
+    # an L of li1 through the pin, with the vertical or the horizontal leg the longer
+    long, short = 1000, 400
+    vertical = db.Box(-85, -85, 85, long if tall else short)
+    horizontal = db.Box(-85, -85, short if tall else long, 85)
+    pin = finish.pin_rectangle(db.Region(vertical) + db.Region(horizontal), 0, 0, 85)
+    print(f'pin {pin}')
+    assert pin == (vertical if tall else horizontal)
+
+
+def test_pin_away_from_li1_fails(target, tmp_path):
+    print('finishing dvnand2_1 with a port C that has no pin')
+    with pytest.raises(finish.FinishError, match='no pin for C'):
+        finish.finish(target, built('dvnand2_1/raw.gds'), str(tmp_path / 'out.gds'), 'icor_hs__dvnand2_1',
+                      ['A', 'AB', 'B', 'BB', 'C', 'VGND', 'VNB', 'VPB', 'VPWR', 'Y', 'YB'])
+
+
+def test_missing_raw_drawing_fails(target, tmp_path):
+    with pytest.raises(Exception):
+        finish.finish(target, str(tmp_path / 'absent.gds'), str(tmp_path / 'out.gds'), 'icor_hs__tap_1',
+                      ['VGND', 'VPWR'])

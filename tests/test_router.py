@@ -24,7 +24,8 @@ def test_neighbouring_poly_contacts_fit_but_close_ones_clash(target):
     first = router.footprint(('poly_contact', (960, 1200)))
     assert not router.clash(first, router.footprint(('poly_contact', (1440, 1200))))
     assert router.clash(first, router.footprint(('poly_contact', (1320, 1200))))
-    assert router.clash(first, router.footprint(('metal1', (960, 1570))))
+    # li1 pad ends 0.165 um above the contact, so a li1 node needs 0.165 + 0.17 + 0.085 um
+    assert router.clash(first, router.footprint(('metal1', (960, 1619))))
     assert not router.clash(first, router.footprint(('metal1', (960, 1620))))
 
 
