@@ -80,7 +80,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - taps keep every cell within 14 um
      - the block (pending ``icor:block``)
    * - R14
-     - lclayout draws every via enclosure as a square from one number. li.5 and licon.8a ask for 0.08 um in one direction only, and with square pads two source and drain contacts 0.48 um apart are 0.15 um apart on li1, so a row with a contact on every diffusion cannot be drawn; a 1000-iteration route failed after 60 s
+     - lclayout draws every via enclosure as a square from one number. li.5 and licon.8a ask for 0.08 um in one direction only, and with square pads two source and drain contacts 0.48 um apart are 0.15 um apart on li1, so a row with a contact on every diffusion cannot be drawn; with square pads, lclayout's own command-line run of dvnand2_1 failed after 600 PathFinder iterations (62 s)
      - blocks the mission
      - Icor draws the source and drain contacts (licon columns under 0.17 um li1 strips) before routing, and adds the directional poly-contact pads after routing
      - runs: signoff ``drc`` and ``lvs`` of icor_hs__dvnand2_1
@@ -93,7 +93,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - in any Euler path of the DCVSL NAND2 pull-down, YB lies between the AB and BB gates, and at 0.48 um pitch no li1 wire passes between two contacted gates, so with a 0.24 um grid and vertical poly only the cell did not route
      - blocks the mission
      - the x routing grid is 0.12 um and poly routes in both directions, so a gate contact can move aside
-     - run: ``make`` routes icor_hs__dvnand2_1 in 4 s
+     - run: ``make`` routes icor_hs__dvnand2_1
    * - R17
      - lclayout's placement also depends on the hashing of net names: with PYTHONHASHSEED 1 dvnand2_1 was placed otherwise than with 0
      - breaks a requirement

@@ -2,7 +2,7 @@
 
 Icor is a library of differential cascode voltage switch logic (DCVSL) standard cells for SKY130. Each cell is drawn on a 2.72 um source template that abuts sky130_fd_sc_hd, its transistor rows are read back as generalized Euler paths, and the cell is drawn again on Icor's own 3.33 um high-speed template (icor_hs). The device widths of the target cells are chosen by exhaustive enumeration on extracted netlists, after the ASAP7 library paper ("Library Design and Optimization Methodology for ASAP7 PDK", sections 2.2 and 2.3).
 
-This release holds the target template and two target cells, icor_hs__dvnand2_1 and icor_hs__tap_1. Every other part of the plan is listed in signoff/pending with its reason.
+So far the library holds the target template and two target cells, icor_hs__dvnand2_1 and icor_hs__tap_1. Every other part of the plan is listed in signoff/pending with its reason.
 
 ## Building and testing
 
