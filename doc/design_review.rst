@@ -80,7 +80,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - taps keep every cell within 14 um
      - the block (pending ``icor:block``)
    * - R14
-     - lclayout draws every via enclosure as a square from one number. li.5 and licon.8a ask for 0.08 um in one direction only, and with square pads two source and drain contacts 0.48 um apart are 0.15 um apart on li1, so a row with a contact on every diffusion cannot be drawn; with square pads, lclayout's own command-line run of dvnand2_1 failed after 600 PathFinder iterations (62 s)
+     - lclayout draws every via enclosure as a square from one number. li.5 and licon.8a ask for 0.08 um in one direction only, and with square pads two source and drain contacts 0.48 um apart are 0.15 um apart on li1, so a row with a contact on every diffusion cannot be drawn. lclayout also turns the 0.27 um diffusion spacing into a via-to-via distance of 0.56 um between contacts on one diffusion. A run of lclayout's own command line on dvnand2_1, with a 0.24 um grid, failed after 600 PathFinder iterations (62 s)
      - blocks the mission
      - Icor draws the source and drain contacts (licon columns under 0.17 um li1 strips) before routing, and adds the directional poly-contact pads after routing
      - runs: signoff ``drc`` and ``lvs`` of icor_hs__dvnand2_1
