@@ -100,7 +100,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - the Makefile sets PYTHONHASHSEED to 0, and the GDS writers leave out time stamps, so a rebuild is byte for byte the same
      - test: ``test_two_processes_give_one_placement``
    * - R18
-     - Magic takes a pin label as a port only where its pin shape is a rectangle; with whole-net pin shapes three of six signal pins were lost from the LEF. Magic also numbers ports in label order, which the ``port_order`` item of ``lvs`` refuses
+     - With each pin drawn as its whole li1 net, Magic made no port of three of the six signal labels of dvnand2_1, so they were lost from the LEF; with one rectangle per pin all six came through. Magic also numbers ports in label order, which the ``port_order`` item of ``lvs`` refuses
      - breaks a requirement
      - finish draws each pin as the longest straight li1 run through its label, and the abstract step numbers the ports in schematic order
      - run: signoff ``lef`` (10 pins) and ``lvs`` (port order) of icor_hs__dvnand2_1
