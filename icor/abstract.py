@@ -8,8 +8,6 @@ import sys
 from icor import netlist as netlists
 from icor import template as templates
 
-USES = {'VPWR': 'power', 'VPB': 'power', 'VGND': 'ground', 'VNB': 'ground'}
-
 
 class AbstractError(Exception):
     pass
@@ -20,8 +18,8 @@ def port_classes(circuit):
     drains = {net for device in circuit.devices for net in (device.drain, device.source)}
     classes = []
     for port in circuit.ports:
-        if port in USES:
-            classes.append((port, 'inout', USES[port]))
+        if port in netlists.POWER_USES:
+            classes.append((port, 'inout', netlists.POWER_USES[port]))
         elif port in drains:
             classes.append((port, 'output', 'signal'))
         else:

@@ -166,7 +166,7 @@ def finish(tech, raw_path, out_path, cell, ports):
         put('li1_pin', pin_rectangle(shapes, x, y, tech.wire_width['metal1'] // 2))
         out.shapes(_layer(layout, tech, 'li1_label')).insert(db.Text(name, x, y))
         found.add(name)
-    signals = [port for port in ports if port not in ('VPWR', 'VGND', 'VPB', 'VNB')]
+    signals = [port for port in ports if port not in netlists.POWER_USES]
     missing = [port for port in signals if port not in found]
     if missing:
         raise FinishError(f'{cell}: no pin for {", ".join(missing)}')

@@ -10,8 +10,8 @@ from dataclasses import dataclass, field
 
 from icor import template as templates
 
-SUPPLIES = {'VPWR': 'VPB', 'VGND': 'VNB'}
 BODIES = {'VPB': 'VPWR', 'VNB': 'VGND'}
+POWER_USES = {'VPWR': 'power', 'VPB': 'power', 'VGND': 'ground', 'VNB': 'ground'}
 
 
 class NetlistError(Exception):
@@ -84,10 +84,13 @@ def parse(path):
             if len(words) < 6 or 'W' not in params or 'L' not in params:
                 raise NetlistError(f'{where}: device line needs four nets, a model, W and L')
             model = words[5].split('__')[-1]
+            try:
+                fingers, multiplier = int(params.get('nf', 1)), int(params.get('m', 1))
+            except ValueError as error:
+                raise NetlistError(f'{where}: cannot read nf or m') from error
             circuit.devices.append(Device(
                 words[0][1:], words[1], words[2], words[3], words[4], model,
-                _number(params['W'], where), _number(params['L'], where),
-                int(params.get('nf', 1)), int(params.get('m', 1))))
+                _number(params['W'], where), _number(params['L'], where), fingers, multiplier))
         else:
             raise NetlistError(f'{where}: unexpected line {line!r}')
     if circuit is None or not ended:
@@ -122,10 +125,9 @@ def write_lclayout_view(circuit, path):
         handle.write('\n'.join(lines))
 
 
-def run_xschem(schematic, out_dir):
+def run_xschem(schematic, out_dir, kit):
     """Netlist one schematic with the kit's xschemrc, keeping the .subckt line."""
-    pdk_root = os.environ.get('PDK_ROOT', '')
-    rcfile = os.path.join(pdk_root, os.environ.get('PDK', 'sky130A'), 'libs.tech', 'xschem', 'xschemrc')
+    rcfile = os.path.join(os.environ.get('PDK_ROOT', ''), kit, 'libs.tech', 'xschem', 'xschemrc')
     if not os.path.isfile(rcfile):
         raise NetlistError(f'no xschemrc at {rcfile}')
     if shutil.which('xschem') is None:
@@ -149,7 +151,7 @@ def schematic(template_path, cell, sch_path, out_path):
     """LVS schematic of a cell: the xschem netlist under the library's name."""
     tech = templates.load(template_path)
     with tempfile.TemporaryDirectory() as work:
-        circuit = parse(run_xschem(sch_path, work))
+        circuit = parse(run_xschem(sch_path, work, tech.kit))
     if circuit.name != cell:
         raise NetlistError(f'{sch_path} holds {circuit.name}, not {cell}')
     circuit.name = f'{tech.library}__{cell}'

@@ -38,7 +38,7 @@ implant_y = 1595
 lvtn_y = 1595
 
 # rails: met1 and li1 widths, mcons on the site centres
-rails = {'met1': 480, 'li1': 170, 'mcon_pitch': 480, 'mcon_offset': 240}
+rails = {'met1': 480, 'li1': power_rail_width, 'mcon_pitch': 480, 'mcon_offset': 240}
 
 # well and substrate ties of the tap cell: y spans of the two tap diffusions
 tap = {'width': 170, 'ptap': (300, 1090), 'ntap': (2100, 3030)}

@@ -38,7 +38,7 @@ def test_lclayout_view_loads_as_four_nmos_and_two_pmos(dvnand2_1, tmp_path):
     assert not {'VPB', 'VNB'} & set(pins)
 
 
-@pytest.mark.parametrize('case', ['garbled.spice', 'unended.spice', 'absent.spice'])
+@pytest.mark.parametrize('case', ['garbled.spice', 'unended.spice', 'bad_fingers.spice', 'absent.spice'])
 def test_broken_netlist_fails(case):
     print(f'reading tests/cases/{case}')
     with pytest.raises((netlist.NetlistError, OSError)):
