@@ -14,7 +14,7 @@ STAMP := $(VENV)/.installed
 # target library
 HS := build/icor_hs
 HS_TEMPLATE := templates/hs333.py
-HS_ROUTED := dvnand2_1
+HS_ROUTED := dvnand2_1 inv_1 inv_4 buf_2 s2d_1 d2s_2 conb_1
 HS_DRAWN := tap_1
 HS_CELLS := $(HS_ROUTED) $(HS_DRAWN)
 HS_GDS := $(HS_CELLS:%=$(HS)/gds/icor_hs__%.gds)
@@ -23,7 +23,7 @@ HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
 PLACE_SOURCES := icor/place.py icor/draw.py icor/netlist.py icor/template.py icor/sky130.py
 FINISH_SOURCES := icor/finish.py icor/template.py icor/sky130.py
 
-.PHONY: all library venv views refinish test clean
+.PHONY: all library venv views refinish channel test clean
 
 all: library
 
@@ -77,9 +77,17 @@ refinish: | $(STAMP)
 	done
 	$(PYTHON) -m icor.template site-lef $(HS_TEMPLATE) -o $(HS)/lef/icor_hs_site.lef
 
+# Route dvnand2_1 at every point of the width grid to measure the channel the
+# router needs. It takes minutes, so it is run by hand and never by CI.
+JOBS ?= 2
+channel: $(HS)/dvnand2_1/lclayout.sp | $(STAMP)
+	@mkdir -p build/reports
+	$(PYTHON) -m icor.channel --template $(HS_TEMPLATE) --cell dvnand2_1 --jobs $(JOBS) $< build/channel build/reports/channel.csv
+
 # committed views
 views: library
 	cp $(HS_LEF) lef/
+	if [ -f build/reports/channel.csv ]; then mkdir -p reports && cp build/reports/channel.csv reports/; fi
 
 test: library
 	$(PYTHON) -m pytest -v -s tests

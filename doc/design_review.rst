@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, and R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, and T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -104,6 +104,41 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - breaks a requirement
      - finish draws each pin as the longest straight li1 run through its label, and the abstract step numbers the ports in schematic order
      - run: signoff ``lef`` (10 pins) and ``lvs`` (port order) of icor_hs__dvnand2_1
+   * - R19
+     - lclayout's routing grid stops one step short of the cell's right side, so a one-column cell (inv_1, conb_1) had a single pin track for two pins and did not route
+     - blocks the mission
+     - the frame that lclayout's grid reads is one grid step wider, so the grid reaches both sides; both outer columns still lie inside the finished cell
+     - run: ``make`` routes inv_1 and conb_1, each 3 sites, with their pins on two tracks
+   * - R20
+     - on the 0.185 um grid a gate contact can lie up to 0.18 um further from its diffusion than licon.14 needs, which costs a track in a 1.12 to 1.42 um channel
+     - costs quality
+     - the router gains a grid row where a gate contact first clears each diffusion height
+     - run: ``make channel`` (reports/channel.csv)
+   * - R21
+     - Magic's full rules keep a poly contact 0.235 um from p diffusion (licon.9 + psdm.5a), where the kit's KLayout deck asks the 0.19 um of licon.14; gate contacts in buf_2 and d2s_2 at 0.19 um passed KLayout and failed Magic
+     - breaks a requirement
+     - the template's spacing from a poly contact to p diffusion is 0.235 um
+     - run: signoff ``drc`` (Magic) of buf_2 and d2s_2
+   * - R22
+     - npc drawn as one box over each cluster of close gate contacts covered a diffusion licon in s2d_1 (licon.4_a); closing the gaps instead leaves necks under npc.1 where two contacts overlap only a little or meet near a corner
+     - breaks a requirement
+     - finish closes straight gaps and bridges each awkward pair with the box over both squares, and fails a cell whose npc breaks npc.1, npc.2 or covers a diffusion licon; the router treats an awkward pair whose box would cover a diffusion licon as a conflict
+     - tests: ``test_npc_squares_that_a_closing_cannot_join``, ``test_npc_over_a_diffusion_licon_fails``, ``test_gate_contacts_whose_npc_bridge_covers_a_licon_conflict``
+   * - R23
+     - lclayout fills notches from clipped edge pairs: on poly it left off-grid vertices and a new poly.2 gap in d2s_2 (x.1b), and filling poly up to poly.2 grew poly 0.015 um from a diffusion in buf_2 (poly.4)
+     - breaks a requirement
+     - lclayout no longer fills poly; the router closes a poly gap of one net itself where the fill keeps poly.2, poly.4 and licon.11 to every other shape, and reroutes where it cannot
+     - tests: ``test_poly_notch_of_one_net_is_filled``, ``test_poly_fill_keeps_poly4_from_diffusion``, ``test_poly_fill_keeps_poly2_from_other_nets``
+   * - R24
+     - two tap_1 placed diagonally across a shared rail touch corner to corner in nsdm, psdm and (across VGND) lvtn, because the tap has the opposite implant of the logic cells at each rail; an array with a tap in the flipped row one site from a tap in the other row failed lvtn.1a/2, nsdm.1/2 and psdm.1/2. The tap's 0.38 um implant notches were not the cause
+     - breaks a requirement
+     - tap_1 keeps the logic implant for 0.38 um along each rail, its ties move 0.505 um from the rails, every cell carries lvtn, and finish refuses a tap whose tie is closer
+     - tests: ``test_taps_diagonal_across_both_rails_keep_the_implant_rules`` (8 nsdm faults on the old tap), ``test_tap_ties_keep_the_rail_implant``
+   * - R25
+     - an mcon stacked on a pin with no other li1 leaves a 0.17 um li1 square, under li.6
+     - breaks a requirement
+     - every mcon carries an li1 pad of 0.17 x 0.33 um, which the router's footprint holds
+     - run: signoff ``drc`` of every cell
    * - S1
      - the count of 10 of 12 cells through retargeting also counts drawn cells, so it would read 12 of 12 if lclayout routed nothing; counted honestly, three cells have no transistors, so at most nine can be kept or re-placed
      - breaks the acceptance
@@ -124,3 +159,58 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - breaks a requirement
      - simulate adder4 over all 512 input vectors against a + b + ci and the group propagate; the merged layout's DRC and LVS are the ``routed`` check of signoff
      - the block (pending ``icor:block_simulation``)
+   * - B1
+     - without fillers, placement gaps break nwell.2a and leave untapped nwell islands, so ``routed`` fails
+     - blocks the mission
+     - fill_1 and fill_2 carry nwell and rails, and the block flow places fillers before it writes the DEF
+     - the block and the fill cells (pending ``icor:block``, fill_1 and fill_2)
+   * - B2
+     - the kit's hs technology LEF has no nwell or pwell layer, so OpenROAD drops the cells' well pins
+     - costs quality
+     - the build-time technology LEF adds both as MASTERSLICE layers
+     - the block (pending ``icor:block``)
+   * - B3
+     - A and B of dvnand2_1 lay between two met1 tracks, so every drop on them was off the grid
+     - costs quality
+     - a pin is placed only where a pin track crosses a met1 track, and finish checks a landing on every signal pin
+     - tests: ``test_signal_pins_lie_on_met1_tracks``; run: icor.finish of every cell checks and prints each pin's landing tracks; the block's drop count is pending (``icor:block``)
+   * - P1
+     - on li1 and poly only, dvxor2_1, dvmaj3_1, s2d_1, d2s_2, inv_4, buf_2 and dvnand2_1 at 0.72/1.02 um did not route
+     - blocks the mission
+     - met1 carries intra-cell wires in x on the seven tracks between the rails, joined to li1 by mcon
+     - runs: ``make`` routes s2d_1, d2s_2, inv_1, inv_4, buf_2, conb_1 and dvnand2_1, and signoff ``drc`` and ``lvs`` pass for each; ``make channel`` routes 27 of the 30 points of dvnand2_1's width grid (reports/channel.csv). dvxor2_1 and dvmaj3_1 are issue 9's (pending)
+   * - P2
+     - a node that lclayout reserves for two nets stayed in the wrapped router's graph on a pin track, and lclayout's check stopped buf_2, d2s_2 and s2d_1
+     - blocks the mission
+     - pins reach li1 through landing nodes of their own, so every node that two nets claim is dropped unless it is a net's own terminal
+     - test: ``test_buf_2_routes``
+   * - P3
+     - routed cells showed licon.2 between gate contacts of one net, poly.2 between a poly end and a contact of the same net, and difftap.3 at an empty column
+     - breaks a requirement
+     - after each route the wrapper looks for shapes of one net that do not touch and break a rule, closes a poly gap where that is safe and otherwise reroutes without the contacts or wires that caused it; on each side of a one-column break the contacts move in and the diffusion ends 0.04 um past them
+     - tests: ``test_same_net_licons_0169_apart_are_a_fault``, ``test_poly_end_near_a_same_net_contact``, ``test_diffusion_breaks_keep_difftap3``; run: signoff ``drc`` of every cell
+   * - T1
+     - B of dvnand2_1 moved onto a met1 track with YB's met1 on the same track across it: no L1M1 via could clear YB by 0.14 um, while the cell's own checks passed
+     - blocks the mission
+     - pins only where a pin track crosses a met1 track, a 0.4 um keep-out for other nets' met1 on that track, mcon pads long in x, and a landing check on every finished cell
+     - tests: ``test_pin_crossed_by_another_nets_met1_fails``, ``test_other_met1_along_the_track``, ``test_other_met1_on_a_neighbouring_track``; the block flow's own check is pending (``icor:block``)
+   * - T2
+     - s2d_1's fixed 0.72 um inverter nfet shared the VGND column with a 0.42 um tree nfet, 0.02 um from the narrower gate where poly.4 asks 0.075 um
+     - breaks a requirement
+     - licons cover only the narrower device of a shared column, and the wider diffusion steps back to 0.075 um from the narrower gate
+     - test: ``test_width_steps_keep_poly4_from_the_narrower_gate`` (buf_2, s2d_1 and d2s_2)
+   * - T3
+     - routing 240 sizing candidates takes longer than the sizing line of the CI budget
+     - breaks the 60-minute bound
+     - a candidate is a width point shared by drive-1 and drive-2 twins, each a make target, and points under the channel rule are skipped
+     - sizing (pending ``icor:sizing``); the channel rule is ``min_channel`` in templates/hs333.py
+   * - T4
+     - re-placed runs lclayout's placer again, which returns the kept order, and twins share a topology
+     - breaks the acceptance
+     - re-placed drops the kept order and adds a placement with each input's gates side by side
+     - retargeting (pending ``icor:retarget_count``)
+   * - T5
+     - a swept cell with no routable candidate gets no layout, so the adder cannot be built
+     - blocks the mission
+     - icor.draw draws a transistor cell from its path with widths as parameters
+     - the fallback writer (pending ``icor:fallback_writer``)

@@ -1,5 +1,6 @@
 # Cell finishing: rails, wells, implants, markers and labels
 import argparse
+import itertools
 import math
 import sys
 
@@ -8,7 +9,7 @@ import klayout.db as db
 from icor import netlist as netlists
 from icor import template as templates
 
-DRAWN_LAYERS = ('diff', 'tap', 'poly', 'licon', 'li1')
+DRAWN_LAYERS = ('diff', 'tap', 'poly', 'licon', 'li1', 'mcon', 'met1')
 
 
 class FinishError(Exception):
@@ -23,20 +24,49 @@ def _region(layout, cell, tech, name):
     return db.Region(cell.begin_shapes_rec(_layer(layout, tech, name)))
 
 
+def npc_awkward(tech, dx, dy):
+    """Two npc squares this far apart that a closing would leave too close or too thin.
+
+    They must keep npc.2 apart or join with a neck of at least npc.1, which a
+    closing does not give where they meet near a corner or overlap a little.
+    """
+    size = tech.via_size['poly_contact'] + 2 * tech.npc['enclosure']
+    rule = tech.npc['space']
+    gap_x, gap_y = abs(dx) - size, abs(dy) - size
+    if gap_x >= rule or gap_y >= rule:
+        return False
+    if (gap_x >= 0) != (gap_y >= 0):
+        return -min(gap_x, gap_y) < rule
+    return gap_x * gap_x + gap_y * gap_y < rule * rule
+
+
+def npc_bridge(tech, first, second):
+    """The box over the npc squares of two gate contacts at these centres."""
+    half = tech.via_size['poly_contact'] // 2 + tech.npc['enclosure']
+    return db.Box(min(first[0], second[0]) - half, min(first[1], second[1]) - half,
+                  max(first[0], second[0]) + half, max(first[1], second[1]) + half)
+
+
 def npc_of(poly, licon, tech):
-    """npc around each poly contact, merged across gaps under the npc spacing."""
-    npc = (licon & poly).sized(tech.npc['enclosure']).merged()
+    """npc around each poly contact, joined where two come closer than npc.2.
+
+    Straight gaps are closed, and an awkward pair gets the box over both
+    squares. A box over a whole cluster once covered a diffusion licon
+    (licon.4_a), and the router keeps awkward pairs from doing so.
+    """
+    contacts = [polygon.bbox().center() for polygon in (licon & poly).each()]
+    npc = (licon & poly).sized(tech.npc['enclosure'])
+    for first, second in itertools.combinations(contacts, 2):
+        if npc_awkward(tech, second.x - first.x, second.y - first.y):
+            npc.insert(npc_bridge(tech, (first.x, first.y), (second.x, second.y)))
     reach = tech.npc['space'] // 2
-    while True:
-        # shapes closer than the spacing become one box, as Magic's bridge does
-        clusters = npc.sized(reach).merged()
-        bridged = db.Region()
-        for cluster in clusters.each():
-            bridged.insert((npc & db.Region(cluster)).bbox())
-        bridged.merge()
-        if bridged.count() == npc.count():
-            return bridged
-        npc = bridged
+    npc = npc.merged().sized(reach).sized(-reach).merged()
+    faults = npc.width_check(tech.npc['space']).count() + npc.space_check(tech.npc['space']).count()
+    if faults:
+        raise FinishError(f'npc around the gate contacts has {faults} width or spacing faults')
+    if not (npc & (licon - poly)).is_empty():
+        raise FinishError('npc around the gate contacts covers a diffusion licon')
+    return npc
 
 
 def pin_rectangle(shapes, x, y, half):
@@ -49,6 +79,61 @@ def pin_rectangle(shapes, x, y, half):
     if not runs:
         raise FinishError(f'no straight li1 run through the pin at ({x}, {y})')
     return max(runs, key=lambda box: (box.area(), box.height()))
+
+
+def connectivity(layout, cell, tech):
+    """Nets of a finished cell through diffusion, poly, li1 and met1."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(_layer(layout, tech, name), name)
+              for name in ('diff', 'poly', 'licon', 'li1', 'mcon', 'met1')}
+    source_drain = layers['diff'] - layers['poly']
+    l2n.register(source_drain, 'source_drain')
+    for name in ('poly', 'licon', 'li1', 'mcon', 'met1'):
+        l2n.connect(layers[name])
+    l2n.connect(source_drain)
+    for lower, cut, upper in ((source_drain, 'licon', 'li1'), (layers['poly'], 'licon', 'li1'), (layers['li1'], 'mcon', 'met1')):
+        l2n.connect(lower, layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.extract_netlist()
+    return l2n, layers
+
+
+def landing_spots(pin_li1, other_met1, x, tech):
+    """met1 tracks where the kit's L1M1_PR lands inside a pin at x and clear of other nets' met1."""
+    cut = tech.landing_via['cut'] // 2
+    pad_x, pad_y = (size // 2 for size in tech.landing_via['met1'])
+    spots = []
+    for y in templates.met1_tracks(tech):
+        if not (db.Region(db.Box(x - cut, y - cut, x + cut, y + cut)) - pin_li1).is_empty():
+            continue
+        pad = db.Region(db.Box(x - pad_x, y - pad_y, x + pad_x, y + pad_y))
+        if not pad.interacting(other_met1).is_empty():
+            continue
+        if not pad.separation_check(other_met1, tech.landing_clearance).is_empty():
+            continue
+        spots.append(y)
+    return spots
+
+
+def check_landings(layout, cell, tech, pins):
+    """Each signal pin needs an L1M1 landing on a met1 track, on its own pin track."""
+    l2n, layers = connectivity(layout, cell, tech)
+    met1 = db.Region(cell.begin_shapes_rec(_layer(layout, tech, 'met1')))
+    pitch, offset = tech.pin_track
+    found = {}
+    for name, x, y in pins:
+        if (x - offset) % pitch:
+            raise FinishError(f'pin {name} at x={x} nm is off the pin tracks')
+        net = l2n.probe_net(layers['li1'], db.Point(x, y))
+        if net is None:
+            raise FinishError(f'pin {name} at ({x}, {y}) lies on no li1')
+        own_li1 = l2n.shapes_of_net(net, layers['li1'], True)
+        other_met1 = met1 - l2n.shapes_of_net(net, layers['met1'], True)
+        found[name] = landing_spots(own_li1, other_met1, x, tech)
+        if not found[name]:
+            raise FinishError(f'pin {name} has no L1M1 landing on a met1 track at x={x} nm '
+                              f'{tech.landing_clearance} nm clear of other nets\' met1')
+    return found
 
 
 def side_extents(regions, tech, height):
@@ -94,7 +179,10 @@ def check_margins(regions, tech, width, height):
 
 def finish(tech, raw_path, out_path, cell, ports):
     source = db.Layout()
-    source.read(raw_path)
+    try:
+        source.read(raw_path)
+    except RuntimeError as error:
+        raise FinishError(f'cannot read {raw_path}: {error}') from error
     top = source.top_cell()
     height = tech.unit_cell_height
     regions = {name: _region(source, top, tech, name) for name in DRAWN_LAYERS}
@@ -141,22 +229,30 @@ def finish(tech, raw_path, out_path, cell, ports):
     # wells and implants
     overhang = tech.nwell_overhang
     put('nwell', db.Box(-overhang, tech.nwell_y, width + overhang, height + overhang))
+    # Draw lvtn in every cell, with an nfet or not. Two cells without it, placed
+    # diagonally across VGND, would leave lvtn corners touching.
+    put('lvtn', db.Box(0, 0, width, tech.lvtn_y))
     taps = finished['tap']
     if taps.is_empty():
         put('nsdm', db.Box(0, 0, width, tech.implant_y))
         put('psdm', db.Box(0, tech.implant_y, width, height))
-        if not (finished['diff'] & db.Region(db.Box(0, 0, width, tech.implant_y))).is_empty():
-            put('lvtn', db.Box(0, 0, width, tech.lvtn_y))
     else:
+        # Keep the logic implant along both rails. Without it, two taps placed
+        # diagonally across a shared rail leave implant corners touching.
         enclosure = tech.implant_enclosure
-        ptaps = taps & db.Region(db.Box(0, 0, width, tech.nwell_y))
-        ntaps = taps - ptaps
-        put('psdm', db.Box(0, 0, width, ptaps.bbox().top + enclosure))
-        put('nsdm', db.Box(0, ntaps.bbox().bottom - enclosure, width, height))
+        band = tech.tap_rail_implant
+        ptaps = (taps & db.Region(db.Box(0, 0, width, tech.nwell_y))).bbox()
+        ntaps = (taps - db.Region(db.Box(0, 0, width, tech.nwell_y))).bbox()
+        if ptaps.bottom - enclosure < band or ntaps.top + enclosure > height - band:
+            raise FinishError(f'a tap comes closer than {band + enclosure} nm to its rail')
+        put('nsdm', db.Box(0, 0, width, band))
+        put('psdm', db.Box(0, band, width, ptaps.top + enclosure))
+        put('nsdm', db.Box(0, ntaps.bottom - enclosure, width, height - band))
+        put('psdm', db.Box(0, height - band, width, height))
 
     # pins: signals on li1, supplies on the met1 rails, bodies on the wells
     li1 = finished['li1'].merged()
-    found = set()
+    pins = []
     for name, x, y in labels:
         x += shift
         probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
@@ -165,9 +261,9 @@ def finish(tech, raw_path, out_path, cell, ports):
             raise FinishError(f'pin {name} at ({x}, {y}) lies on no li1')
         put('li1_pin', pin_rectangle(shapes, x, y, tech.wire_width['metal1'] // 2))
         out.shapes(_layer(layout, tech, 'li1_label')).insert(db.Text(name, x, y))
-        found.add(name)
+        pins.append((name, x, y))
     signals = [port for port in ports if port not in netlists.POWER_USES]
-    missing = [port for port in signals if port not in found]
+    missing = [port for port in signals if port not in {name for name, _, _ in pins}]
     if missing:
         raise FinishError(f'{cell}: no pin for {", ".join(missing)}')
 
@@ -186,10 +282,15 @@ def finish(tech, raw_path, out_path, cell, ports):
         put('pwell_pin', db.Box(spot - body, y - body, spot + body, y + body))
         out.shapes(_layer(layout, tech, 'pwell_label')).insert(db.Text('VNB', spot, y))
 
+    try:
+        landings = check_landings(layout, out, tech, pins)
+    except FinishError as error:
+        raise FinishError(f'{cell}: {error}') from error
+
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     layout.write(out_path, options)
-    return {'shift': shift, 'width': width, 'sites': width // tech.site['width']}
+    return {'shift': shift, 'width': width, 'sites': width // tech.site['width'], 'landings': landings}
 
 
 def main(argv=None):
@@ -208,6 +309,8 @@ def main(argv=None):
         print(f'icor.finish: {error}', file=sys.stderr)
         return 1
     print(f'icor.finish: {args.output}: {result["sites"]} sites, drawing shifted by {result["shift"]} nm')
+    for name, tracks in sorted(result['landings'].items()):
+        print(f'icor.finish: pin {name} lands at y = {", ".join(map(str, tracks))} nm')
     return 0
 
 

@@ -5,6 +5,7 @@ import json
 import logging
 import os
 import sys
+import time
 from collections import Counter, defaultdict
 
 import klayout.db as db
@@ -14,17 +15,20 @@ from lclayout.graphrouter.hv_router import HVGraphRouter
 from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
 from lclayout.graphrouter.signal_router import DijkstraRouter
 from lclayout.layout.layers import (
-    l_metal1, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly,
+    l_abutment_box, l_metal1, l_metal1_pin, l_metal2, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly,
     l_poly_contact, l_via1)
+from lclayout.layout.transistor import DefaultTransistorLayout
 from lclayout.lvs import lvs
 from lclayout.place import meta_placer
 from lclayout.standalone import LcLayout
 from lclayout.writer.writer import remap_layers
 
+from icor import finish
 from icor import template as templates
 from icor.draw import contact_rows
 
 ROUTE_ITERATIONS = 100
+REPAIR_ROUNDS = 6
 PIN_WEIGHT = 10 ** 13
 logger = logging.getLogger('icor.place')
 
@@ -52,33 +56,37 @@ class ExactRouter(GraphRouter):
 
     lclayout pairs a node only with nodes on routing layers and draws every via
     enclosure as a square, so it misses via-to-via conflicts and cannot fit the
-    directional pads of li.5 and licon.8a. This wrapper adds those conflicts,
-    keeps pins on the template's tracks and makes a pin too dear to be used as
-    a shortcut between two parts of a net.
+    directional pads of li.5, licon.8a and met1.5. This wrapper adds those
+    conflicts, puts met1 on the template's tracks, lands each pin where a pin
+    track crosses a met1 track, and reroutes where two shapes of one net come
+    closer than their rule.
     """
 
-    def __init__(self, tech, iterations=ROUTE_ITERATIONS):
+    def __init__(self, tech, iterations=ROUTE_ITERATIONS, repairs=REPAIR_ROUNDS):
         self.tech = tech
         self.shapes = None
         self.inner = HVGraphRouter(PathFinderGraphRouter(DijkstraRouter(), max_iterations=iterations),
                                    orientation_change_penalty=tech.orientation_change_penalty)
         self.iterations = iterations
+        self.repairs = repairs
         self.pin_pitch, self.pin_offset = tech.pin_track[0], 0
+        self.tracks = set(templates.met1_tracks(tech))
         self.failure = None
+        self.rounds = 0
+        self.banned = set()
+        self.clashes = {}
+        self.fills = []
 
     def footprint(self, node):
         layer, (x, y) = node
         tech = self.tech
-        if layer == l_metal1:
-            half = tech.wire_width[l_metal1] // 2
-            return {l_metal1: [_box(x, y, half, half)]}
-        if layer == l_poly:
-            half = tech.wire_width[l_poly] // 2
-            return {l_poly: [_box(x, y, half, half)]}
-        if layer == l_poly_contact:
-            half = tech.via_size[l_poly_contact] // 2
-            prints = {l_poly_contact: [_box(x, y, half, half)]}
-            for pad_layer, (extra_x, extra_y) in tech.poly_contact_pads.items():
+        if layer in (l_metal1, l_poly, l_metal2):
+            half = tech.wire_width[layer] // 2
+            return {layer: [_box(x, y, half, half)]}
+        if layer in tech.via_pads:
+            half = tech.via_size[layer] // 2
+            prints = {layer: [_box(x, y, half, half)]}
+            for pad_layer, (extra_x, extra_y) in tech.via_pads[layer].items():
                 prints[pad_layer] = [_box(x, y, half + extra_x, half + extra_y)]
             return prints
         return {}
@@ -90,18 +98,51 @@ class ExactRouter(GraphRouter):
     def route(self, graph, signals, reserved_nodes=None, node_conflict=None,
               equivalent_nodes=None, is_virtual_node_fn=None):
         self.failure = None
-        graph = graph.copy()
+        self.banned = set()
+        for self.rounds in range(1, self.repairs + 2):
+            trees = self._route_once(graph, signals, reserved_nodes, node_conflict,
+                                     equivalent_nodes, is_virtual_node_fn)
+            if trees is None:
+                return None
 
-        # pins on tracks only, and never a shortcut
+            # reroute without the nodes that brought two shapes of one net too close
+            faults = self.same_net_faults(trees)
+            if not faults:
+                return trees
+            culprits = set().union(*(nodes for _, nodes in faults))
+            logger.info('round %d: %s', self.rounds, '; '.join(text for text, _ in faults))
+            if not culprits - self.banned:
+                break
+            self.banned |= culprits
+        self.failure = f'shapes of one net too close after {self.rounds} rounds: {faults[0][0]}'
+        return None
+
+    def _route_once(self, graph, signals, reserved_nodes, node_conflict, equivalent_nodes, is_virtual_node_fn):
+        tech = self.tech
+        graph = graph.copy()
+        graph.remove_nodes_from(self.banned)
+
+        # met1 runs on the free tracks between the rails only
+        graph.remove_nodes_from([node for node in list(graph)
+                                 if node[0] == l_metal2 and node[1][1] not in self.tracks])
+
+        # pins land where a pin track crosses a met1 track, and a pin is never a shortcut
+        landings = {}
+        for node in list(graph):
+            if node[0] != l_metal1:
+                continue
+            x, y = node[1]
+            if (x - self.pin_offset) % self.pin_pitch == 0 and y in self.tracks:
+                landing = (l_metal1_pin, (x, y))
+                graph.add_edge(landing, node, weight=1)
+                landings[landing] = node
         for terminals in signals.values():
             for virtual in terminals:
                 if virtual[0] != 'virtual_pin':
                     continue
-                for node in list(graph.neighbors(virtual)):
-                    if (node[1][0] - self.pin_offset) % self.pin_pitch:
-                        graph.remove_edge(virtual, node)
-                    else:
-                        graph[virtual][node]['weight'] = PIN_WEIGHT
+                graph.remove_edges_from([(virtual, node) for node in list(graph.neighbors(virtual))])
+                for landing in landings:
+                    graph.add_edge(virtual, landing, weight=PIN_WEIGHT)
         terminal_nodes = {node for terminals in signals.values() for virtual in terminals
                           for node in graph.neighbors(virtual)}
 
@@ -109,15 +150,15 @@ class ExactRouter(GraphRouter):
         prints = {node: self.footprint(node) for node in nodes}
 
         # nodes too close to drawn shapes belong to that shape's net
-        drawn = defaultdict(lambda: defaultdict(db.Region))
+        self.drawn = defaultdict(lambda: defaultdict(db.Region))
         for layer in (l_metal1, l_poly, l_ndiff_contact, l_pdiff_contact, l_ndiffusion, l_pdiffusion):
             for shape in self.shapes[layer].each():
                 if not shape.is_text():
-                    drawn[layer][shape.property('net')].insert(shape.polygon)
+                    self.drawn[layer][shape.property('net')].insert(shape.polygon)
         owners = defaultdict(set)
         for node, prints_of_node in prints.items():
             for layer, boxes in prints_of_node.items():
-                for drawn_layer, by_net in drawn.items():
+                for drawn_layer, by_net in self.drawn.items():
                     rule = self.spacing(layer, drawn_layer)
                     if rule is None:
                         continue
@@ -126,6 +167,7 @@ class ExactRouter(GraphRouter):
                         if any(near.interacting(db.Region(box)).count() for box in boxes):
                             owners[node].add(net)
 
+        # drop every node that two nets claim, unless it is a net's own terminal
         reserved = defaultdict(set)
         for net, members in (reserved_nodes or {}).items():
             reserved[net].update(members)
@@ -160,9 +202,18 @@ class ExactRouter(GraphRouter):
             column, row = node[1][0] // reach, node[1][1] // reach
             for dx, dy in itertools.product((-1, 0, 1), repeat=2):
                 for other in buckets.get((column + dx, row + dy), ()):
-                    if other != node and self.clash(prints[node], prints[other]):
+                    if other != node and self.conflicting(node, other):
                         conflicts[node].add(other)
                         conflicts[other].add(node)
+
+        # other nets keep their met1 off a pin's track near the pin
+        for landing in conflicts:
+            if landing[0] != l_metal1_pin:
+                continue
+            x, y = landing[1]
+            for other in buckets_near(buckets, landing, reach):
+                if other[0] == l_metal2 and other[1][1] == y and abs(other[1][0] - x) <= tech.pin_keepout:
+                    conflicts[landing].add(other)
         for node, members in conflicts.items():
             for member in members:
                 conflicts[member].add(node)
@@ -177,7 +228,135 @@ class ExactRouter(GraphRouter):
             return None
         if trees is None:
             self.failure = f'no route within {self.iterations} PathFinder iterations'
+        self.terminal_nodes = terminal_nodes
         return trees
+
+    def pieces(self, tree):
+        """Footprints of a routed tree by layer, each with a node that made it."""
+        tech = self.tech
+        pieces = defaultdict(list)
+        for node in tree.nodes:
+            if _virtual(node) or node[0] == l_metal1_pin:
+                continue
+            for layer, boxes in self.footprint(node).items():
+                pieces[layer] += [(box, node) for box in boxes]
+        for first, second in tree.edges:
+            if _virtual(first) or _virtual(second) or first[0] != second[0] or first[0] not in tech.routing_layers:
+                continue
+            (x1, y1), (x2, y2) = first[1], second[1]
+            half = tech.wire_width[first[0]] // 2
+            wire = db.Box(min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+            pieces[first[0]] += [(wire, first), (wire, second)]
+        return pieces
+
+    def same_net_faults(self, trees):
+        """Pairs of shapes of one net that do not touch and break a spacing rule.
+
+        A poly gap of one net is filled instead where the fill keeps its rules
+        to every other shape, and the fills wait in self.fills for drawing.
+        """
+        tech = self.tech
+        pieces = {net: self.pieces(tree) for net, tree in trees.items()}
+        poly = {}
+        for net in trees:
+            poly[net] = self.drawn[l_poly].get(net, db.Region()).dup()
+            for box, _ in pieces[net][l_poly]:
+                poly[net].insert(box)
+        self.fills = []
+        faults = []
+        for net, tree in trees.items():
+
+            # Wires on one layer that do not touch, and notches that lclayout
+            # leaves because they are wider than what it fills
+            for layer in (l_poly, l_metal1, l_metal2):
+                region = self.drawn[layer].get(net, db.Region()).dup()
+                for box, _ in pieces[net][layer]:
+                    region.insert(box)
+                rule = self.spacing(layer, layer)
+                region.merge()
+                pairs = list(region.isolated_check(rule).each())
+                pairs += [pair for pair in region.notch_check(rule).each()
+                          if pair.distance() >= tech.minimum_notch.get(layer, 0)]
+                for pair in pairs:
+                    if layer == l_poly:
+                        others = db.Region()
+                        for other, shapes in poly.items():
+                            if other != net:
+                                others += shapes
+                        fill = self.poly_fill(pair, others)
+                        if fill is not None:
+                            self.fills.append((net, fill))
+                            continue
+                    spot = pair.bbox().enlarged(1, 1)
+                    nodes = {node for box, node in pieces[net][layer] if box.touches(spot)}
+                    faults.append((f'{net} {layer} at {pair.bbox().center()}', self._culprits(nodes)))
+
+            # cuts, which must be whole squares
+            for group in ((l_poly_contact, l_ndiff_contact, l_pdiff_contact), (l_via1,)):
+                cuts = [(box, node) for layer in group for box, node in pieces[net][layer]]
+                for layer in group:
+                    cuts += [(polygon.bbox(), None) for polygon in self.drawn[layer].get(net, db.Region()).each()]
+                rule = self.spacing(group[0], group[0])
+                for (box, node), (other, other_node) in itertools.combinations(cuts, 2):
+                    if box != other and _gap(box, other) < rule:
+                        nodes = {node, other_node} - {None}
+                        faults.append((f'{net} {group[0]} at {box.center()}', self._culprits(nodes)))
+
+            # npc of two gate contacts that finish could only bridge over a licon
+            contacts = [node for node in tree.nodes if node[0] == l_poly_contact]
+            for first, second in itertools.combinations(contacts, 2):
+                if self.npc_corner(first, second):
+                    faults.append((f'{net} npc corner at {first[1]}', self._culprits({first, second})))
+        return faults
+
+    def poly_fill(self, pair, others):
+        """The box that closes a poly gap of one net, or None where it would break a rule."""
+        first, second = pair.first.bbox(), pair.second.bbox()
+        if first.width() == 0 and second.width() == 0:
+            box = db.Box(min(first.left, second.left), max(first.bottom, second.bottom),
+                         max(first.left, second.left), min(first.top, second.top))
+        elif first.height() == 0 and second.height() == 0:
+            box = db.Box(max(first.left, second.left), min(first.bottom, second.bottom),
+                         min(first.right, second.right), max(first.bottom, second.bottom))
+        else:
+            return None
+        if box.width() <= 0 or box.height() <= 0:
+            return None
+        fill = db.Region(box)
+        keep = [(others, self.spacing(l_poly, l_poly))]
+        for layer in (l_ndiffusion, l_pdiffusion, l_ndiff_contact, l_pdiff_contact):
+            shapes = db.Region()
+            for region in self.drawn[layer].values():
+                shapes += region
+            keep.append((shapes, self.spacing(l_poly, layer)))
+        for shapes, rule in keep:
+            if not fill.interacting(shapes).is_empty() or not fill.separation_check(shapes, rule).is_empty():
+                return None
+        return box
+
+    def _culprits(self, nodes):
+        """Vias before wires, and never a terminal."""
+        nodes = {node for node in nodes if node not in self.terminal_nodes}
+        vias = {node for node in nodes if node[0] in self.tech.via_pads}
+        return vias or nodes
+
+    def conflicting(self, first, second):
+        """clash() of two nodes, which depends only on their layers and offset."""
+        key = (first[0], second[0], second[1][0] - first[1][0], second[1][1] - first[1][1])
+        if key not in self.clashes:
+            self.clashes[key] = self.clash(self.footprint(first), self.footprint(second))
+        return self.clashes[key] or self.npc_corner(first, second)
+
+    def npc_corner(self, first, second):
+        """Two gate contacts whose npc finish can only bridge over a diffusion licon."""
+        if first[0] != l_poly_contact or second[0] != l_poly_contact:
+            return False
+        (x1, y1), (x2, y2) = first[1], second[1]
+        if not finish.npc_awkward(self.tech, x2 - x1, y2 - y1):
+            return False
+        bridge = db.Region(finish.npc_bridge(self.tech, (x1, y1), (x2, y2)))
+        return any(not bridge.interacting(region).is_empty()
+                   for layer in (l_ndiff_contact, l_pdiff_contact) for region in self.drawn[layer].values())
 
     def clash(self, first, second):
         for layer, boxes in first.items():
@@ -198,25 +377,52 @@ class ExactRouter(GraphRouter):
             graph.remove_nodes_from(loose)
 
 
+def buckets_near(buckets, node, reach):
+    column, row = node[1][0] // reach, node[1][1] // reach
+    for dx, dy in itertools.product((-1, 0, 1), repeat=2):
+        yield from buckets.get((column + dx, row + dy), ())
+
+
 class CellLayout(LcLayout):
-    """lclayout with Icor's diffusion contacts, pads and no well taps."""
+    """lclayout with Icor's diffusion fitting, contacts, pads and no well taps."""
 
     def _04_draw_transistors(self):
-        super()._04_draw_transistors()
         tech = self.tech
+        locations = sorted(self._abstract_cell.get_transistor_locations(), key=lambda item: item[1])
+        self._transistor_layouts = {transistor: DefaultTransistorLayout(transistor, spot, tech)
+                                    for transistor, spot in locations}
+        inward = self._fit_diffusions()
+        for shape in self._transistor_layouts.values():
+            shape.draw(self.shapes)
+
+        # Add a grid row where a gate contact first clears each diffusion height,
+        # because the 0.185 um grid alone can waste most of a track.
+        for shape in self._transistor_layouts.values():
+            active = shape._active_box
+            reach = tech.min_spacing[(shape.l_diffusion, l_poly_contact)] + tech.via_size[l_poly_contact] // 2
+            y = active.top + reach if shape.l_diffusion == l_ndiffusion else active.bottom - reach
+            if y not in tech.grid_ys:
+                tech.grid_ys.append(y)
+        tech.grid_ys.sort()
 
         # S/D contacts are drawn here, so lclayout routes from li1 only
         for layer in (l_ndiffusion, l_pdiffusion):
             for shape in self.shapes[layer].each():
                 shape.delete_property('net')
 
+        # one contact column per diffusion, over the narrower device where two share it
         spots = {}
         for transistor, shape in self._transistor_layouts.items():
             active = shape._active_box
-            centre = active.center().x
-            half = tech.unit_cell_width // 2
-            for x, net in ((centre - half, transistor.source_net), (centre + half, transistor.drain_net)):
-                spots[(shape.l_diffusion, x)] = (net, active.bottom, active.top)
+            centre = shape._gate_path.bbox().center().x
+            for side, net in ((-1, transistor.source_net), (1, transistor.drain_net)):
+                reach = tech.break_contact if (transistor, side) in inward else tech.unit_cell_width // 2
+                x = centre + side * reach
+                if (shape.l_diffusion, x) in spots:
+                    _, bottom, top = spots[(shape.l_diffusion, x)]
+                    spots[(shape.l_diffusion, x)] = (net, max(bottom, active.bottom), min(top, active.top))
+                else:
+                    spots[(shape.l_diffusion, x)] = (net, active.bottom, active.top)
         gates = {transistor.gate_net for transistor in self._transistors_abstract}
         supplies = {self.GND_NET, self.SUPPLY_VOLTAGE_NET}
         places = Counter(net for net, _, _ in spots.values())
@@ -227,6 +433,47 @@ class CellLayout(LcLayout):
             if net not in contacted:
                 continue
             self._draw_contacts(layer, x, bottom, top, net)
+
+    def _fit_diffusions(self):
+        """Trim diffusions at a one-column break and at a width step.
+
+        Two diffusions one empty column apart are 0.19 um apart where difftap.3
+        asks 0.27 um, so each side facing the break moves its contacts inwards
+        and ends 0.04 um past them. Where a wider device shares a diffusion with
+        a narrower one, the wider diffusion steps back to 0.075 um from the
+        narrower gate (poly.4).
+        """
+        tech = self.tech
+        shapes = {shape.location: shape for shape in self._transistor_layouts.values()}
+        pitch = tech.unit_cell_width
+        gate = tech.gate_length
+        inward = set()
+        for (column, row), shape in shapes.items():
+            active = shape._active_box
+            centre = shape._gate_path.bbox().center().x
+            left, right = active.left, active.right
+            for side in (-1, 1):
+                neighbour = shapes.get((column + side, row))
+                beyond = shapes.get((column + 2 * side, row))
+                if neighbour is None and beyond is not None:
+                    edge = centre + side * tech.break_reach
+                    inward.add((shape.abstract_transistor, side))
+                elif neighbour is not None and neighbour.abstract_transistor.channel_width < shape.abstract_transistor.channel_width:
+                    edge = centre + side * (pitch - gate // 2 - tech.min_spacing[(l_poly, shape.l_diffusion)])
+                else:
+                    continue
+                if side < 0:
+                    left = edge
+                else:
+                    right = edge
+            if (left, right) == (active.left, active.right):
+                continue
+            bottom, top = active.bottom, active.top
+            split = centre - gate // 2
+            shape._active_box = db.Box(left, bottom, right, top)
+            shape._source_box = db.Box(left, bottom, split, top)
+            shape._drain_box = db.Box(split, bottom, right, top)
+        return inward
 
     def _draw_contacts(self, layer, x, bottom, top, net):
         tech = self.tech
@@ -256,6 +503,15 @@ class CellLayout(LcLayout):
         self.shapes[l_metal1].insert(db.Box(x - size // 2, strip_low, x + size // 2, strip_high)).set_property('net', net)
         self.contact_columns.append((layer, x, net, len(rows)))
 
+    def _05_draw_cell_template(self):
+        super()._05_draw_cell_template()
+
+        # Widen the frame by one grid step so that the router's grid reaches
+        # the right side as it reaches the left. Both outer columns lie inside
+        # the finished cell, whose width finish rounds up from the diffusion.
+        self.shapes[l_abutment_box].insert(db.Box(0, 0, self._cell_width + self.tech.routing_grid_pitch_x,
+                                                  self._cell_height))
+
     def _06_route(self):
         self.router.shapes = self.shapes
         try:
@@ -266,14 +522,18 @@ class CellLayout(LcLayout):
         if not routed:
             return False
 
-        # directional pads of li.5 and licon.8a, as the router assumed
-        half = self.tech.via_size[l_poly_contact] // 2
+        # poly gaps of one net that the router closed
+        for net, box in self.router.fills:
+            self.shapes[l_poly].insert(box).set_property('net', net)
+
+        # directional pads of li.5, licon.8a and met1.5, as the router assumed
         for net, tree in self._routing_trees.items():
             for node in tree.nodes:
-                if node[0] != l_poly_contact:
+                if node[0] not in self.tech.via_pads:
                     continue
                 x, y = node[1]
-                for pad_layer, (extra_x, extra_y) in self.tech.poly_contact_pads.items():
+                half = self.tech.via_size[node[0]] // 2
+                for pad_layer, (extra_x, extra_y) in self.tech.via_pads[node[0]].items():
                     pad = _box(x, y, half + extra_x, half + extra_y)
                     self.shapes[pad_layer].insert(pad).set_property('net', net)
         return True
@@ -294,10 +554,39 @@ def transistor_rows(cell_layout):
     return rows
 
 
+class IterationCount(logging.Handler):
+    """PathFinder iterations of each routing round, as lclayout logs them."""
+
+    def __init__(self):
+        super().__init__(logging.INFO)
+        self.rounds = []
+
+    def emit(self, record):
+        if record.msg.startswith('Global routing done in'):
+            self.rounds.append(record.args[0] + 1)
+
+
+def check_view(netlist, name):
+    """lclayout asserts on a file that holds other subcircuits, so refuse it first."""
+    try:
+        with open(netlist) as handle:
+            found = [line.split()[1] for line in handle if line.lower().startswith('.subckt') and len(line.split()) > 1]
+    except OSError as error:
+        raise PlaceError(f'{name}: cannot read {netlist}: {error.strerror}') from error
+    if found != [name]:
+        raise PlaceError(f'{name}: the netlist must hold this one subcircuit, and it holds {", ".join(found) or "none"}')
+
+
 def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS):
     tech = templates.fresh(templates.load(template_path))
-    os.makedirs(out_dir, exist_ok=True)
     name = f'{tech.library}__{cell}'
+    check_view(netlist, name)
+    os.makedirs(out_dir, exist_ok=True)
+    started = time.monotonic()
+    counter = IterationCount()
+    pathfinder = logging.getLogger('lclayout.graphrouter.pathfinder')
+    pathfinder.setLevel(logging.INFO)
+    pathfinder.addHandler(counter)
 
     layout = db.Layout()
     router = ExactRouter(tech, iterations)
@@ -311,6 +600,8 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS):
         raise
     except Exception as error:
         raise PlaceError(f'{name}: lclayout failed: {router.failure or error}') from error
+    finally:
+        pathfinder.removeHandler(counter)
 
     # lclayout's own LVS of the drawing
     reference = lvs.read_netlist_mos4_to_mos3(netlist)
@@ -328,6 +619,8 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS):
         'cell': name,
         'rows': transistor_rows(cell_layout),
         'columns': cell_layout._abstract_cell.width,
+        'iterations': counter.rounds,
+        'seconds': round(time.monotonic() - started, 1),
         'contacts': [{'x': x, 'net': net, 'licons': count, 'row': 'n' if layer == l_ndiffusion else 'p'}
                      for layer, x, net, count in cell_layout.contact_columns],
     }
@@ -345,6 +638,13 @@ def main(argv=None):
     parser.add_argument('out_dir')
     args = parser.parse_args(argv)
 
+    # refuse a bad template before anything is written
+    try:
+        templates.load(args.template)
+    except templates.TemplateError as error:
+        print(f'icor.place: {error}', file=sys.stderr)
+        return 1
+
     os.makedirs(args.out_dir, exist_ok=True)
     logging.basicConfig(filename=os.path.join(args.out_dir, 'lclayout.log'), filemode='w', level=logging.INFO,
                         format='%(module)s %(levelname)s: %(message)s')
@@ -355,7 +655,8 @@ def main(argv=None):
         print(f'icor.place: {error}', file=sys.stderr)
         return 1
     rows = ' / '.join(f'{row}: {"-".join(nets)}' for row, nets in sorted(summary['rows'].items()))
-    print(f'icor.place: {summary["cell"]}: routed, {summary["columns"]} columns ({rows})')
+    print(f'icor.place: {summary["cell"]}: routed, {summary["columns"]} columns ({rows}), '
+          f'PathFinder iterations {"+".join(map(str, summary["iterations"]))}, {summary["seconds"]} s')
     return 0
 
 

@@ -12,13 +12,15 @@ gate_extension = 130
 minimum_gate_width_nfet = 420
 minimum_gate_width_pfet = 420
 
-# spacing (poly.2, poly.4, licon.2, licon.11, licon.14, li.3, nwell.2a, difftap.3)
+# Spacing (poly.2, poly.4, licon.2, licon.11, licon.14, li.3, ct.2, met1.2,
+# nwell.2a, difftap.3). A poly contact keeps 0.235 um from p diffusion, the
+# licon.9 + psdm.5a that Magic checks, where the kit's KLayout deck asks 0.19.
 min_spacing = {
     (l_ndiffusion, l_ndiffusion): 270,
     (l_pdiffusion, l_ndiffusion): 270,
     (l_pdiffusion, l_pdiffusion): 270,
     (l_ndiffusion, l_poly_contact): 190,
-    (l_pdiffusion, l_poly_contact): 190,
+    (l_pdiffusion, l_poly_contact): 235,
     (l_nwell, l_nwell): 1270,
     (l_nwell, l_pwell): 0,
     (l_pwell, l_pwell): 1270,
@@ -34,12 +36,14 @@ min_spacing = {
     (l_poly_contact, l_ndiff_contact): 170,
     (l_poly_contact, l_poly_contact): 170,
     (l_metal1, l_metal1): 170,
+    (l_via1, l_via1): 190,
+    (l_metal2, l_metal2): 140,
 }
 
-# widths; lclayout's metal1 is li1 and its metal2 is met1
-wire_width = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170}
+# widths; lclayout's metal1 is li1, its via1 is mcon and its metal2 is met1
+wire_width = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170, l_metal2: 140}
 wire_width_horizontal = dict(wire_width)
-minimum_width = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170}
+minimum_width = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170, l_metal2: 140}
 minimum_pin_width = 170
 via_size = {l_poly_contact: 170, l_ndiff_contact: 170, l_pdiff_contact: 170, l_via1: 170}
 
@@ -53,34 +57,52 @@ minimum_enclosure = {
     (l_metal1, l_pdiff_contact): 0,
     (l_metal1, l_poly_contact): 0,
     (l_metal1, l_via1): 0,
+    (l_metal2, l_via1): 30,
     (l_nplus, l_ndiff_contact): 120,
     (l_pplus, l_pdiff_contact): 120,
 }
 
-# extra enclosure of a poly contact in x and y: poly (licon.8a), li1 (li.5)
-poly_contact_pads = {l_poly: (50, 80), l_metal1: (0, 80)}
+# Extra enclosure in x and y of a poly contact (poly licon.8a, li1 li.5) and of
+# an mcon (met1.5). The met1 pads are always long in x, as the kit's L1M1_PR is,
+# so two pads on neighbouring met1 tracks keep exactly the 0.14 um of met1.2.
+# Both li1 pads are 0.17 x 0.33 um, the least area of li.6, because a pin or a
+# via stack may have no other li1.
+via_pads = {
+    l_poly_contact: {l_poly: (50, 80), l_metal1: (0, 80)},
+    l_via1: {l_metal2: (60, 30), l_metal1: (0, 80)},
+}
 diff_contact_pitch = 340
+
+# Contacts and diffusion end on each side of a one-column break: licons 0.215 um
+# from the gate centre (licon.11) and diffusion 0.04 um past them (licon.5a),
+# which leaves the 0.27 um of difftap.3 between the two sides at 0.48 um pitch.
+break_contact = 215
+break_reach = 340
 diff_contact_enclosure = 60
 li1_contact_extension = 80
 
-minimum_notch = {l_ndiffusion: 150, l_pdiffusion: 150, l_poly: 150, l_metal1: 170}
+# lclayout fills notches below these widths without looking at other layers.
+# On poly it grew poly towards diffusion and left off-grid vertices, so poly
+# is left out and the router closes poly gaps of one net itself.
+minimum_notch = {l_ndiffusion: 150, l_pdiffusion: 150, l_metal1: 170, l_metal2: 140}
 min_area = {l_metal1: 56100}
 connectable_layers = {l_nwell, l_pwell}
 
-# router costs
+# Router costs. met1 costs twice li1 and an mcon two li1 grid steps, so short
+# hops stay on li1 and the block router keeps most met1 tracks.
 orientation_change_penalty = 100
-weights_horizontal = {l_poly: 5000, l_metal1: 100}
+weights_horizontal = {l_poly: 5000, l_metal1: 100, l_metal2: 200}
 weights_vertical = {l_poly: 5000, l_metal1: 100}
 via_weights = {
     (l_metal1, l_ndiffusion): 500,
     (l_metal1, l_pdiffusion): 500,
     (l_metal1, l_poly): 500,
-    (l_metal1, l_metal2): 500,
+    (l_metal1, l_metal2): 24000,
     (l_metal1, l_nplus): 500,
     (l_metal1, l_pplus): 500,
 }
 multi_via = {}
-routing_layers = {l_poly: 'hv', l_metal1: 'hv'}
+routing_layers = {l_poly: 'hv', l_metal1: 'hv', l_metal2: 'h'}
 power_layer = [l_metal1]
 pin_layer = l_metal1
 power_rail_width = 170
@@ -110,4 +132,11 @@ tap_contact_enclosure = 120
 body_pin = 170
 
 # half spacings that finish keeps inside the cell side
-edge_margins = {'diff': 135, 'tap': 135, 'poly': 105, 'licon': 85, 'li1': 85, 'npc': 135}
+edge_margins = {'diff': 135, 'tap': 135, 'poly': 105, 'licon': 85, 'li1': 85, 'npc': 135, 'mcon': 95, 'met1': 70}
+
+# Pin landings: the kit's L1M1_PR via (cut and met1 pad) that the block router
+# drops on a pin, the met1 clearance it needs, and how far along its track in x
+# other nets keep their met1 from a pin.
+landing_via = {'cut': 170, 'met1': (290, 230)}
+landing_clearance = 140
+pin_keepout = 400

@@ -7,7 +7,7 @@ import sys
 REQUIRED = (
     'kit', 'library', 'site', 'unit_cell_width', 'unit_cell_height', 'routing_grid_pitch_x',
     'routing_grid_pitch_y', 'grid_offset_x', 'grid_offset_y', 'grid_ys', 'transistor_offset_y',
-    'pin_track', 'widths', 'sizing_band', 'edge_margins', 'nwell_y', 'nwell_overhang', 'implant_y', 'lvtn_y',
+    'pin_track', 'met1_track', 'widths', 'min_channel', 'sizing_band', 'edge_margins', 'nwell_y', 'nwell_overhang', 'implant_y', 'lvtn_y',
     'rails', 'tap',
 )
 
@@ -45,6 +45,24 @@ def fresh(tech):
     tech.grid_ys = list(tech.base_grid_ys)
     tech.min_spacing = copy.copy(tech.min_spacing)
     return tech
+
+
+def met1_tracks(tech):
+    """y of each met1 track whose via pad keeps its spacing from both rails."""
+    pitch, offset = tech.met1_track
+    pad = tech.landing_via['met1'][1] // 2
+    low = tech.rails['met1'] // 2 + tech.min_spacing[('metal2', 'metal2')] + pad
+    high = tech.unit_cell_height - low
+    return [y for y in range(offset, tech.unit_cell_height, pitch) if low <= y <= high]
+
+
+def channel(tech, tree, load):
+    """Space in nm between the n and p diffusions of one-finger devices of these widths."""
+    return tech.unit_cell_height - 2 * tech.transistor_offset_y - tree - load
+
+
+def channel_allows(tech, tree, load):
+    return channel(tech, tree, load) >= tech.min_channel
 
 
 def check_width(tech, width_um, name='device'):

@@ -12,14 +12,14 @@ transistor_offset_y = 235
 
 # routing grid, in lclayout's coordinates
 routing_grid_pitch_x = 120
-grid_offset_x = 120
+grid_offset_x = 0
 routing_grid_pitch_y = 185
 grid_offset_y = 0
 grid_ys = list(range(0, unit_cell_height + 1, routing_grid_pitch_y))
 
-# pin tracks of the finished cell (pitch, offset) and the met1 pitch above them
+# pin tracks of the finished cell and met1 tracks of the row (pitch, offset)
 pin_track = (480, 240)
-met1_pitch = 370
+met1_track = (370, 185)
 
 # device widths (nm)
 widths = {
@@ -31,6 +31,10 @@ widths = {
 }
 sizing_band = 0.05
 
+# Least space between the n and p diffusions in which dvnand2_1 routes with
+# met1 in use (make channel). The sizing grid skips pairs that leave less.
+min_channel = 1270
+
 # wells and implants, the same y in every cell
 nwell_y = 1595
 nwell_overhang = 190
@@ -41,4 +45,8 @@ lvtn_y = 1595
 rails = {'met1': 480, 'li1': power_rail_width, 'mcon_pitch': 480, 'mcon_offset': 240}
 
 # well and substrate ties of the tap cell: y spans of the two tap diffusions
-tap = {'width': 170, 'ptap': (300, 1090), 'ntap': (2100, 3030)}
+tap = {'width': 170, 'ptap': (505, 1090), 'ntap': (2100, 2825)}
+
+# The tap carries the logic implant this far from each rail, so each tie
+# stays this far plus implant_enclosure from its rail.
+tap_rail_implant = 380

@@ -1,9 +1,12 @@
 # Finishing: margins at the cell sides, shift and width
+import types
+
+import gdstk
 import klayout.db as db
 import pytest
 
 from conftest import built
-from icor import finish
+from icor import draw, finish
 
 
 def diffusion(left, right):
@@ -40,18 +43,51 @@ def test_lclayout_margin_is_shifted_onto_the_pin_tracks(target):
     finish.check_margins(moved, target, width, target.unit_cell_height)
 
 
-def test_close_npc_shapes_are_bridged(target):
-    # two poly contacts on neighbouring gates, 0.48 um apart, and one diagonal to them
+def gate_contacts(spots):
     poly = db.Region()
     licon = db.Region()
-    for x, y in ((480, 1200), (960, 1200), (1440, 1480)):
+    for x, y in spots:
         poly.insert(db.Box(x - 135, y - 165, x + 135, y + 165))
         licon.insert(db.Box(x - 85, y - 85, x + 85, y + 85))
+    return poly, licon
+
+
+def test_close_npc_shapes_are_bridged(target):
+    # a row of three contacts on neighbouring gates, a column of two a track apart,
+    # and a contact that meets the row only near a corner
+    poly, licon = gate_contacts([(480, 1200), (960, 1200), (1440, 1200), (2400, 1200), (2400, 1570), (1920, 1570)])
     npc = finish.npc_of(poly, licon, target)
     print(f'npc: {npc.count()} shapes')
-    assert npc.space_check(target.npc['space']).is_empty()
-    assert npc.width_check(target.npc['space']).is_empty()
+    assert npc.count() == 1
     assert (licon & poly - npc).is_empty()
+
+
+def test_npc_of_a_partly_covered_licon_fails(target):
+    poly, licon = gate_contacts([(480, 1200)])
+    licon.insert(db.Box(1000, 1115, 1170, 1285))
+    poly.insert(db.Box(1150, 1000, 1300, 1400))
+    print('a licon with only 0.02 um of it on poly')
+    with pytest.raises(finish.FinishError, match='width or spacing faults'):
+        finish.npc_of(poly, licon, target)
+
+
+@pytest.mark.parametrize('dx, dy, awkward', [
+    (480, 0, False), (0, 370, False), (480, 740, False), (120, 185, False), (640, 100, False), (480, 100, False),
+    (480, 185, True), (185, 480, True), (480, 370, True), (360, 185, True), (480, 101, True), (-480, -185, True),
+])
+def test_npc_squares_that_a_closing_cannot_join(target, dx, dy, awkward):
+    # npc squares are 0.37 um; they keep 0.27 um apart or join with a 0.27 um neck
+    print(f'gate contacts {dx}, {dy} nm apart')
+    assert finish.npc_awkward(target, dx, dy) == awkward
+
+
+def test_npc_over_a_diffusion_licon_fails(target):
+    # the box over two contacts that meet near a corner covers a diffusion licon
+    poly, licon = gate_contacts([(480, 1200), (960, 1570)])
+    licon.insert(db.Box(395, 1500, 565, 1670))
+    print('a diffusion licon beside the bridge of two gate contacts')
+    with pytest.raises(finish.FinishError, match='covers a diffusion licon'):
+        finish.npc_of(poly, licon, target)
 
 
 @pytest.mark.parametrize('tall', [True, False])
@@ -76,3 +112,29 @@ def test_missing_raw_drawing_fails(target, tmp_path):
     with pytest.raises(Exception):
         finish.finish(target, str(tmp_path / 'absent.gds'), str(tmp_path / 'out.gds'), 'icor_hs__tap_1',
                       ['VGND', 'VPWR'])
+
+
+def tap_template(target, ptap, ntap):
+    tech = types.ModuleType('tap_template')
+    tech.__dict__.update(target.__dict__)
+    tech.tap = dict(target.tap, ptap=ptap, ntap=ntap)
+    return tech
+
+
+# The tap keeps 0.38 um of logic implant at each rail and 0.125 um of its own around each tie.
+@pytest.mark.parametrize('ptap, ntap, fails', [
+    ((505, 1090), (2100, 2825), False),
+    ((504, 1090), (2100, 2825), True),
+    ((505, 1090), (2100, 2826), True),
+])
+def test_tap_ties_keep_the_rail_implant(target, tmp_path, ptap, ntap, fails):
+    tech = tap_template(target, ptap, ntap)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(draw.tap(tech, 'icor_hs__tap_1'))
+    library.write_gds(str(tmp_path / 'raw.gds'))
+    print(f'p-tap {ptap} nm, n-tap {ntap} nm')
+    if fails:
+        with pytest.raises(finish.FinishError, match='closer than 505 nm to its rail'):
+            finish.finish(tech, str(tmp_path / 'raw.gds'), str(tmp_path / 'tap.gds'), 'icor_hs__tap_1', ['VGND', 'VPWR'])
+    else:
+        finish.finish(tech, str(tmp_path / 'raw.gds'), str(tmp_path / 'tap.gds'), 'icor_hs__tap_1', ['VGND', 'VPWR'])

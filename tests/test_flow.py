@@ -4,7 +4,7 @@ import os
 import pytest
 
 from conftest import ROOT, built
-from icor import abstract, draw, netlist, place
+from icor import abstract, draw, finish, netlist, place
 
 
 def test_contact_column_limits(target):
@@ -42,3 +42,20 @@ def test_port_classes():
     assert classes['Y'] == ('output', 'signal')
     assert classes['VPB'] == ('inout', 'power')
     assert classes['VGND'] == ('inout', 'ground')
+
+
+def test_view_with_two_subcircuits_fails_naming_the_cell(tmp_path):
+    print('placing inv_1 from a view that holds a second subcircuit')
+    with pytest.raises(place.PlaceError, match='icor_hs__inv_1: the netlist must hold this one subcircuit'):
+        place.place(os.path.join(ROOT, 'templates', 'hs333.py'), 'inv_1',
+                    os.path.join(ROOT, 'tests', 'cases', 'two_subckts.sp'), str(tmp_path))
+
+
+@pytest.mark.parametrize('raw, status', [('tap_1/raw.gds', 0), ('tap_1/absent.gds', 1)])
+def test_finish_command_returns_its_status(tmp_path, raw, status):
+    print(f'finishing {raw}')
+    arguments = ['--template', os.path.join(ROOT, 'templates', 'hs333.py'), '--cell', 'icor_hs__tap_1',
+                 '--schematic', built('spice/icor_hs__tap_1.spice'),
+                 os.path.join(os.path.dirname(built('tap_1/raw.gds')), os.path.basename(raw)),
+                 str(tmp_path / 'tap_1.gds')]
+    assert finish.main(arguments) == status

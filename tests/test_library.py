@@ -7,8 +7,9 @@ import klayout.db as db
 import pytest
 
 from conftest import BUILD, ROOT, built
+from icor import template
 
-CELLS = ['dvnand2_1', 'tap_1']
+CELLS = ['dvnand2_1', 'inv_1', 'inv_4', 'buf_2', 's2d_1', 'd2s_2', 'conb_1', 'tap_1']
 
 
 def load(cell):
@@ -55,6 +56,15 @@ def test_signal_pins_lie_on_the_tracks(target, cell):
 
 
 @pytest.mark.parametrize('cell', CELLS)
+def test_signal_pins_lie_on_met1_tracks(target, cell):
+    layout, top = load(cell)
+    tracks = template.met1_tracks(target)
+    for shape in top.shapes(layout.layer(*target.gds['li1_label'])).each():
+        print(f'{cell}: pin {shape.text.string} at y={shape.text.y}')
+        assert shape.text.y in tracks
+
+
+@pytest.mark.parametrize('cell', CELLS)
 def test_committed_abstract_is_whole_sites(target, cell):
     with open(os.path.join(ROOT, 'lef', f'icor_hs__{cell}.lef')) as handle:
         text = handle.read()
@@ -64,3 +74,31 @@ def test_committed_abstract_is_whole_sites(target, cell):
     assert f'SITE {target.site["name"]} ;' in text
     assert abs(sites - round(sites)) < 1e-9
     assert height == target.site['height'] / 1000
+
+
+def test_taps_diagonal_across_both_rails_keep_the_implant_rules(target):
+    # rows of sites: each tap of a row sits one site right of a tap in the row below
+    rows = [['inv_1', 'tap_1', 'inv_1', 'tap_1', 'buf_2'],
+            ['tap_1', 'inv_1', 'tap_1', 'inv_1', 'buf_2'],
+            ['inv_1', 'tap_1', 'inv_1', 'tap_1', 'buf_2']]
+    layout = db.Layout()
+    for cell in {name for row in rows for name in row}:
+        layout.read(built(f'gds/icor_hs__{cell}.gds'))
+    top = layout.create_cell('array')
+    height = target.unit_cell_height
+    for index, row in enumerate(rows):
+        x = 0
+        for name in row:
+            cell = layout.cell(f'icor_hs__{name}')
+            flipped = index % 2 == 1
+            trans = db.Trans(db.Trans.M0, x, (index + 1) * height) if flipped else db.Trans(x, index * height)
+            top.insert(db.CellInstArray(cell.cell_index(), trans))
+            x += cell.bbox_per_layer(layout.layer(*target.gds['boundary'])).width()
+        print(f'row {index}{" flipped" if index % 2 else ""}: {" ".join(row)}, {x} nm')
+
+    # nsdm.1/2, psdm.1/2 and lvtn.1a/2 are all 0.38 um
+    for name in ('nsdm', 'psdm', 'lvtn'):
+        implant = region(layout, top, target.gds[name])
+        faults = implant.width_check(380).count() + implant.space_check(380).count()
+        print(f'{name}: {faults} width or spacing faults')
+        assert faults == 0

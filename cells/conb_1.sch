@@ -1,0 +1,50 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Tie cell: HI = 1, LO = 0} 40 -760 0 0 0.3 0.3 {}
+C {devices/iopin.sym} 60 -700 0 0 {name=p1 lab=VGND sim_pinnumber=1}
+C {devices/iopin.sym} 60 -670 0 0 {name=p2 lab=VNB sim_pinnumber=2}
+C {devices/iopin.sym} 60 -640 0 0 {name=p3 lab=VPB sim_pinnumber=3}
+C {devices/iopin.sym} 60 -610 0 0 {name=p4 lab=VPWR sim_pinnumber=4}
+C {devices/opin.sym} 60 -580 0 0 {name=p5 lab=HI sim_pinnumber=5}
+C {devices/opin.sym} 60 -550 0 0 {name=p6 lab=LO sim_pinnumber=6}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MPHI
+L=0.15
+W=1.02
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -470 0 1 {name=p20 lab=HI}
+C {devices/lab_pin.sym} 280 -500 0 0 {name=p21 lab=LO}
+C {devices/lab_pin.sym} 320 -530 0 1 {name=p22 lab=VPWR}
+C {devices/lab_pin.sym} 320 -500 0 1 {name=p23 lab=VPB}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 0 {name=MNLO
+L=0.15
+W=0.72
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -330 0 1 {name=p24 lab=LO}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=p25 lab=HI}
+C {devices/lab_pin.sym} 320 -270 0 1 {name=p26 lab=VGND}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=p27 lab=VNB}

@@ -1,0 +1,110 @@
+# Channel measurement over the width grid
+import argparse
+import csv
+import itertools
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+from icor import template as templates
+
+
+class ChannelError(Exception):
+    pass
+
+
+def point_name(tree, fingers, load):
+    return f't{fingers}x{tree // 10:03d}_l{load // 10:03d}'
+
+
+def grid_view(view, tree, fingers, load, title):
+    """An lclayout view with every NMOS at the tree width in fingers and every PMOS at the load width."""
+    lines = [f'* {title}']
+    for line in view.splitlines():
+        words = line.split()
+        if not words or words[0].startswith('*'):
+            continue
+        if len(words) < 6 or not words[0].upper().startswith('M'):
+            lines.append(line)
+            continue
+        model = words[5].upper()
+        if model not in ('NMOS', 'PMOS'):
+            raise ChannelError(f'{words[0]}: model {words[5]} is neither NMOS nor PMOS')
+        if not re.search(r'\bW=\S+', line):
+            raise ChannelError(f'{words[0]}: no width')
+        width = tree if model == 'NMOS' else load
+        sized = re.sub(r'\bW=\S+', f'W={width / 1000:g}u', line)
+        if model == 'PMOS' or fingers == 1:
+            lines.append(sized)
+        else:
+            lines += [sized.replace(words[0], f'{words[0]}{finger}', 1) for finger in range(1, fingers + 1)]
+    return '\n'.join(lines) + '\n'
+
+
+def route_point(template, cell, view, folder):
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, 'lclayout.sp')
+    with open(path, 'w') as handle:
+        handle.write(view)
+    started = time.monotonic()
+    result = subprocess.run([sys.executable, '-m', 'icor.place', '--template', template, '--cell', cell, path, folder],
+                            capture_output=True, text=True, env=dict(os.environ, PYTHONHASHSEED='0'))
+    seconds = time.monotonic() - started
+    said = (result.stdout + result.stderr).strip().splitlines()
+    return result.returncode == 0, said[-1] if said else '', seconds
+
+
+def measure(template_path, cell, view_path, out_dir, jobs):
+    tech = templates.load(template_path)
+    with open(view_path) as handle:
+        view = handle.read()
+    widths = tech.widths
+    points = list(itertools.product(widths['tree'], widths['tree_fingers'], widths['load']))
+
+    def run(point):
+        tree, fingers, load = point
+        name = point_name(tree, fingers, load)
+        text = grid_view(view, tree, fingers, load, f'{cell} at {name}, written by icor.channel')
+        routed, said, seconds = route_point(template_path, cell, text, os.path.join(out_dir, name))
+        print(f'icor.channel: {name}: {"routed" if routed else "failed"} in {seconds:.1f} s')
+        return {'point': name, 'tree_nm': tree, 'fingers': fingers, 'load_nm': load,
+                'channel_nm': templates.channel(tech, tree, load), 'routed': int(routed),
+                'seconds': f'{seconds:.1f}', 'icor.place': said.replace('icor.place: ', '')}
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        rows = list(pool.map(run, points))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog='icor.channel')
+    parser.add_argument('--template', required=True)
+    parser.add_argument('--cell', required=True)
+    parser.add_argument('--jobs', type=int, default=1)
+    parser.add_argument('view', help='lclayout view of the cell')
+    parser.add_argument('out_dir')
+    parser.add_argument('report')
+    args = parser.parse_args(argv)
+    try:
+        rows = measure(args.template, args.cell, args.view, args.out_dir, args.jobs)
+    except (ChannelError, templates.TemplateError, OSError) as error:
+        print(f'icor.channel: {error}', file=sys.stderr)
+        return 1
+
+    with open(args.report, 'w', newline='') as handle:
+        handle.write(f'# {args.cell} over the width grid of {args.template}, written by icor.channel\n')
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    routed = [row['channel_nm'] for row in rows if row['routed']]
+    failed = [row['channel_nm'] for row in rows if not row['routed']]
+    print(f'icor.channel: {len(routed)} of {len(rows)} points routed; least channel routed '
+          f'{min(routed) if routed else "none"} nm, widest channel that failed {max(failed) if failed else "none"} nm')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,13 @@
+* icor_hs__dvnand2_1 at t2x072_l102, written by icor.channel
+.subckt icor_hs__dvnand2_1 A AB B BB VGND VPWR Y YB
+MMPY Y YB VPWR VPWR PMOS L=0.15u W=1.02u
+MMPYB YB Y VPWR VPWR PMOS L=0.15u W=1.02u
+MMNA1 Y A m VGND NMOS L=0.15u W=0.72u
+MMNA2 Y A m VGND NMOS L=0.15u W=0.72u
+MMNB1 m B VGND VGND NMOS L=0.15u W=0.72u
+MMNB2 m B VGND VGND NMOS L=0.15u W=0.72u
+MMNAB1 YB AB VGND VGND NMOS L=0.15u W=0.72u
+MMNAB2 YB AB VGND VGND NMOS L=0.15u W=0.72u
+MMNBB1 YB BB VGND VGND NMOS L=0.15u W=0.72u
+MMNBB2 YB BB VGND VGND NMOS L=0.15u W=0.72u
+.ends

@@ -1,0 +1,70 @@
+# The channel rule and the widest points of the width grid
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from icor import channel, place, template
+
+CASES = os.path.join(ROOT, 'tests', 'cases')
+
+
+@pytest.mark.parametrize('tree, load, allowed', [
+    (720, 870, True), (570, 1020, True), (870, 720, True),
+    (720, 1020, False), (1020, 720, False), (725, 870, False),
+])
+def test_channel_rule_at_its_limit(target, tree, load, allowed):
+    gap = template.channel(target, tree, load)
+    print(f'tree {tree} nm, load {load} nm: channel {gap} nm against {target.min_channel} nm')
+    assert template.channel_allows(target, tree, load) == allowed
+
+
+@pytest.mark.parametrize('point', ['t1x072_l102', 't2x072_l102'])
+def test_widest_points_fail_to_route_as_the_rule_says(target, tmp_path, point):
+    print(f'placing dvnand2_1 at {point} with icor.place')
+    result = subprocess.run([sys.executable, '-m', 'icor.place', '--template', 'templates/hs333.py',
+                             '--cell', 'dvnand2_1', os.path.join(CASES, f'dvnand2_1_{point}.sp'), str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PYTHONHASHSEED='0'))
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert 'no route within 100 PathFinder iterations' in result.stderr
+    assert not template.channel_allows(target, 720, 1020)
+
+
+def test_point_at_the_rule_routes(target, tmp_path):
+    print('placing dvnand2_1 with 0.72 um trees and 0.87 um loads, a 1.27 um channel')
+    summary = place.place(os.path.join(ROOT, 'templates', 'hs333.py'), 'dvnand2_1',
+                          os.path.join(CASES, 'dvnand2_1_t1x072_l087.sp'), str(tmp_path))
+    print(f'PathFinder iterations {summary["iterations"]}, {summary["seconds"]} s')
+    assert template.channel_allows(target, 720, 870)
+
+
+def test_grid_view_doubles_the_tree_devices():
+    with open(os.path.join(CASES, 'dvnand2_1_t1x072_l102.sp')) as handle:
+        view = channel.grid_view(handle.read(), 570, 2, 870, 'two fingers')
+    devices = [line.split() for line in view.splitlines() if line.startswith('M')]
+    print('\n'.join(' '.join(device) for device in devices))
+    assert sorted(device[0] for device in devices if device[5] == 'NMOS') == \
+        ['MMNA1', 'MMNA2', 'MMNAB1', 'MMNAB2', 'MMNB1', 'MMNB2', 'MMNBB1', 'MMNBB2']
+    assert {device[-1] for device in devices if device[5] == 'NMOS'} == {'W=0.57u'}
+    assert {device[-1] for device in devices if device[5] == 'PMOS'} == {'W=0.87u'}
+
+
+@pytest.mark.parametrize('line, words', [
+    ('MMN Y A VGND VGND NFET L=0.15u W=0.42u', 'neither NMOS nor PMOS'),
+    ('MMN Y A VGND VGND NMOS L=0.15u', 'no width'),
+])
+def test_grid_view_refuses_a_garbled_device(line, words):
+    print(f'grid view of: {line}')
+    with pytest.raises(channel.ChannelError, match=words):
+        channel.grid_view(f'.subckt x A Y VGND VPWR\n{line}\n.ends\n', 420, 1, 420, 'garbled')
+
+
+def test_channel_command_without_a_view_fails(tmp_path):
+    print('measuring from a view that does not exist')
+    status = channel.main(['--template', os.path.join(ROOT, 'templates', 'hs333.py'), '--cell', 'dvnand2_1',
+                           str(tmp_path / 'absent.sp'), str(tmp_path / 'out'), str(tmp_path / 'channel.csv')])
+    assert status == 1
+    assert not (tmp_path / 'channel.csv').exists()

@@ -1,0 +1,184 @@
+# Routing with met1, same-net spacing, width steps and diffusion breaks
+import os
+from collections import defaultdict
+
+import klayout.db as db
+import networkx as nx
+import pytest
+
+from conftest import ROOT, built
+from icor import place
+
+TRANSISTOR_CELLS = ['dvnand2_1', 'inv_1', 'inv_4', 'buf_2', 's2d_1', 'd2s_2', 'conb_1']
+
+
+def test_buf_2_routes(tmp_path):
+    print('placing and routing buf_2 from its lclayout view')
+    summary = place.place(os.path.join(ROOT, 'templates', 'hs333.py'), 'buf_2', built('buf_2/lclayout.sp'),
+                          str(tmp_path))
+    print(f'rows {summary["rows"]}, PathFinder iterations {summary["iterations"]}, {summary["seconds"]} s')
+    assert (tmp_path / 'raw.gds').exists()
+
+
+def router_with(target, drawn=None):
+    router = place.ExactRouter(target)
+    router.drawn = defaultdict(lambda: defaultdict(db.Region))
+    for layer, net, box in drawn or ():
+        router.drawn[layer][net].insert(box)
+    router.terminal_nodes = set()
+    return router
+
+
+def joined_contacts(first, second, y=1500):
+    """Two poly contacts of one net, joined on poly and on li1."""
+    tree = nx.Graph()
+    for x in (first, second):
+        tree.add_edge(('poly_contact', (x, y)), ('poly', (x, y)))
+        tree.add_edge(('poly_contact', (x, y)), ('metal1', (x, y)))
+    tree.add_edge(('poly', (first, y)), ('poly', (second, y)))
+    tree.add_edge(('metal1', (first, y)), ('metal1', (second, y)))
+    return tree
+
+
+@pytest.mark.parametrize('first, second', [(0, 339), (339, 0)])
+def test_same_net_licons_0169_apart_are_a_fault(target, first, second):
+    print(f'licons of net A at x = {first} and {second} nm')
+    faults = router_with(target).same_net_faults({'A': joined_contacts(first, second)})
+    print(faults)
+    assert len(faults) == 1 and faults[0][0].startswith('A poly_contact at ')
+    assert faults[0][1] == {('poly_contact', (0, 1500)), ('poly_contact', (339, 1500))}
+
+
+def test_same_net_licons_017_apart_pass(target):
+    print('licons of net A 0.34 um apart, 0.17 um between them')
+    assert router_with(target).same_net_faults({'A': joined_contacts(0, 340)}) == []
+
+
+@pytest.mark.parametrize('gap, diffusion, outcome', [
+    (210, False, 'clear'), (205, False, 'filled'), (205, True, 'fault'),
+])
+def test_poly_end_near_a_same_net_contact(target, gap, diffusion, outcome):
+    # the contact's poly pad reaches 0.165 um below its centre
+    drawn = [('poly', 'A', db.Box(-75, 0, 75, 1000))]
+    if diffusion:
+        drawn.append(('pdiffusion', None, db.Box(145, 1000, 600, 1200)))
+    tree = nx.Graph()
+    y = 1000 + gap + 165
+    tree.add_edge(('poly_contact', (0, y)), ('metal1', (0, y)))
+    router = router_with(target, drawn)
+    print(f'gate end of net A {gap} nm below a contact pad of net A, diffusion beside the gap: {diffusion}')
+    faults = router.same_net_faults({'A': tree})
+    print(faults, router.fills)
+    assert (outcome == 'fault') == bool(faults)
+    assert (outcome == 'filled') == bool(router.fills)
+    if outcome == 'fault':
+        assert faults[0][1] == {('poly_contact', (0, y))}
+
+
+def test_contact_that_is_a_terminal_is_never_a_culprit(target):
+    router = router_with(target)
+    router.terminal_nodes = {('poly_contact', (0, 1500))}
+    faults = router.same_net_faults({'A': joined_contacts(0, 339)})
+    print(faults)
+    assert faults[0][1] == {('poly_contact', (339, 1500))}
+
+
+def regions(cell):
+    layout = db.Layout()
+    layout.read(built(f'gds/icor_hs__{cell}.gds'))
+    top = layout.top_cell()
+
+    def region(name, target):
+        return db.Region(top.begin_shapes_rec(layout.layer(*target.gds[name]))).merged()
+    return region
+
+
+@pytest.mark.parametrize('cell', TRANSISTOR_CELLS)
+def test_width_steps_keep_poly4_from_the_narrower_gate(target, cell):
+    region = regions(cell)
+    diffusion, poly = region('diff', target), region('poly', target)
+    steps = 0
+    for gate in (diffusion & poly).each():
+        box = gate.bbox()
+        lower = box.top < target.nwell_y
+        # diffusion beyond the end of this gate, where only a wider neighbour can be
+        beyond = db.Box(box.left - 480, box.top + 1, box.right + 480, target.nwell_y) if lower else \
+            db.Box(box.left - 480, target.nwell_y, box.right + 480, box.bottom - 1)
+        for piece in (diffusion & db.Region(beyond)).each():
+            near = piece.bbox()
+            gap = max(near.left - box.right, box.left - near.right)
+            print(f'{cell}: gate at x = {box.center().x} nm, wider diffusion {gap} nm from it')
+            assert gap >= target.min_spacing[('poly', 'ndiffusion')]
+            steps += 1
+    if cell == 'buf_2':
+        # both stages share a diffusion in each row, 0.42 beside 0.72 um and 0.57 beside 1.02 um
+        assert steps >= 2
+
+
+@pytest.mark.parametrize('cell', TRANSISTOR_CELLS)
+def test_diffusion_breaks_keep_difftap3(target, cell):
+    diffusion = regions(cell)('diff', target)
+    print(f'{cell}: {diffusion.count()} diffusion regions')
+    assert diffusion.isolated_check(target.min_spacing[('ndiffusion', 'ndiffusion')]).is_empty()
+
+
+def poly_u(gap, net='A'):
+    """A U of poly with a notch of this width, from x = 150 nm."""
+    return [('poly', net, db.Box(0, 0, 150, 1000)), ('poly', net, db.Box(150 + gap, 0, 300 + gap, 1000)),
+            ('poly', net, db.Box(0, -150, 300 + gap, 0))]
+
+
+def one_node():
+    tree = nx.Graph()
+    tree.add_edge(('poly', (75, 1000)), ('poly', (75, 1185)))
+    return tree
+
+
+@pytest.mark.parametrize('gap, filled', [(100, True), (205, True), (210, False)])
+def test_poly_notch_of_one_net_is_filled(target, gap, filled):
+    router = router_with(target, poly_u(gap))
+    print(f'a U of net A poly with a {gap} nm notch')
+    faults = router.same_net_faults({'A': one_node()})
+    print(faults, router.fills)
+    assert faults == []
+    assert [box for _, box in router.fills] == ([db.Box(150, 0, 150 + gap, 1000)] if filled else [])
+
+
+@pytest.mark.parametrize('clearance, faulty', [(75, False), (74, True)])
+def test_poly_fill_keeps_poly4_from_diffusion(target, clearance, faulty):
+    diffusion = ('ndiffusion', None, db.Box(200, 1000 + clearance, 400, 1400))
+    router = router_with(target, poly_u(100) + [diffusion])
+    print(f'diffusion {clearance} nm above the notch')
+    faults = router.same_net_faults({'A': one_node()})
+    print(faults, router.fills)
+    assert bool(faults) == faulty
+    assert bool(router.fills) != faulty
+
+
+@pytest.mark.parametrize('clearance, faulty', [(210, False), (209, True)])
+def test_poly_fill_keeps_poly2_from_other_nets(target, clearance, faulty):
+    router = router_with(target, poly_u(100) + [('poly', 'B', db.Box(150, 1000 + clearance, 250, 1400))])
+    tree = nx.Graph()
+    tree.add_edge(('poly', (200, 1400)), ('poly', (200, 1585)))
+    print(f'poly of net B {clearance} nm above the notch')
+    faults = router.same_net_faults({'A': one_node(), 'B': tree})
+    print(faults, router.fills)
+    assert bool(faults) == faulty
+
+
+@pytest.mark.parametrize('licon_y, conflict', [(1500, True), (1750, False)])
+def test_gate_contacts_whose_npc_bridge_covers_a_licon_conflict(target, licon_y, conflict):
+    # contacts at (1000, 1000) and (1480, 1370) meet near a corner; their bridge reaches y = 1555
+    box = db.Box(915, licon_y, 1085, licon_y + 170)
+    router = router_with(target, [('ndiff_contact', 'X', box)])
+    first, second = ('poly_contact', (1000, 1000)), ('poly_contact', (1480, 1370))
+    print(f'diffusion licon from y = {licon_y} nm')
+    assert router.npc_corner(first, second) == conflict
+    assert router.npc_corner(second, first) == conflict
+    assert router.conflicting(first, second) == conflict
+
+
+def test_gate_contacts_in_a_row_never_conflict_on_npc(target):
+    router = router_with(target, [('ndiff_contact', 'X', db.Box(1155, 1300, 1325, 1470))])
+    print('contacts 0.48 um apart on one row, a diffusion licon above the gap')
+    assert not router.npc_corner(('poly_contact', (1000, 1000)), ('poly_contact', (1480, 1000)))

@@ -2,7 +2,7 @@
 
 Icor is a library of differential cascode voltage switch logic (DCVSL) standard cells for SKY130. Each cell is drawn on a 2.72 um source template that abuts sky130_fd_sc_hd, its transistor rows are read back as generalized Euler paths, and the cell is drawn again on Icor's own 3.33 um high-speed template (icor_hs). The device widths of the target cells are chosen by exhaustive enumeration on extracted netlists, after the ASAP7 library paper ("Library Design and Optimization Methodology for ASAP7 PDK", sections 2.2 and 2.3).
 
-So far the library holds the target template and two target cells, icor_hs__dvnand2_1 and icor_hs__tap_1. Every other part of the plan is listed in signoff/pending with its reason.
+So far the library holds the target template and eight target cells: the DCVSL NAND dvnand2_1, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. Every cell is drawn on the target straight from its schematic. Every other part of the plan is listed in signoff/pending with its reason.
 
 ## Building and testing
 
@@ -35,18 +35,55 @@ templates/hs333.py is an lclayout technology file with the fields that Icor read
 | SITE | icor_hs_site, 0.48 x 3.33 um, in lef/icor_hs_site.lef |
 | gate pitch | 0.48 um |
 | rails | met1 0.48 um wide and li1 0.17 um wide, both centred on the cell edge and running from side to side, with an mcon on every site centre |
-| pins | li1, on vertical tracks at 0.24 + 0.48k um from the left side; met1 pitch above them 0.37 um |
-| intra-cell routing | li1 and poly; met1 carries the rails only |
+| met1 tracks | 0.185 + 0.37k um from the bottom edge, the kit's hs routing grid; the seven from 0.555 to 2.775 um lie between the rails |
+| pins | li1, only where a pin track (0.24 + 0.48k um from the left side) crosses one of the seven met1 tracks |
+| intra-cell routing | li1 and poly in both directions, and met1 in x on the seven tracks, joined to li1 by mcon |
 | transistor rows | nfet_01v8_lvt trees 0.235 um above the bottom edge, pfet_01v8 loads 0.235 um below the top edge, L 0.15 um |
 | nwell | from y = 1.595 um to 0.19 um past the top edge, 0.19 um past each side |
 | nsdm, psdm | nsdm below y = 1.595 um, psdm above it, each from side to side |
-| lvtn | from the bottom edge to y = 1.595 um, in every cell with an nfet |
-| npc | 0.1 um around each poly contact, bridged where two come closer than 0.27 um |
-| edge margins | half of each spacing rule inside the cell side: diffusion and tap 0.135, poly 0.105, licon and li1 0.085, npc 0.135 um |
+| lvtn | from the bottom edge to y = 1.595 um, in every cell |
+| npc | 0.1 um around each poly contact; gaps under 0.27 um are closed, and two contacts that meet near a corner are bridged by the box over both |
+| edge margins | half of each spacing rule inside the cell side: diffusion and tap 0.135, poly 0.105, licon and li1 0.085, npc 0.135, mcon 0.095, met1 0.07 um |
 | widths | 0.42 um and up on a 0.15 um step; trees 0.42, 0.57 or 0.72 um in one or two fingers, loads 0.42 to 1.02 um |
+| channel | at least 1.27 um between the n and p diffusions of a swept cell (`min_channel`) |
 | taps | logic cells are tapless; icor_hs__tap_1 ties the nwell to VPWR and the substrate to VGND |
 
-icor_hs__tap_1 is one site wide. Its p-tap (0.30 to 1.09 um) sits under psdm that stops 0.38 um below the logic cells' psdm, and its n-tap (2.10 to 3.03 um) under nsdm that starts 0.38 um above their nsdm, so a tap abuts any cell in either flip.
+icor_hs__tap_1 is one site wide. Its p-tap (0.505 to 1.09 um) sits under psdm that stops 0.38 um below the logic cells' psdm, and its n-tap (2.10 to 2.825 um) under nsdm that starts 0.38 um above their nsdm, so a tap abuts any cell in either flip. Along each rail the tap keeps the logic cells' implant for 0.38 um (nsdm at VGND, psdm at VPWR), and it carries lvtn like every other cell. Without these bands, two taps placed diagonally across a shared rail touch corner to corner in nsdm, psdm and lvtn, which the kit's deck reports as width and spacing faults. icor.finish refuses a tap whose tie comes within 0.505 um (0.38 + 0.125 um) of its rail.
+
+### Met1 and pin landings
+
+Intra-cell met1 runs in x only, on the seven free tracks, as in the kit's larger cells. Every mcon gets a met1 pad 0.29 um long in x and 0.23 um high, the shape of the kit's L1M1_PR via, so pads on neighbouring tracks always keep the 0.14 um of met1.2, and an li1 pad of 0.17 x 0.33 um, so an mcon alone still meets li.6. Magic's `lef write` puts the met1 of an internal net under OBS and the met1 of a port net into its PIN.
+
+The block router reaches an li1 pin only through an L1M1 via whose cut lies inside the pin. A pin is therefore placed only where a pin track crosses a met1 track, and other nets keep their met1 off that track within 0.4 um of the pin in x. icor.finish checks every finished cell. Each signal pin must have one landing on its own pin track: a 0.17 um cut on a met1 track inside the pin's li1, whose 0.29 x 0.23 um met1 pad keeps 0.14 um from every other net's met1. A cell without one fails the build, and finish prints the tracks on which each pin lands.
+
+### Channel rule
+
+With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
+
+| channel (um) | points | routed |
+|---|---|---|
+| 1.12 | 0.72/1.02 in one finger and in two | none |
+| 1.27 | 0.57/1.02 and 0.72/0.87, each in one finger and in two | all but 0.57/1.02 in one finger |
+| 1.42 and more | the other 22 | all |
+
+A point at or above the rule that fails to route, such as 0.57/1.02 in one finger, is routed all the same and will stand in the sizing table as unroutable, with the router's reason.
+
+## Cells
+
+Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um, one finger per device. A DCVSL stage's tree and loads will be swept on the width grid; until then they take the source widths of the schematic. Output stages take fixed widths, the widest pair that routes in one finger.
+
+| cell | function | circuit | widths (um) |
+|---|---|---|---|
+| dvnand2_1 | Y = !(A & B), YB = A & B | cross-coupled pfet loads; Y tree A-B in series, YB tree AB and BB in parallel | trees 0.42, loads 0.42 |
+| s2d_1 | Y = A, YB = !A | an inverter makes AN from A; a DCVSL stage pulls YB down from A and Y down from AN | inverter 0.72 n, 1.02 p; trees 0.42, loads 0.42 |
+| d2s_2 | Y = A | a DCVSL stage restores X and XB from A and AB; an inverter of two pairs drives Y from XB | trees 0.42, loads 0.42; output 2 x (0.57 n, 1.02 p) |
+| inv_1 | Y = !A | static inverter | 0.72 n, 1.02 p |
+| inv_4 | Y = !A | four inverters in parallel | 4 x (0.72 n, 1.02 p) |
+| buf_2 | X = A | an inverter makes AN, and an inverter of two pairs drives X | input 0.42 n, 0.57 p; output 2 x (0.72 n, 1.02 p) |
+| conb_1 | HI = 1, LO = 0 | a pfet ties HI high with its gate on LO, an nfet ties LO low with its gate on HI | 0.72 n, 1.02 p |
+| tap_1 | well and substrate ties | no transistors | |
+
+d2s_2's output stage does not route at 0.72/1.02. Of the two pairs that do with 1.59 um in all, 0.57/1.02 and 0.72/0.87, it takes 0.57/1.02, the nearer to equal rise and fall.
 
 ## Layout flow
 
@@ -61,22 +98,24 @@ Each cell is built in its own folder, build/icor_hs/CELL/, and the finished view
 | finish | `icor.finish` (KLayout) | gds/icor_hs__CELL.gds |
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
 
-icor.place changes lclayout in five ways at run time:
+icor.place changes lclayout in seven ways at run time:
 
 1. Both well-tap steps do nothing, because lclayout would otherwise tie the bare nwell to VPWR inside a tapless cell.
-2. The router stops after 100 PathFinder iterations.
-3. Icor draws the source and drain contacts before routing: a column of licons at 0.34 um pitch under a 0.17 um li1 strip, on every diffusion region whose net goes anywhere else. lclayout only draws square via enclosures, and square li1 pads do not fit between gates at 0.48 um pitch.
-4. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, keeps pins on the tracks and makes a pin too dear to serve as a shortcut between two parts of a net.
-5. Each poly contact gets its directional pads after routing (poly 0.27 x 0.33 um, li1 0.17 x 0.33 um), the footprints that the wrapper assumed.
+2. The router stops after 100 PathFinder iterations, and it reroutes at most six times (see 5).
+3. Icor fits the diffusions and draws the source and drain contacts before routing: a column of licons at 0.34 um pitch under a 0.17 um li1 strip, on every diffusion region whose net goes anywhere else. lclayout only draws square via enclosures, and square li1 pads do not fit between gates at 0.48 um pitch. Where two devices of different width share a diffusion, the licons cover only the narrower device, and the wider diffusion steps back to 0.075 um from the narrower gate (poly.4). Two diffusions one empty column apart would be 0.19 um apart, so on each side of such a break the licons move to 0.215 um from the gate (licon.11) and the diffusion ends 0.04 um past them (licon.5a), which leaves the 0.27 um of difftap.3.
+4. The routing grid reaches both sides of the cell, so a one-column cell such as inv_1 has three pin tracks, and it gains a row where a gate contact first clears each diffusion height (licon.14).
+5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the seven tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1. It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again.
+6. Each poly contact and mcon gets its directional pads after routing, the footprints that the wrapper assumed.
+7. The view must hold exactly the cell's subcircuit, because lclayout only asserts on any other.
 
-After routing, lclayout's own LVS compares the drawing with the netlist, and icor.place stops on a mismatch.
+After routing, lclayout's own LVS compares the drawing with the netlist, and icor.place stops on a mismatch. It prints the PathFinder iterations of each route and its time, and place.json keeps both.
 
-icor.finish shifts the drawing right by the least multiple of 0.48 um plus 0.24 um that keeps every edge margin, which puts lclayout's pin columns on the template's tracks, and puts the right side on the next whole site. It never cuts into the drawing. It then adds the boundary and areaid.standardc, the rails and their mcons, nwell, implants, lvtn and npc, and the labels: signal pins on li1, VPWR and VGND on met1, VPB on the nwell and VNB on the substrate.
+icor.finish shifts the drawing right by the least multiple of 0.48 um plus 0.24 um that keeps every edge margin, which puts lclayout's pin columns on the template's tracks, and puts the right side on the next whole site. It never cuts into the drawing. It then adds the boundary and areaid.standardc, the rails and their mcons, nwell, implants, lvtn and npc, and the labels: signal pins on li1, VPWR and VGND on met1, VPB on the nwell and VNB on the substrate. Last, it checks that every signal pin has its landing.
 
 ## Views and sign-off
 
-`make views` copies the built abstracts and the site LEF into lef/. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF with the one just built.
+`make views` copies the built abstracts and the site LEF into lef/, and reports/channel.csv where `make channel` has written it. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF with the one just built.
 
-signoff/icor_hs.toml lists all twelve cells of the library, includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60), and states `legal = "(A ^ AB) & (B ^ BB)"` for dvnand2_1, so each input pair switches together. Its one fault, tests/faults/narrow_site.patch, writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`.
+signoff/icor_hs.toml lists twelve cells of the library, includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60), and states `legal = "(A ^ AB) & (B ^ BB)"` for dvnand2_1 and `legal = "A ^ AB"` for d2s_2, so each input pair switches together. The drive-2 cells dvnand2_2, dvxor2_2 and dvmaj3_2 are not listed yet and stand in signoff/pending. Its one fault, tests/faults/narrow_site.patch, writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`.
 
 doc/design_review.rst is the review table of the plan: each finding, its severity, its fix and the test or run that covers it.
