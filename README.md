@@ -60,6 +60,8 @@ The block router reaches an li1 pin only through an L1M1 via whose cut lies insi
 
 With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
 
+The table below is from `make channel JOBS=6` at commit 1efa9f2.
+
 | channel (um) | points | routed |
 |---|---|---|
 | 1.12 | 0.72/1.02 in one finger and in two | none |
