@@ -78,7 +78,8 @@ refinish: | $(STAMP)
 	$(PYTHON) -m icor.template site-lef $(HS_TEMPLATE) -o $(HS)/lef/icor_hs_site.lef
 
 # Route dvnand2_1 at every point of the width grid to measure the channel the
-# router needs. It takes minutes, so it is run by hand and never by CI.
+# router needs. It takes minutes, so CI never runs it; run it after a change
+# to the router or the template.
 JOBS ?= 2
 channel: $(HS)/dvnand2_1/lclayout.sp | $(STAMP)
 	@mkdir -p build/reports

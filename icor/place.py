@@ -127,15 +127,14 @@ class ExactRouter(GraphRouter):
                                  if node[0] == l_metal2 and node[1][1] not in self.tracks])
 
         # pins land where a pin track crosses a met1 track, and a pin is never a shortcut
-        landings = {}
+        landings = []
         for node in list(graph):
             if node[0] != l_metal1:
                 continue
             x, y = node[1]
             if (x - self.pin_offset) % self.pin_pitch == 0 and y in self.tracks:
-                landing = (l_metal1_pin, (x, y))
-                graph.add_edge(landing, node, weight=1)
-                landings[landing] = node
+                landings.append((l_metal1_pin, (x, y)))
+                graph.add_edge(landings[-1], node, weight=1)
         for terminals in signals.values():
             for virtual in terminals:
                 if virtual[0] != 'virtual_pin':
@@ -265,6 +264,10 @@ class ExactRouter(GraphRouter):
         self.fills = []
         faults = []
         for net, tree in trees.items():
+            others = db.Region()
+            for other, shapes in poly.items():
+                if other != net:
+                    others += shapes
 
             # Wires on one layer that do not touch, and notches that lclayout
             # leaves because they are wider than what it fills
@@ -279,10 +282,6 @@ class ExactRouter(GraphRouter):
                           if pair.distance() >= tech.minimum_notch.get(layer, 0)]
                 for pair in pairs:
                     if layer == l_poly:
-                        others = db.Region()
-                        for other, shapes in poly.items():
-                            if other != net:
-                                others += shapes
                         fill = self.poly_fill(pair, others)
                         if fill is not None:
                             self.fills.append((net, fill))
