@@ -14,7 +14,8 @@ STAMP := $(VENV)/.installed
 # target library
 HS := build/icor_hs
 HS_TEMPLATE := templates/hs333.py
-HS_ROUTED := dvnand2_1 inv_1 inv_4 buf_2 s2d_1 d2s_2 conb_1
+# longest routes first, so that make -j keeps every core busy
+HS_ROUTED := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 d2s_2 s2d_1 dvnand2_1 buf_2 inv_4 inv_1 conb_1
 HS_DRAWN := tap_1
 HS_CELLS := $(HS_ROUTED) $(HS_DRAWN)
 HS_GDS := $(HS_CELLS:%=$(HS)/gds/icor_hs__%.gds)
@@ -23,7 +24,11 @@ HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
 PLACE_SOURCES := icor/place.py icor/draw.py icor/netlist.py icor/template.py icor/sky130.py
 FINISH_SOURCES := icor/finish.py icor/template.py icor/sky130.py
 
-.PHONY: all library venv views refinish channel test clean
+# dvnand2_1 as the fallback writer draws it, from the placement of the routed cell
+DRAWN := build/icor_hs_drawn
+DRAWN_CELL := dvnand2_1
+
+.PHONY: all library drawn venv views refinish channel candidates test clean
 
 all: library
 
@@ -57,6 +62,20 @@ $(HS)/gds/icor_hs__%.gds: $(HS)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMP
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
 
+$(DRAWN)/$(DRAWN_CELL)/raw.gds: $(HS)/$(DRAWN_CELL)/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
+	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $(DRAWN_CELL) --placement $(HS)/$(DRAWN_CELL)/placement.json \
+	  --netlist $(HS)/$(DRAWN_CELL)/lclayout.sp $(@D)
+
+$(DRAWN)/gds/icor_hs__%.gds: $(DRAWN)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+
+$(DRAWN)/lef/icor_hs__%.lef: $(DRAWN)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+
+drawn: $(DRAWN)/gds/icor_hs__$(DRAWN_CELL).gds $(DRAWN)/lef/icor_hs__$(DRAWN_CELL).lef
+
 # abstracts
 $(HS)/lef/icor_hs__%.lef: $(HS)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl
 	@mkdir -p $(@D)
@@ -85,13 +104,29 @@ channel: $(HS)/dvnand2_1/lclayout.sp | $(STAMP)
 	@mkdir -p build/reports
 	$(PYTHON) -m icor.channel --template $(HS_TEMPLATE) --cell dvnand2_1 --jobs $(JOBS) $< build/channel build/reports/channel.csv
 
+# Route every placement candidate of the DCVSL cells and record each. It takes
+# about ten minutes on six cores, so CI never runs it; run it after a change to
+# the placer or the router.
+DCVSL := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 dvnand2_1
+build/candidates/%/place.json: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCES)
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* --every $< $(@D) > $(@D).out
+
+candidates: $(DCVSL:%=build/candidates/%/place.json) icor/record.py
+	@mkdir -p build/reports
+	$(PYTHON) -m icor.record build/candidates build/reports/candidates.csv $(DCVSL)
+
 # committed views
 views: library
 	cp $(HS_LEF) lef/
-	if [ -f build/reports/channel.csv ]; then mkdir -p reports && cp build/reports/channel.csv reports/; fi
+	mkdir -p reports
+	for report in channel candidates; do \
+	  if [ -f build/reports/$$report.csv ]; then cp build/reports/$$report.csv reports/; fi; \
+	done
 
-test: library
+test: library drawn
 	$(PYTHON) -m pytest -v -s tests
+	signoff run signoff/icor_hs_drawn.toml
 	signoff run signoff/icor_hs.toml
 
 clean:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, and R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, and T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, and R26 to R31 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, and T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -139,6 +139,36 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - breaks a requirement
      - every mcon carries an li1 pad of 0.17 x 0.33 um, which the router's footprint holds
      - run: signoff ``drc`` of every cell
+   * - R26
+     - lclayout's PathFinder holds the weight of a node's congestion history at 1, and on dvxor2_1 the negotiation circled without settling (42, 30, 132 and 89 colliding nodes after iterations 25, 50, 75 and 100), so no candidate of dvxor2_1, dvmaj3_1 or dvxor2_2 routed
+     - blocks the mission
+     - the weight grows by 0.25 each iteration, set through the cost function that PathFinder hands to the detail router; a PathFinder without it stops the run
+     - tests: ``test_history_weight_grows_each_iteration``, ``test_pathfinder_without_a_history_weight_stops_the_run``; run: ``make`` routes dvxor2_1 in 33 iterations (reports/candidates.csv)
+   * - R27
+     - lclayout starts both rows at the left side, and on dvmaj3_1 Y and YB were still fighting over the left columns after 100 iterations, with the cross-coupled loads far from their trees; its three placements and the paired one all failed
+     - blocks the mission
+     - the shorter row of every candidate slides to the offset with the least distance between each shared net's mean x in the two rows
+     - run: ``make`` routes dvmaj3_1, dvxor2_2 and dvmaj3_2 on their first candidate (reports/candidates.csv)
+   * - R28
+     - lclayout's meta placer counts only 200 Euler tours and then lets its Euler placer list all tours of the 16 nfets of dvmaj3_2, which did not end within 15 minutes; its hierarchical placer did not end within 2 minutes
+     - blocks the mission
+     - a row with more than 200 tours is placed by a bounded Euler placer that ranks the first 200 tours of each row by lclayout's own measures
+     - run: ``make`` places dvmaj3_2 (reports/candidates.csv)
+   * - R29
+     - lclayout's LVS removes the extracted pins that the netlist lacks, and KLayout 0.29.12 then crashed with a segmentation fault in the comparison of the first dvxor2_1 that routed
+     - blocks the mission
+     - icor.place and icor.draw compare the netlists without that removal
+     - tests: ``test_writer_draws_dvnand2_1_with_the_devices_and_nets_of_its_schematic``, ``test_writer_check_sees_a_load_tied_as_a_diode``
+   * - R30
+     - the bridge of an awkward pair of gate contacts in dvxor2_1 met a third npc square along 0.13 um, a neck under npc.1, and finish stopped the build
+     - breaks a requirement
+     - a bridge grows over every npc square that it comes within npc.2 of
+     - tests: ``test_bridge_takes_in_a_square_it_would_touch``, ``test_bridge_grows_over_squares_nearer_than_npc2``
+   * - R31
+     - a fixed recipe with one met1 track per net cannot draw cross-coupled loads above the tree: each load's gate lies beside the other output's contact, so each output's track would have to lie below the other's
+     - blocks the mission
+     - the writer tries the rows as placed, then the p row beside the n row, and a contact in the outermost column may reach its track up the cell side
+     - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (dvnand2_1 drawn beside, clean in drc and lvs)
    * - S1
      - the count of 10 of 12 cells through retargeting also counts drawn cells, so it would read 12 of 12 if lclayout routed nothing; counted honestly, three cells have no transistors, so at most nine can be kept or re-placed
      - breaks the acceptance
@@ -178,7 +208,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - on li1 and poly only, dvxor2_1, dvmaj3_1, s2d_1, d2s_2, inv_4, buf_2 and dvnand2_1 at 0.72/1.02 um did not route
      - blocks the mission
      - met1 carries intra-cell wires in x on the seven tracks between the rails, joined to li1 by mcon
-     - runs: ``make`` routes s2d_1, d2s_2, inv_1, inv_4, buf_2, conb_1 and dvnand2_1, and signoff ``drc`` and ``lvs`` pass for each; ``make channel`` routes 27 of the 30 points of dvnand2_1's width grid (reports/channel.csv). dvxor2_1 and dvmaj3_1 are issue 9's (pending)
+     - runs: ``make`` routes every transistor cell, dvxor2_1, dvmaj3_1, dvnand2_2, dvxor2_2 and dvmaj3_2 included, on its first candidate (reports/candidates.csv), and signoff ``drc`` and ``lvs`` pass for each; ``make channel`` routes 27 of the 30 points of dvnand2_1's width grid (reports/channel.csv). The dual-rail trees also needed R26 and R27
    * - P2
      - a node that lclayout reserves for two nets stayed in the wrapped router's graph on a pin track, and lclayout's check stopped buf_2, d2s_2 and s2d_1
      - blocks the mission
@@ -212,5 +242,5 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
    * - T5
      - a swept cell with no routable candidate gets no layout, so the adder cannot be built
      - blocks the mission
-     - icor.draw draws a transistor cell from its path with widths as parameters
-     - the fallback writer (pending ``icor:fallback_writer``)
+     - icor.draw draws a transistor cell from its path with widths as parameters, and icor.place calls it when no candidate routes
+     - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (the writer's dvnand2_1 passes drc, abutment, lvs, pex, lef and original); tests: ``test_cell_that_no_candidate_routes_is_drawn``, ``test_writer_draws_dvnand2_1_with_the_devices_and_nets_of_its_schematic``, ``test_placement_naming_a_net_no_device_has_fails``

@@ -50,7 +50,8 @@ def route_point(template, cell, view, folder):
     with open(path, 'w') as handle:
         handle.write(view)
     started = time.monotonic()
-    result = subprocess.run([sys.executable, '-m', 'icor.place', '--template', template, '--cell', cell, path, folder],
+    result = subprocess.run([sys.executable, '-m', 'icor.place', '--template', template, '--cell', cell, '--no-fallback',
+                             path, folder],
                             capture_output=True, text=True, env=dict(os.environ, PYTHONHASHSEED='0'))
     seconds = time.monotonic() - started
     said = (result.stdout + result.stderr).strip().splitlines()

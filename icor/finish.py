@@ -47,6 +47,27 @@ def npc_bridge(tech, first, second):
                   max(first[0], second[0]) + half, max(first[1], second[1]) + half)
 
 
+def grown_bridge(tech, bridge, squares):
+    """A bridge grown over every npc square that it comes within npc.2 of.
+
+    A bridge that only touches a third square leaves a neck under npc.1
+    (dvxor2_1), so the box takes that square in whole.
+    """
+    rule = tech.npc['space']
+    grown = True
+    while grown:
+        grown = False
+        for square in squares:
+            if bridge.contains(square.p1) and bridge.contains(square.p2):
+                continue
+            dx = max(0, square.left - bridge.right, bridge.left - square.right)
+            dy = max(0, square.bottom - bridge.top, bridge.bottom - square.top)
+            if dx * dx + dy * dy < rule * rule:
+                bridge = bridge + square
+                grown = True
+    return bridge
+
+
 def npc_of(poly, licon, tech):
     """npc around each poly contact, joined where two come closer than npc.2.
 
@@ -56,9 +77,10 @@ def npc_of(poly, licon, tech):
     """
     contacts = [polygon.bbox().center() for polygon in (licon & poly).each()]
     npc = (licon & poly).sized(tech.npc['enclosure'])
+    squares = [polygon.bbox() for polygon in npc.each()]
     for first, second in itertools.combinations(contacts, 2):
         if npc_awkward(tech, second.x - first.x, second.y - first.y):
-            npc.insert(npc_bridge(tech, (first.x, first.y), (second.x, second.y)))
+            npc.insert(grown_bridge(tech, npc_bridge(tech, (first.x, first.y), (second.x, second.y)), squares))
     reach = tech.npc['space'] // 2
     npc = npc.merged().sized(reach).sized(-reach).merged()
     faults = npc.width_check(tech.npc['space']).count() + npc.space_check(tech.npc['space']).count()
@@ -70,14 +92,26 @@ def npc_of(poly, licon, tech):
 
 
 def pin_rectangle(shapes, x, y, half):
-    """The longer straight li1 run through a pin, as one rectangle that Magic takes as a port."""
+    """The longer straight li1 run through a pin, as one rectangle that Magic takes as a port.
+
+    The run must hold the whole landing cut around the pin. Where the li1
+    jogs within the band (s2d_1's YB), the run is the largest rectangle of
+    the band's pieces, cut in x or in y, that holds the cut.
+    """
     probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+    cut = db.Box(x - half, y - half, x + half, y + half)
     runs = []
     for band in (db.Box(x - half, -10 ** 6, x + half, 10 ** 6), db.Box(-10 ** 6, y - half, 10 ** 6, y + half)):
         pieces = (shapes & db.Region(band)).merged().interacting(probe)
-        runs += [piece.bbox() for piece in pieces.each() if piece.is_box()]
+        for piece in pieces.each():
+            if piece.is_box():
+                runs.append(piece.bbox())
+                continue
+            for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids):
+                runs += [part.bbox() for part in piece.decompose_trapezoids(mode) if part.is_box()]
+    runs = [run for run in runs if run.contains(cut.p1) and run.contains(cut.p2)]
     if not runs:
-        raise FinishError(f'no straight li1 run through the pin at ({x}, {y})')
+        raise FinishError(f'no straight li1 run through the pin at ({x}, {y}) holds its landing cut')
     return max(runs, key=lambda box: (box.area(), box.height()))
 
 

@@ -4,6 +4,7 @@ import itertools
 import json
 import logging
 import os
+import shutil
 import sys
 import time
 from collections import Counter, defaultdict
@@ -19,15 +20,21 @@ from lclayout.layout.layers import (
     l_poly_contact, l_via1)
 from lclayout.layout.transistor import DefaultTransistorLayout
 from lclayout.lvs import lvs
-from lclayout.place import meta_placer
+from lclayout.data_types import Transistor
+from lccommon import net_util
+from lclayout.place import euler_placer, eulertours, meta_placer
 from lclayout.standalone import LcLayout
 from lclayout.writer.writer import remap_layers
 
 from icor import finish
 from icor import template as templates
-from icor.draw import contact_rows
+from icor import draw
+from icor.draw import contact_rows, same_circuit
 
 ROUTE_ITERATIONS = 100
+HISTORY_GROWTH = 0.25
+CANDIDATES = 3
+TOURS = 200
 REPAIR_ROUNDS = 6
 PIN_WEIGHT = 10 ** 13
 logger = logging.getLogger('icor.place')
@@ -35,6 +42,10 @@ logger = logging.getLogger('icor.place')
 
 class PlaceError(Exception):
     pass
+
+
+class RouteError(PlaceError):
+    """Every candidate placement failed to route."""
 
 
 def _virtual(node):
@@ -51,6 +62,37 @@ def _gap(a, b):
     return (dx * dx + dy * dy) ** 0.5
 
 
+class GrowingHistory(DijkstraRouter):
+    """lclayout's detail router, with PathFinder's history weight raised every iteration.
+
+    lclayout holds the weight of a node's congestion history at 1, and on the
+    dual-rail trees the negotiation circles without settling. Here the weight
+    grows by HISTORY_GROWTH each iteration. The weight lives in the closure of
+    the cost function that PathFinder hands over, so a PathFinder without it
+    stops the run.
+    """
+
+    def __init__(self, growth=HISTORY_GROWTH):
+        super().__init__()
+        self.growth = growth
+        self.signals = 1
+        self.calls = 0
+
+    def start(self, signals):
+        self.signals = max(1, signals)
+        self.calls = 0
+
+    def route(self, graph, terminals, node_cost_fn, edge_cost_fn):
+        names = node_cost_fn.__code__.co_freevars
+        if 'history_cost_weight' in names:
+            weight = node_cost_fn.__closure__[names.index('history_cost_weight')]
+            weight.cell_contents = 1 + self.growth * (self.calls // self.signals)
+        elif self.calls == 0:
+            raise PlaceError("lclayout's PathFinder has no history_cost_weight to raise")
+        self.calls += 1
+        return super().route(graph, terminals, node_cost_fn, edge_cost_fn)
+
+
 class ExactRouter(GraphRouter):
     """PathFinder with conflicts taken from the shapes that are really drawn.
 
@@ -65,7 +107,8 @@ class ExactRouter(GraphRouter):
     def __init__(self, tech, iterations=ROUTE_ITERATIONS, repairs=REPAIR_ROUNDS):
         self.tech = tech
         self.shapes = None
-        self.inner = HVGraphRouter(PathFinderGraphRouter(DijkstraRouter(), max_iterations=iterations),
+        self.detail = GrowingHistory()
+        self.inner = HVGraphRouter(PathFinderGraphRouter(self.detail, max_iterations=iterations),
                                    orientation_change_penalty=tech.orientation_change_penalty)
         self.iterations = iterations
         self.repairs = repairs
@@ -218,10 +261,13 @@ class ExactRouter(GraphRouter):
                 conflicts[member].add(node)
         reserved = {net: {node for node in members if node in graph} for net, members in reserved.items()}
 
+        self.detail.start(len(signals))
         try:
             trees = self.inner.route(graph, signals=signals, reserved_nodes=reserved,
                                      node_conflict=conflicts, equivalent_nodes=equivalent_nodes,
                                      is_virtual_node_fn=is_virtual_node_fn)
+        except PlaceError:
+            raise
         except Exception as error:
             self.failure = str(error)
             return None
@@ -515,6 +561,8 @@ class CellLayout(LcLayout):
         self.router.shapes = self.shapes
         try:
             routed = super()._06_route()
+        except PlaceError:
+            raise
         except Exception as error:
             self.router.failure = self.router.failure or str(error)
             return False
@@ -561,8 +609,10 @@ class IterationCount(logging.Handler):
         self.rounds = []
 
     def emit(self, record):
-        if record.msg.startswith('Global routing done in'):
-            self.rounds.append(record.args[0] + 1)
+        if record.msg.startswith('Start global routing'):
+            self.rounds.append(0)
+        elif record.msg.startswith('Routing iteration') and self.rounds:
+            self.rounds[-1] += 1
 
 
 def check_view(netlist, name):
@@ -576,53 +626,269 @@ def check_view(netlist, name):
         raise PlaceError(f'{name}: the netlist must hold this one subcircuit, and it holds {", ".join(found) or "none"}')
 
 
-def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS):
+def complement_pairs(nets):
+    """True and complement rails among the inputs (A and AB)."""
+    return {frozenset((net, net + 'B')) for net in nets if net + 'B' in nets}
+
+
+def row_orders(transistors, limit=TOURS):
+    """Single-row orders with the fewest breaks, None for a break, from the first Euler tours."""
+    if not transistors:
+        return [[]]
+    graph = euler_placer._transistors2graph(transistors)
+    orders = {}
+    for even in eulertours.construct_even_degree_graphs(graph):
+        for tour in eulertours.find_all_euler_tours(even, limit=limit):
+            row = []
+            for left, _, device in tour:
+                if isinstance(device, Transistor):
+                    row.append(device if device.source_net == left else device.flipped())
+                else:
+                    row.append(None)
+
+            # rotate the tour so that a break falls at the row's end
+            row = euler_placer._trim_none(row)
+            if row[0].source_net != row[-1].drain_net:
+                row.append(None)
+            for shift in range(len(row)):
+                turned = euler_placer._trim_none(row[shift:] + row[:shift])
+                if row[shift] is not None:
+                    orders.setdefault(row_key(turned), turned)
+    shortest = min(len(row) for row in orders.values())
+    return [row for row in orders.values() if len(row) == shortest]
+
+
+def row_key(row):
+    return tuple(None if device is None else (device.name, device.source_net) for device in row)
+
+
+def cell_key(cell):
+    return row_key(euler_placer._trim_none(list(cell.lower))), row_key(euler_placer._trim_none(list(cell.upper)))
+
+
+class BoundedEulerPlacer:
+    """lclayout's Euler placer, ranking only the first TOURS Euler tours of each row.
+
+    lclayout's meta placer counts tours only up to a limit and then lets its
+    Euler placer list them all, and its hierarchical placer did not end
+    within 15 minutes on the 18 devices of dvmaj3_2.
+    """
+
+    def place(self, transistors):
+        nmos = [device for device in transistors if device.channel_type.name == 'NMOS']
+        pmos = [device for device in transistors if device.channel_type.name == 'PMOS']
+        cells = [euler_placer._assemble_cell(lower, upper) for lower in row_orders(nmos) for upper in row_orders(pmos)]
+        inputs = net_util.get_cell_inputs(transistors)
+
+        def rank(cell):
+            order = (euler_placer._row_io_ordering_cost(cell.lower, inputs, {}) +
+                     euler_placer._row_io_ordering_cost(cell.upper, inputs, {}))
+            return -euler_placer._num_gate_matches(cell), euler_placer.wiring_length_bbox(cell), order
+
+        yield from sorted(cells, key=rank)
+
+
+def lclayout_placer(transistors):
+    """lclayout's meta placer, or the bounded Euler placer for a row with more than TOURS tours."""
+    for channel in ('NMOS', 'PMOS'):
+        row = [device for device in transistors if device.channel_type.name == channel]
+        if not row:
+            continue
+        graph = euler_placer._transistors2graph(row)
+        tours = sum(len(eulertours.find_all_euler_tours(even, limit=TOURS + 1))
+                    for even in eulertours.construct_even_degree_graphs(graph))
+        if tours > TOURS:
+            return BoundedEulerPlacer()
+    return meta_placer.MetaTransistorPlacer()
+
+
+def paired_placement(transistors, inputs):
+    """The placement with the most inputs beside their complements in the n row."""
+    pairs = complement_pairs(inputs)
+
+    def pairing(row):
+        return sum(1 for left, right in zip(row, row[1:])
+                   if left is not None and right is not None and frozenset((left.gate_net, right.gate_net)) in pairs)
+
+    nmos = [device for device in transistors if device.channel_type.name == 'NMOS']
+    pmos = [device for device in transistors if device.channel_type.name == 'PMOS']
+    lower = row_orders(nmos)
+    most = max(pairing(row) for row in lower)
+    lower = [row for row in lower if pairing(row) == most]
+    cells = [euler_placer._assemble_cell(n_row, p_row) for n_row in lower for p_row in row_orders(pmos)]
+    return max(cells, key=lambda cell: (euler_placer._num_gate_matches(cell), -euler_placer.wiring_length_bbox(cell)))
+
+
+def aligned(cell):
+    """The cell with its shorter row slid under or over the nets it shares with the longer.
+
+    lclayout puts both rows at the left side, which left the cross-coupled
+    loads of dvmaj3_1 far from their trees. The shorter row takes the offset
+    with the least sum, over shared nets, of the distance between the mean x
+    of the net in one row and in the other, the first such offset on a tie.
+    """
+    lower = euler_placer._trim_none(list(cell.lower))
+    upper = euler_placer._trim_none(list(cell.upper))
+    short, long_row = (upper, lower) if len(upper) <= len(lower) else (lower, upper)
+
+    def spots(row, shift):
+        found = {}
+        for column, device in enumerate(row):
+            if device is not None:
+                for net, x in ((device.source_net, column), (device.gate_net, column + 0.5),
+                               (device.drain_net, column + 1)):
+                    found.setdefault(net, []).append(x + shift)
+        return {net: sum(xs) / len(xs) for net, xs in found.items()}
+
+    fixed = spots(long_row, 0)
+
+    def cost(shift):
+        moved = spots(short, shift)
+        return sum(abs(moved[net] - fixed[net]) for net in moved.keys() & fixed.keys())
+
+    shift = min(range(len(long_row) - len(short) + 1), key=lambda offset: (cost(offset), offset))
+    if short is upper:
+        return euler_placer._assemble_cell(lower, [None] * shift + upper)
+    return euler_placer._assemble_cell([None] * shift + lower, upper)
+
+
+def write_placement(path, name, cell):
+    """A placement file in lclayout's own format."""
+    devices = [device for device in cell.lower + cell.upper if device is not None]
+    data = {
+        'placement_file_version': '0.0',
+        'description': f'transistor placement of {name}, written by icor.place',
+        'cell_name': name,
+        'transistor_locations': {device.name: location for device, location in cell.get_transistor_locations()},
+        'transistor_nets': {device.name: (device.source_net, device.gate_net, device.drain_net) for device in devices},
+    }
+    with open(path, 'w') as handle:
+        json.dump(data, handle, indent=None, sort_keys=True)
+
+
+def candidates(template_path, name, netlist, count=CANDIDATES):
+    """lclayout's first placements, then the paired one unless lclayout already gave it."""
     tech = templates.fresh(templates.load(template_path))
-    name = f'{tech.library}__{cell}'
-    check_view(netlist, name)
-    os.makedirs(out_dir, exist_ok=True)
+    loader = CellLayout(tech=tech, layout=db.Layout(), placer=meta_placer.MetaTransistorPlacer(),
+                        router=ExactRouter(tech))
+    loader._00_00_check_tech()
+    loader._00_01_prepare_tech()
+    loader._01_load_netlist(netlist, name)
+    transistors = loader._transistors_abstract
+
+    found = {}
+    for cell in itertools.islice(lclayout_placer(transistors).place(transistors), count):
+        cell = aligned(cell)
+        found.setdefault(cell_key(cell), (f'lclayout-{len(found) + 1}', cell))
+    inputs = set(loader.io_pins) & {device.gate_net for device in transistors}
+    paired = aligned(paired_placement(transistors, inputs))
+    found.setdefault(cell_key(paired), ('paired', paired))
+    return list(found.values())
+
+
+def route(template_path, name, netlist, placement_path, iterations):
+    """Route one placement; the layout, or None with the router's reason."""
+    tech = templates.fresh(templates.load(template_path))
     started = time.monotonic()
     counter = IterationCount()
     pathfinder = logging.getLogger('lclayout.graphrouter.pathfinder')
     pathfinder.setLevel(logging.INFO)
     pathfinder.addHandler(counter)
-
     layout = db.Layout()
     router = ExactRouter(tech, iterations)
     cell_layout = CellLayout(tech=tech, layout=layout, placer=meta_placer.MetaTransistorPlacer(), router=router)
-    placement_path = os.path.join(out_dir, 'placement.json')
-    if os.path.exists(placement_path):
-        os.remove(placement_path)
+    result = {'iterations': counter.rounds, 'rows': None, 'routed': False, 'reason': ''}
     try:
         top, _, _ = cell_layout.create_cell_layout(name, netlist, placement_path)
     except PlaceError:
         raise
     except Exception as error:
-        raise PlaceError(f'{name}: lclayout failed: {router.failure or error}') from error
+        result['reason'] = router.failure or str(error)
+        top = None
     finally:
         pathfinder.removeHandler(counter)
+        result['seconds'] = round(time.monotonic() - started, 1)
+    if cell_layout._abstract_cell is not None:
+        result['rows'] = transistor_rows(cell_layout)
+    if top is None:
+        return result, None
 
     # lclayout's own LVS of the drawing
     reference = lvs.read_netlist_mos4_to_mos3(netlist)
     for circuit in [c for c in reference.each_circuit() if c.name.lower() != name.lower()]:
         reference.remove(circuit)
-    if not lvs.compare_netlist(lvs.extract_netlist(layout, top), reference):
+    if not same_circuit(lvs.extract_netlist(layout, top), reference):
         raise PlaceError(f'{name}: the routed layout does not match {netlist}')
+    result['routed'] = True
+    return result, (tech, layout, cell_layout)
 
+
+def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, count=CANDIDATES, fallback=True,
+          every=False):
+    """Route the candidates in turn until one routes, else draw the first with icor.draw.
+
+    With every, each candidate is routed and recorded, and the first that
+    routed is kept.
+    """
+    tech = templates.load(template_path)
+    name = f'{tech.library}__{cell}'
+    check_view(netlist, name)
+    os.makedirs(out_dir, exist_ok=True)
+    started = time.monotonic()
+    for stale in ('placement.json', 'place.json', 'draw.json', 'raw.gds'):
+        if os.path.exists(os.path.join(out_dir, stale)):
+            os.remove(os.path.join(out_dir, stale))
+
+    tried = []
+    kept = None
+    for label, placement in candidates(template_path, name, netlist, count):
+        placement_path = os.path.join(out_dir, f'placement-{label}.json')
+        write_placement(placement_path, name, placement)
+        result, routed = route(template_path, name, netlist, placement_path, iterations)
+        tried.append(dict(result, candidate=label))
+        logger.info('%s: %s', label, 'routed' if routed else result['reason'])
+        print(f'icor.place: {name}: candidate {label}: {"routed" if routed else "failed"}, '
+              f'PathFinder iterations {"+".join(map(str, result["iterations"])) or "none"}, {result["seconds"]} s')
+        if routed and kept is None:
+            kept = (tried[-1], routed)
+            shutil.copyfile(placement_path, os.path.join(out_dir, 'placement.json'))
+        if kept and not every:
+            break
+
+    summary = {'cell': name, 'candidates': tried, 'seconds': round(time.monotonic() - started, 1)}
+    if kept is None:
+        reasons = '; '.join(f'{result["candidate"]}: {result["reason"]}' for result in tried)
+        summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
+        if fallback:
+            first = os.path.join(out_dir, f'placement-{tried[0]["candidate"]}.json')
+            try:
+                drawn = draw.write_drawn(tech, netlist, first, out_dir)
+            except draw.DrawError as error:
+                summary['reason'] += f'; icor.draw: {error}'
+            else:
+                summary.update({'outcome': 'drawn', 'rows': drawn['rows'], 'columns': drawn['columns']})
+        summary['seconds'] = round(time.monotonic() - started, 1)
+        with open(os.path.join(out_dir, 'place.json'), 'w') as handle:
+            json.dump(summary, handle, indent=1, sort_keys=True)
+        if summary['outcome'] != 'drawn':
+            raise RouteError(f'{name}: {summary["reason"]}')
+        return summary
+
+    result, (tech, layout, cell_layout) = kept
     raw = remap_layers(layout, tech.output_map)
     raw.dbu = tech.db_unit * 1e6
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     raw.write(os.path.join(out_dir, 'raw.gds'), options)
-    summary = {
-        'cell': name,
-        'rows': transistor_rows(cell_layout),
+    summary.update({
+        'outcome': 'routed',
+        'routed': result['candidate'],
+        'rows': result['rows'],
         'columns': cell_layout._abstract_cell.width,
-        'iterations': counter.rounds,
-        'seconds': round(time.monotonic() - started, 1),
+        'iterations': result['iterations'],
         'contacts': [{'x': x, 'net': net, 'licons': count, 'row': 'n' if layer == l_ndiffusion else 'p'}
                      for layer, x, net, count in cell_layout.contact_columns],
-    }
+    })
     with open(os.path.join(out_dir, 'place.json'), 'w') as handle:
         json.dump(summary, handle, indent=1, sort_keys=True)
     return summary
@@ -633,6 +899,9 @@ def main(argv=None):
     parser.add_argument('--template', required=True)
     parser.add_argument('--cell', required=True)
     parser.add_argument('--iterations', type=int, default=ROUTE_ITERATIONS)
+    parser.add_argument('--candidates', type=int, default=CANDIDATES, help="lclayout placements to try")
+    parser.add_argument('--no-fallback', action='store_true', help='fail rather than draw with icor.draw')
+    parser.add_argument('--every', action='store_true', help='route and record every candidate')
     parser.add_argument('netlist')
     parser.add_argument('out_dir')
     args = parser.parse_args(argv)
@@ -649,13 +918,19 @@ def main(argv=None):
                         format='%(module)s %(levelname)s: %(message)s')
     print(f'icor.place: {args.cell}: placing and routing with lclayout')
     try:
-        summary = place(args.template, args.cell, args.netlist, args.out_dir, args.iterations)
+        summary = place(args.template, args.cell, args.netlist, args.out_dir, args.iterations, args.candidates,
+                        fallback=not args.no_fallback, every=args.every)
     except (PlaceError, templates.TemplateError) as error:
         print(f'icor.place: {error}', file=sys.stderr)
         return 1
     rows = ' / '.join(f'{row}: {"-".join(nets)}' for row, nets in sorted(summary['rows'].items()))
-    print(f'icor.place: {summary["cell"]}: routed, {summary["columns"]} columns ({rows}), '
-          f'PathFinder iterations {"+".join(map(str, summary["iterations"]))}, {summary["seconds"]} s')
+    if summary['outcome'] == 'drawn':
+        print(f'icor.place: {summary["cell"]}: {summary["reason"]}')
+        print(f'icor.place: {summary["cell"]}: drawn by icor.draw in {summary["columns"]} columns ({rows}), '
+              f'{summary["seconds"]} s in all')
+        return 0
+    print(f'icor.place: {summary["cell"]}: routed candidate {summary["routed"]}, {summary["columns"]} columns '
+          f'({rows}), {summary["seconds"]} s in all')
     return 0
 
 

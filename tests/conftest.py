@@ -5,6 +5,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(ROOT, 'build', 'icor_hs')
+TRANSISTOR_CELLS = ['dvnand2_1', 'dvxor2_1', 'dvmaj3_1', 'inv_1', 'inv_4', 'buf_2', 's2d_1', 'd2s_2', 'conb_1',
+                    'dvnand2_2', 'dvxor2_2', 'dvmaj3_2']
 
 
 @pytest.fixture(scope='session')

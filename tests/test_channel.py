@@ -6,14 +6,14 @@ import sys
 import pytest
 
 from conftest import ROOT
-from icor import channel, place, template
+from icor import channel, template
 
 CASES = os.path.join(ROOT, 'tests', 'cases')
 
 
 @pytest.mark.parametrize('tree, load, allowed', [
-    (720, 870, True), (570, 1020, True), (870, 720, True),
-    (720, 1020, False), (1020, 720, False), (725, 870, False),
+    (720, 1020, True), (1020, 720, True), (870, 870, True),
+    (720, 1021, False), (1021, 720, False), (725, 1020, False),
 ])
 def test_channel_rule_at_its_limit(target, tree, load, allowed):
     gap = template.channel(target, tree, load)
@@ -21,24 +21,18 @@ def test_channel_rule_at_its_limit(target, tree, load, allowed):
     assert template.channel_allows(target, tree, load) == allowed
 
 
-@pytest.mark.parametrize('point', ['t1x072_l102', 't2x072_l102'])
-def test_widest_points_fail_to_route_as_the_rule_says(target, tmp_path, point):
-    print(f'placing dvnand2_1 at {point} with icor.place')
+@pytest.mark.parametrize('point, routes', [('t1x072_l102', False), ('t2x072_l102', True)])
+def test_widest_points_route_in_two_fingers_only(target, tmp_path, point, routes):
+    # both leave the rule's 1.12 um; the one-finger point stays in the sizing table as unroutable
+    print(f'placing dvnand2_1 at {point} with icor.place and no fallback')
     result = subprocess.run([sys.executable, '-m', 'icor.place', '--template', 'templates/hs333.py',
-                             '--cell', 'dvnand2_1', os.path.join(CASES, f'dvnand2_1_{point}.sp'), str(tmp_path)],
+                             '--cell', 'dvnand2_1', '--no-fallback', os.path.join(CASES, f'dvnand2_1_{point}.sp'),
+                             str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, PYTHONHASHSEED='0'))
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert 'no route within 100 PathFinder iterations' in result.stderr
-    assert not template.channel_allows(target, 720, 1020)
-
-
-def test_point_at_the_rule_routes(target, tmp_path):
-    print('placing dvnand2_1 with 0.72 um trees and 0.87 um loads, a 1.27 um channel')
-    summary = place.place(os.path.join(ROOT, 'templates', 'hs333.py'), 'dvnand2_1',
-                          os.path.join(CASES, 'dvnand2_1_t1x072_l087.sp'), str(tmp_path))
-    print(f'PathFinder iterations {summary["iterations"]}, {summary["seconds"]} s')
-    assert template.channel_allows(target, 720, 870)
+    print((result.stdout + result.stderr).strip())
+    assert (result.returncode == 0) == routes
+    assert ('no route within 100 PathFinder iterations' in result.stderr) != routes
+    assert template.channel_allows(target, 720, 1020)
 
 
 def test_grid_view_doubles_the_tree_devices():

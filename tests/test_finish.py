@@ -62,6 +62,24 @@ def test_close_npc_shapes_are_bridged(target):
     assert (licon & poly - npc).is_empty()
 
 
+def test_bridge_takes_in_a_square_it_would_touch(target):
+    # dvxor2_1: the bridge of the lower two meets the upper square along 0.13 um
+    poly, licon = gate_contacts([(2160, 1850), (2400, 1110), (2880, 1480)])
+    npc = finish.npc_of(poly, licon, target)
+    print(f'npc: {npc.count()} shapes')
+    assert npc.count() == 1
+
+
+@pytest.mark.parametrize('gap, grown', [(269, True), (270, False)])
+def test_bridge_grows_over_squares_nearer_than_npc2(target, gap, grown):
+    bridge = db.Box(0, 0, 1000, 370)
+    square = db.Box(1000 + gap, 0, 1370 + gap, 370)
+    result = finish.grown_bridge(target, bridge, [square])
+    print(f'a square {gap} nm beside the bridge: {result}')
+    assert (result == bridge + square) == grown
+    assert (result == bridge) != grown
+
+
 def test_npc_of_a_partly_covered_licon_fails(target):
     poly, licon = gate_contacts([(480, 1200)])
     licon.insert(db.Box(1000, 1115, 1170, 1285))
@@ -99,6 +117,25 @@ def test_pin_takes_the_longer_straight_run(tall):
     pin = finish.pin_rectangle(db.Region(vertical) + db.Region(horizontal), 0, 0, 85)
     print(f'pin {pin}')
     assert pin == (vertical if tall else horizontal)
+
+
+def test_pin_on_a_jog_takes_the_largest_rectangle_that_holds_the_cut():
+    # s2d_1's YB: the li1 through the pin steps sideways within the pin's band
+    upper = db.Box(-85, -85, 85, 600)
+    lower = db.Box(-40, -700, 130, 85)
+    pin = finish.pin_rectangle(db.Region(upper) + db.Region(lower), 0, 0, 85)
+    print(f'pin {pin}')
+    assert pin == upper
+
+
+@pytest.mark.parametrize('short, fails', [(1, True), (0, False)])
+def test_pin_run_must_hold_the_landing_cut(short, fails):
+    run = db.Region(db.Box(-85 + short, -500, 85, 500))
+    if fails:
+        with pytest.raises(finish.FinishError, match='holds its landing cut'):
+            finish.pin_rectangle(run, 0, 0, 85)
+    else:
+        assert finish.pin_rectangle(run, 0, 0, 85) == db.Box(-85, -500, 85, 500)
 
 
 def test_pin_away_from_li1_fails(target, tmp_path):

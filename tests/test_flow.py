@@ -17,10 +17,22 @@ def test_contact_column_limits(target):
 
 
 def test_route_out_of_iterations_fails_by_name(tmp_path):
-    print('routing dvnand2_1 with one PathFinder iteration')
-    with pytest.raises(place.PlaceError, match='PathFinder iterations|lclayout failed'):
+    print('routing dvnand2_1 with one PathFinder iteration and no fallback')
+    with pytest.raises(place.RouteError, match='no candidate routed.*no route within 1 PathFinder iterations'):
         place.place(os.path.join(ROOT, 'templates', 'hs333.py'), 'dvnand2_1', built('dvnand2_1/lclayout.sp'),
-                    str(tmp_path), iterations=1)
+                    str(tmp_path), iterations=1, fallback=False)
+    assert not (tmp_path / 'raw.gds').exists()
+
+
+def test_cell_that_no_candidate_routes_is_drawn(tmp_path):
+    print('routing dvnand2_1 with one PathFinder iteration, then the fallback writer')
+    summary = place.place(os.path.join(ROOT, 'templates', 'hs333.py'), 'dvnand2_1', built('dvnand2_1/lclayout.sp'),
+                          str(tmp_path), iterations=1)
+    print(summary['reason'])
+    assert summary['outcome'] == 'drawn'
+    assert [result['routed'] for result in summary['candidates']] == [False] * len(summary['candidates'])
+    assert (tmp_path / 'raw.gds').exists()
+    assert (tmp_path / 'draw.json').exists()
 
 
 def test_abstract_of_a_port_without_a_label_fails(target, tmp_path):

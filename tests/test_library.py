@@ -6,10 +6,10 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import BUILD, ROOT, built
+from conftest import BUILD, ROOT, TRANSISTOR_CELLS, built
 from icor import template
 
-CELLS = ['dvnand2_1', 'inv_1', 'inv_4', 'buf_2', 's2d_1', 'd2s_2', 'conb_1', 'tap_1']
+CELLS = TRANSISTOR_CELLS + ['tap_1']
 
 
 def load(cell):

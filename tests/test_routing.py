@@ -6,10 +6,9 @@ import klayout.db as db
 import networkx as nx
 import pytest
 
-from conftest import ROOT, built
+from conftest import ROOT, TRANSISTOR_CELLS, built
 from icor import place
 
-TRANSISTOR_CELLS = ['dvnand2_1', 'inv_1', 'inv_4', 'buf_2', 's2d_1', 'd2s_2', 'conb_1']
 
 
 def test_buf_2_routes(tmp_path):
@@ -182,3 +181,45 @@ def test_gate_contacts_in_a_row_never_conflict_on_npc(target):
     router = router_with(target, [('ndiff_contact', 'X', db.Box(1155, 1300, 1325, 1470))])
     print('contacts 0.48 um apart on one row, a diffusion licon above the gap')
     assert not router.npc_corner(('poly_contact', (1000, 1000)), ('poly_contact', (1480, 1000)))
+
+
+def test_paired_candidate_puts_each_input_beside_its_complement():
+    found = place.candidates(os.path.join(ROOT, 'templates', 'hs333.py'), 'icor_hs__dvmaj3_1',
+                             built('dvmaj3_1/lclayout.sp'), count=0)
+    assert [label for label, _ in found] == ['paired']
+    row = [device.gate_net if device else '0' for device in found[0][1].lower]
+    print(f'paired n row: {"-".join(row)}')
+    beside = {frozenset(pair) for pair in zip(row, row[1:])}
+    for net in ('A', 'B', 'C'):
+        assert frozenset((net, net + 'B')) in beside
+
+
+def history_cost(weight):
+    history_cost_weight = weight
+
+    def cost(node):
+        return history_cost_weight
+    return cost
+
+
+def test_history_weight_grows_each_iteration():
+    detail = place.GrowingHistory(growth=0.25)
+    detail.start(2)
+    graph = nx.Graph()
+    graph.add_edge('a', 'b', weight=1)
+    weights = []
+    for _ in range(6):
+        cost = history_cost(1)
+        detail.route(graph, ['a', 'b'], cost, lambda edge: 1)
+        weights.append(cost('a'))
+    print(f'history weights over three iterations of two signals: {weights}')
+    assert weights == [1, 1, 1.25, 1.25, 1.5, 1.5]
+
+
+def test_pathfinder_without_a_history_weight_stops_the_run():
+    graph = nx.Graph()
+    graph.add_edge('a', 'b', weight=1)
+    detail = place.GrowingHistory()
+    detail.start(1)
+    with pytest.raises(place.PlaceError, match='no history_cost_weight'):
+        detail.route(graph, ['a', 'b'], lambda node: 1, lambda edge: 1)

@@ -32,7 +32,7 @@ sizing_band = 0.05
 
 # Least space between the n and p diffusions in which dvnand2_1 routes with
 # met1 in use (make channel). The sizing grid skips pairs that leave less.
-min_channel = 1270
+min_channel = 1120
 
 # wells and implants, the same y in every cell
 nwell_y = 1595

@@ -2,7 +2,7 @@
 
 Icor is a library of differential cascode voltage switch logic (DCVSL) standard cells for SKY130. Each cell is drawn on a 2.72 um source template that abuts sky130_fd_sc_hd, its transistor rows are read back as generalized Euler paths, and the cell is drawn again on Icor's own 3.33 um high-speed template (icor_hs). The device widths of the target cells are chosen by exhaustive enumeration on extracted netlists, after the ASAP7 library paper ("Library Design and Optimization Methodology for ASAP7 PDK", sections 2.2 and 2.3).
 
-So far the library holds the target template and eight target cells: the DCVSL NAND dvnand2_1, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. Every cell is drawn on the target straight from its schematic. Every other part of the plan is listed in signoff/pending with its reason.
+So far the library holds the target template and thirteen target cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. Every cell is drawn on the target straight from its schematic. Every other part of the plan is listed in signoff/pending with its reason.
 
 ## Building and testing
 
@@ -11,7 +11,7 @@ You need a Debian machine with the tools below on PATH and the SKY130 kit in `$P
 | command | what it does |
 |---|---|
 | `make` | makes the Python environment in `.venv` and builds the library under `build/` |
-| `make test` | builds what is missing, runs the tests with pytest and runs `signoff run signoff/icor_hs.toml` |
+| `make test` | builds what is missing, runs the tests with pytest, and runs `signoff run` on signoff/icor_hs_drawn.toml and signoff/icor_hs.toml |
 
 `make -j N` builds the cells in parallel. `bash .ci/run` does the same on a fresh clone, installs the Debian packages it needs and prints the pending list.
 
@@ -45,7 +45,7 @@ templates/hs333.py is an lclayout technology file with the fields that Icor read
 | npc | 0.1 um around each poly contact; gaps under 0.27 um are closed, and two contacts that meet near a corner are bridged by the box over both |
 | edge margins | half of each spacing rule inside the cell side: diffusion and tap 0.135, poly 0.105, licon and li1 0.085, npc 0.135, mcon 0.095, met1 0.07 um |
 | widths | 0.42 um and up on a 0.15 um step; trees 0.42, 0.57 or 0.72 um in one or two fingers, loads 0.42 to 1.02 um |
-| channel | at least 1.27 um between the n and p diffusions of a swept cell (`min_channel`) |
+| channel | at least 1.12 um between the n and p diffusions of a swept cell (`min_channel`), which every point of the grid leaves |
 | taps | logic cells are tapless; icor_hs__tap_1 ties the nwell to VPWR and the substrate to VGND |
 
 icor_hs__tap_1 is one site wide. Its p-tap (0.505 to 1.09 um) sits under psdm that stops 0.38 um below the logic cells' psdm, and its n-tap (2.10 to 2.825 um) under nsdm that starts 0.38 um above their nsdm, so a tap abuts any cell in either flip. Along each rail the tap keeps the logic cells' implant for 0.38 um (nsdm at VGND, psdm at VPWR), and it carries lvtn like every other cell. Without these bands, two taps placed diagonally across a shared rail touch corner to corner in nsdm, psdm and lvtn, which the kit's deck reports as width and spacing faults. icor.finish refuses a tap whose tie comes within 0.505 um (0.38 + 0.125 um) of its rail.
@@ -58,25 +58,28 @@ The block router reaches an li1 pin only through an L1M1 via whose cut lies insi
 
 ### Channel rule
 
-With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
+With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) with every placement candidate and no fallback, and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
 
-The table below is from `make channel JOBS=6` at commit 1efa9f2.
+The table below is from `taskset -c 2-7 make channel JOBS=6` with the candidates and router of this release (2 min 2 s).
 
 | channel (um) | points | routed |
 |---|---|---|
-| 1.12 | 0.72/1.02 in one finger and in two | none |
+| 1.12 | 0.72/1.02 in one finger and in two | two fingers only |
 | 1.27 | 0.57/1.02 and 0.72/0.87, each in one finger and in two | all but 0.57/1.02 in one finger |
 | 1.42 and more | the other 22 | all |
 
-A point at or above the rule that fails to route, such as 0.57/1.02 in one finger, is routed all the same and will stand in the sizing table as unroutable, with the router's reason.
+The two-finger point at 1.12 um routes, so the rule is 1.12 um and skips no point of the grid. Whether a point routes does not follow the channel alone: 0.57/1.02 in one finger fails at 1.27 um where 0.72/1.02 in two fingers routes at 1.12 um. The two one-finger points that fail are routed all the same and will stand in the sizing table as unroutable, with the router's reason.
 
 ## Cells
 
-Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um, one finger per device. A DCVSL stage's tree and loads will be swept on the width grid; until then they take the source widths of the schematic. Output stages take fixed widths, the widest pair that routes in one finger.
+Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um. A finger is a device of its own in the schematic. A DCVSL stage's tree and loads will be swept on the width grid; until then they take the source widths of the schematic. Output stages take fixed widths, the widest pair that routes in one finger.
 
 | cell | function | circuit | widths (um) |
 |---|---|---|---|
 | dvnand2_1 | Y = !(A & B), YB = A & B | cross-coupled pfet loads; Y tree A-B in series, YB tree AB and BB in parallel | trees 0.42, loads 0.42 |
+| dvxor2_1 | Y = A ^ B, YB = !(A ^ B) | cross-coupled pfet loads over one differential tree | trees 0.42, loads 0.42 |
+| dvmaj3_1 | Y = A&B or A&C or B&C, YB its complement | cross-coupled pfet loads over one differential tree | trees 0.42, loads 0.42 |
+| dvnand2_2, dvxor2_2, dvmaj3_2 | as drive 1 | the drive-1 circuit for twice the load | trees 2 x 0.42, loads 0.87 |
 | s2d_1 | Y = A, YB = !A | an inverter makes AN from A; a DCVSL stage pulls YB down from A and Y down from AN | inverter 0.72 n, 1.02 p; trees 0.42, loads 0.42 |
 | d2s_2 | Y = A | a DCVSL stage restores X and XB from A and AB; an inverter of two pairs drives Y from XB | trees 0.42, loads 0.42; output 2 x (0.57 n, 1.02 p) |
 | inv_1 | Y = !A | static inverter | 0.72 n, 1.02 p |
@@ -84,6 +87,10 @@ Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um, one finger per 
 | buf_2 | X = A | an inverter makes AN, and an inverter of two pairs drives X | input 0.42 n, 0.57 p; output 2 x (0.72 n, 1.02 p) |
 | conb_1 | HI = 1, LO = 0 | a pfet ties HI high with its gate on LO, an nfet ties LO low with its gate on HI | 0.72 n, 1.02 p |
 | tap_1 | well and substrate ties | no transistors | |
+
+dvxor2_1 and dvmaj3_1 each share one tree between Y and YB, so every input pair steers the output pulled low rather than driving two separate networks. In dvxor2_1, A and AB pull the nodes MA and MAB to ground, and the B pair above them connects Y to MA and YB to MAB when B is high, and the other way round when BB is. Y thus falls when A and B are equal. That takes six nfets, against eight in two separate trees, and every path to ground stays two devices high, as in dvnand2_1. dvmaj3_1 follows the decision diagram of the majority function: A and AB at the bottom pull MA and MAB low, the B pair decides on its own where A and B agree and otherwise hands over to node MC, and the C pair on top connects MC to YB or Y. That takes eight nfets against ten for two majority networks, and A and C each drive one gate per rail instead of two. Its stack is three devices high, so the C pair, which switches its output through one device, is the one for the latest input (the carry of an adder). In both cells the n row is one diffusion strip with no break.
+
+A drive-2 cell has the drive-1 circuit with each tree nfet in two fingers of 0.42 um and each load in one finger of 0.87 um, the grid width nearest twice 0.42 um, so the ratio of tree to load stays that of drive 1.
 
 d2s_2's output stage does not route at 0.72/1.02. Of the two pairs that do with 1.59 um in all, 0.57/1.02 and 0.72/0.87, it takes 0.57/1.02, the nearer to equal rise and fall.
 
@@ -95,12 +102,14 @@ Each cell is built in its own folder, build/icor_hs/CELL/, and the finished view
 |---|---|---|
 | schematic | `icor.netlist schematic` (xschem, the kit's xschemrc, `top_is_subckt 1`) | spice/icor_hs__CELL.spice, the LVS schematic |
 | lclayout view | `icor.netlist view` | CELL/lclayout.sp, with NMOS and PMOS models, sizes in um and no body ports |
-| place and route | `icor.place` (lclayout through its Python API) | CELL/raw.gds, placement.json, place.json |
-| draw | `icor.draw` (gdstk), for cells without transistors | CELL/raw.gds |
+| place and route | `icor.place` (lclayout through its Python API) | CELL/raw.gds, placement-CANDIDATE.json, placement.json, place.json |
+| draw | `icor.draw`: gdstk for cells without transistors, and the fallback writer for a transistor cell that no candidate routes | CELL/raw.gds, draw.json |
 | finish | `icor.finish` (KLayout) | gds/icor_hs__CELL.gds |
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
 
-icor.place changes lclayout in seven ways at run time:
+icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it.
+
+icor.place changes lclayout in nine ways at run time:
 
 1. Both well-tap steps do nothing, because lclayout would otherwise tie the bare nwell to VPWR inside a tapless cell.
 2. The router stops after 100 PathFinder iterations, and it reroutes at most six times (see 5).
@@ -109,15 +118,23 @@ icor.place changes lclayout in seven ways at run time:
 5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the seven tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1. It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again.
 6. Each poly contact and mcon gets its directional pads after routing, the footprints that the wrapper assumed.
 7. The view must hold exactly the cell's subcircuit, because lclayout only asserts on any other.
+8. PathFinder's weight of each node's congestion history grows by 0.25 every iteration, where lclayout holds it at 1. At 1 the negotiation on dvxor2_1 circled for 100 iterations (42, 30, 132 and 89 colliding nodes after iterations 25, 50, 75 and 100). The weight is set through the cost function that PathFinder hands to the detail router, and a PathFinder without it stops the run.
+9. A row with more than 200 Euler tours is placed by a bounded form of lclayout's Euler placer, which ranks the first 200 tours of each row by lclayout's own measures. lclayout's meta placer counts only 200 tours and then lets the Euler placer list all of them, which did not end within 15 minutes on the 16 nfets of dvmaj3_2, and its hierarchical placer did not end within 2 minutes.
 
-After routing, lclayout's own LVS compares the drawing with the netlist, and icor.place stops on a mismatch. It prints the PathFinder iterations of each route and its time, and place.json keeps both.
+After routing, the drawing is compared with the netlist as lclayout's own LVS does, but without its removal of extracted pins that the netlist lacks, because KLayout 0.29.12 crashed in the comparison that followed on dvxor2_1. icor.place stops on a mismatch. It prints each candidate's PathFinder iterations and time.
+
+### Fallback writer
+
+A transistor cell that no candidate routes is drawn by `icor.draw` from the first candidate's placement, by a fixed recipe with the widths of the netlist. Each transistor takes one column, and the diffusions, the source and drain contacts and the gates are drawn as icor.place draws them, width steps and breaks included. Each net that joins two or more terminals takes one met1 track. Its contact strips reach the track in li1 and its gates in poly, with a poly contact, an mcon and the usual pads on the track. A contact in the outermost column may reach its track instead in li1 up the cell side, which is how one of the two outputs of a DCVSL stage passes the other's load gate. A single-gate input gets a poly contact on a track, which is its pin. The writer searches the track of every net in turn, checking each new shape against the template's spacing rules (li1, poly, met1, mcon and licon, a gate contact's 0.19 and 0.235 um from n and p diffusion, poly to diffusion and to diffusion licons) and every net's own shapes, merged, for gaps and notches. It stops after 200000 steps. A drawing is kept only if every signal pin has a landing and finish can draw its npc, and only if its transistors and nets match the netlist. It tries the rows as placed first, then the p row beside the n row with no gap and with one empty column. With cross-coupled loads above the tree, each load's gate lies beside the other output's contact, so only the rows side by side can be drawn, and a writer cell is wider than a routed one.
+
+The writer is checked on dvnand2_1: `make drawn` draws it from the routed cell's placement into build/icor_hs_drawn, and signoff/icor_hs_drawn.toml signs that cell off beside the tap. It passes drc, abutment, lvs, pex, lef and original, in 9 sites where the routed cell takes 6. Every cell of the library routes at present, so no library cell is drawn by the writer.
 
 icor.finish shifts the drawing right by the least multiple of 0.48 um plus 0.24 um that keeps every edge margin, which puts lclayout's pin columns on the template's tracks, and puts the right side on the next whole site. It never cuts into the drawing. It then adds the boundary and areaid.standardc, the rails and their mcons, nwell, implants, lvtn and npc, and the labels: signal pins on li1, VPWR and VGND on met1, VPB on the nwell and VNB on the substrate. Last, it checks that every signal pin has its landing.
 
 ## Views and sign-off
 
-`make views` copies the built abstracts and the site LEF into lef/, and reports/channel.csv where `make channel` has written it. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF with the one just built.
+`make views` copies the built abstracts and the site LEF into lef/, and the reports of `make channel` and `make candidates` into reports/ where they have been written. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF with the one just built.
 
-signoff/icor_hs.toml lists twelve cells of the library, includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60), and states `legal = "(A ^ AB) & (B ^ BB)"` for dvnand2_1 and `legal = "A ^ AB"` for d2s_2, so each input pair switches together. The drive-2 cells dvnand2_2, dvxor2_2 and dvmaj3_2 are not listed yet and stand in signoff/pending. Its one fault, tests/faults/narrow_site.patch, writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`.
+signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's dvnand2_1. Its one fault, tests/faults/narrow_site.patch, writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`.
 
 doc/design_review.rst is the review table of the plan: each finding, its severity, its fix and the test or run that covers it.
