@@ -104,9 +104,9 @@ channel: $(HS)/dvnand2_1/lclayout.sp | $(STAMP)
 	@mkdir -p build/reports
 	$(PYTHON) -m icor.channel --template $(HS_TEMPLATE) --cell dvnand2_1 --jobs $(JOBS) $< build/channel build/reports/channel.csv
 
-# Route every placement candidate of the DCVSL cells and record each. It takes
-# about ten minutes on six cores, so CI never runs it; run it after a change to
-# the placer or the router.
+# Route every placement candidate of the DCVSL cells and record each. It took
+# 21 minutes on six cores at d1bd570, so CI never runs it. Run it after a
+# change to the placer or the router.
 DCVSL := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 dvnand2_1
 build/candidates/%/place.json: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCES)
 	@mkdir -p $(@D)

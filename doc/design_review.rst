@@ -208,7 +208,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - on li1 and poly only, dvxor2_1, dvmaj3_1, s2d_1, d2s_2, inv_4, buf_2 and dvnand2_1 at 0.72/1.02 um did not route
      - blocks the mission
      - met1 carries intra-cell wires in x on the seven tracks between the rails, joined to li1 by mcon
-     - runs: ``make`` routes every transistor cell, dvxor2_1, dvmaj3_1, dvnand2_2, dvxor2_2 and dvmaj3_2 included, on its first candidate (reports/candidates.csv), and signoff ``drc`` and ``lvs`` pass for each; ``make channel`` routes 27 of the 30 points of dvnand2_1's width grid (reports/channel.csv). The dual-rail trees also needed R26 and R27
+     - runs: ``make`` routes every transistor cell, dvxor2_1, dvmaj3_1, dvnand2_2, dvxor2_2 and dvmaj3_2 included, on its first candidate (reports/candidates.csv), and signoff ``drc`` and ``lvs`` pass for each; ``make channel`` at d1bd570 routes 28 of the 30 points of dvnand2_1's width grid (reports/channel.csv). The dual-rail trees also needed R26 and R27
    * - P2
      - a node that lclayout reserves for two nets stayed in the wrapped router's graph on a pin track, and lclayout's check stopped buf_2, d2s_2 and s2d_1
      - blocks the mission

@@ -670,8 +670,8 @@ class BoundedEulerPlacer:
     """lclayout's Euler placer, ranking only the first TOURS Euler tours of each row.
 
     lclayout's meta placer counts tours only up to a limit and then lets its
-    Euler placer list them all, and its hierarchical placer did not end
-    within 15 minutes on the 18 devices of dvmaj3_2.
+    Euler placer list them all, which did not end within 15 minutes on the 18
+    devices of dvmaj3_2. Its hierarchical placer did not end within 2 minutes.
     """
 
     def place(self, transistors):

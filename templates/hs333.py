@@ -32,7 +32,8 @@ widths = {
 sizing_band = 0.05
 
 # Least space between the n and p diffusions in which dvnand2_1 routes with
-# met1 in use (make channel). The sizing grid skips pairs that leave less.
+# met1 in use (make channel at d1bd570). The sizing grid skips pairs that leave
+# less, which at 1.12 um is none.
 min_channel = 1120
 
 # wells and implants, the same y in every cell

@@ -223,3 +223,22 @@ def test_pathfinder_without_a_history_weight_stops_the_run():
     detail.start(1)
     with pytest.raises(place.PlaceError, match='no history_cost_weight'):
         detail.route(graph, ['a', 'b'], lambda node: 1, lambda edge: 1)
+
+
+def row_of(channel, nets, prefix):
+    """Devices in a row from the nets along it: a, g1, b, g2, c ..."""
+    from lclayout.data_types import ChannelType, Transistor
+    kind = ChannelType.NMOS if channel == 'n' else ChannelType.PMOS
+    return [Transistor(kind, nets[index], nets[index + 1], nets[index + 2], 420, 150, f'{prefix}{index}')
+            for index in range(0, len(nets) - 2, 2)]
+
+
+@pytest.mark.parametrize('shared, shift', [('d', 3), ('b', 1)])
+def test_shorter_row_slides_over_the_net_it_shares(shared, shift):
+    from lclayout.place import euler_placer
+    lower = row_of('n', ['a', 'G1', 'b', 'G2', 'c', 'G3', 'd', 'G4', 'e', 'G5', 'f'], 'N')
+    upper = row_of('p', [shared, 'H', 'VPWR'], 'P')
+    cell = place.aligned(euler_placer._assemble_cell(lower, upper))
+    placed = [device.name if device else '0' for device in cell.upper]
+    print(f'p row sharing {shared}: {placed}')
+    assert placed[:shift] == ['0'] * shift and placed[shift] == 'P0'

@@ -60,7 +60,7 @@ The block router reaches an li1 pin only through an L1M1 via whose cut lies insi
 
 With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) with every placement candidate and no fallback, and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
 
-The table below is from `taskset -c 2-7 make channel JOBS=6` with the candidates and router of this release (2 min 2 s).
+The table below is from `taskset -c 2-7 make channel JOBS=6` at commit d1bd570 (2 min 2 s).
 
 | channel (um) | points | routed |
 |---|---|---|
@@ -107,7 +107,7 @@ Each cell is built in its own folder, build/icor_hs/CELL/, and the finished view
 | finish | `icor.finish` (KLayout) | gds/icor_hs__CELL.gds |
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
 
-icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it.
+icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit d1bd570 (`taskset -c 2-7 make -j6 candidates`, 21 min), 14 of the 21 candidates routed, the first candidate of every cell among them. dvmaj3_1 routed on its first candidate only. The paired candidate routed in dvnand2_2 and failed in dvmaj3_1, dvxor2_2 and dvmaj3_2, and in dvxor2_1 and dvnand2_1 it repeats one of lclayout's.
 
 icor.place changes lclayout in nine ways at run time:
 
