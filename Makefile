@@ -24,9 +24,10 @@ HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
 PLACE_SOURCES := icor/place.py icor/draw.py icor/netlist.py icor/template.py icor/sky130.py
 FINISH_SOURCES := icor/finish.py icor/template.py icor/sky130.py
 
-# dvnand2_1 as the fallback writer draws it, from the placement of the routed cell
+# the DCVSL cells as the fallback writer draws them, from the placements of the routed cells
 DRAWN := build/icor_hs_drawn
-DRAWN_CELL := dvnand2_1
+# The writer finds no track assignment for dvmaj3_2 (README, Fallback writer).
+DRAWN_CELLS := dvnand2_1 dvxor2_1 dvmaj3_1 dvnand2_2 dvxor2_2
 
 .PHONY: all library drawn venv views refinish channel candidates test clean
 
@@ -62,9 +63,9 @@ $(HS)/gds/icor_hs__%.gds: $(HS)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMP
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
 
-$(DRAWN)/$(DRAWN_CELL)/raw.gds: $(HS)/$(DRAWN_CELL)/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
-	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $(DRAWN_CELL) --placement $(HS)/$(DRAWN_CELL)/placement.json \
-	  --netlist $(HS)/$(DRAWN_CELL)/lclayout.sp $(@D)
+$(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
+	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* --placement $(HS)/$*/placement.json \
+	  --netlist $(HS)/$*/lclayout.sp $(@D)
 
 $(DRAWN)/gds/icor_hs__%.gds: $(DRAWN)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
 	@mkdir -p $(@D)
@@ -74,7 +75,7 @@ $(DRAWN)/lef/icor_hs__%.lef: $(DRAWN)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
 
-drawn: $(DRAWN)/gds/icor_hs__$(DRAWN_CELL).gds $(DRAWN)/lef/icor_hs__$(DRAWN_CELL).lef
+drawn: $(DRAWN_CELLS:%=$(DRAWN)/gds/icor_hs__%.gds) $(DRAWN_CELLS:%=$(DRAWN)/lef/icor_hs__%.lef)
 
 # abstracts
 $(HS)/lef/icor_hs__%.lef: $(HS)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl

@@ -168,7 +168,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - a fixed recipe with one met1 track per net cannot draw cross-coupled loads above the tree: each load's gate lies beside the other output's contact, so each output's track would have to lie below the other's
      - blocks the mission
      - the writer tries the rows as placed, then the p row beside the n row, and a contact in the outermost column may reach its track up the cell side
-     - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (dvnand2_1 drawn beside, clean in drc and lvs)
+     - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (every writer cell is drawn with the rows side by side, clean in drc and lvs)
    * - S1
      - the count of 10 of 12 cells through retargeting also counts drawn cells, so it would read 12 of 12 if lclayout routed nothing; counted honestly, three cells have no transistors, so at most nine can be kept or re-placed
      - breaks the acceptance
@@ -243,4 +243,4 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - a swept cell with no routable candidate gets no layout, so the adder cannot be built
      - blocks the mission
      - icor.draw draws a transistor cell from its path with widths as parameters, and icor.place calls it when no candidate routes
-     - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (the writer's dvnand2_1 passes drc, abutment, lvs, pex, lef and original); tests: ``test_cell_that_no_candidate_routes_is_drawn``, ``test_writer_draws_dvnand2_1_with_the_devices_and_nets_of_its_schematic``, ``test_placement_naming_a_net_no_device_has_fails``
+     - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (the writer's dvnand2_1, dvxor2_1, dvmaj3_1, dvnand2_2 and dvxor2_2 pass drc, abutment, lvs, pex, lef and original; it finds no track assignment for dvmaj3_2, an expected failure of ``test_writer_draws_each_dcvsl_cell``); tests: ``test_cell_that_no_candidate_routes_is_drawn``, ``test_writer_draws_dvnand2_1_with_the_devices_and_nets_of_its_schematic``, ``test_placement_naming_a_net_no_device_has_fails``

@@ -80,13 +80,9 @@ class Shape:
     owners: frozenset = frozenset()
 
 
-# Spacing between shapes of two nets, and between unjoined shapes of one net
-SPACING = {
-    ('li1', 'li1'): 170, ('poly', 'poly'): 210, ('met1', 'met1'): 140, ('mcon', 'mcon'): 190,
-    ('licon', 'licon'): 170, ('gate_licon', 'licon'): 170, ('gate_licon', 'gate_licon'): 170,
-    ('gate_licon', 'diff_n'): 190, ('gate_licon', 'diff_p'): 235,
-    ('poly', 'diff_n'): 75, ('poly', 'diff_p'): 75, ('poly', 'licon'): 55,
-}
+# the writer's layers as the template's spacing rules name them
+RULE_LAYERS = {'li1': 'metal1', 'poly': 'poly', 'met1': 'metal2', 'mcon': 'via1', 'licon': 'ndiff_contact',
+               'gate_licon': 'poly_contact', 'diff_n': 'ndiffusion', 'diff_p': 'pdiffusion'}
 SUPPLIES = {'n': 'VGND', 'p': 'VPWR'}
 
 
@@ -399,12 +395,18 @@ class Writer:
         return ways
 
     # checks
+    def _rule(self, first, second):
+        """The template's spacing between two of the writer's layers, or None."""
+        rules = self.tech.min_spacing
+        pair = (RULE_LAYERS[first], RULE_LAYERS[second])
+        return rules.get(pair, rules.get(pair[::-1]))
+
     def _clash(self, shape, other):
         """Two shapes closer than their rule; shapes of one net on one layer are left to _notches."""
         if shape.layer == other.layer and (shape.layer.startswith('diff') or
                                            (shape.net == other.net and shape.net is not None)):
             return False
-        rule = SPACING.get((shape.layer, other.layer), SPACING.get((other.layer, shape.layer)))
+        rule = self._rule(shape.layer, other.layer)
         if rule is None:
             return False
         if shape.owners & other.owners and {shape.layer, other.layer} <= {'poly', 'diff_n', 'diff_p'}:
@@ -417,7 +419,7 @@ class Writer:
     def _notches(self, shapes):
         """Gaps and notches within one net's shapes on a layer, merged as DRC sees them."""
         for layer in {shape.layer for shape in shapes}:
-            rule = SPACING.get((layer, layer))
+            rule = self._rule(layer, layer)
             if rule is None:
                 continue
             for net in {shape.net for shape in shapes if shape.layer == layer}:

@@ -1,5 +1,6 @@
 # Transistor placement and routing through lclayout
 import argparse
+import glob
 import itertools
 import json
 import logging
@@ -835,9 +836,10 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
     check_view(netlist, name)
     os.makedirs(out_dir, exist_ok=True)
     started = time.monotonic()
-    for stale in ('placement.json', 'place.json', 'draw.json', 'raw.gds'):
-        if os.path.exists(os.path.join(out_dir, stale)):
-            os.remove(os.path.join(out_dir, stale))
+    stale = [os.path.join(out_dir, stem) for stem in ('placement.json', 'place.json', 'draw.json', 'raw.gds')]
+    for path in stale + glob.glob(os.path.join(out_dir, 'placement-*.json')):
+        if os.path.exists(path):
+            os.remove(path)
 
     tried = []
     kept = None
@@ -859,14 +861,17 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
     if kept is None:
         reasons = '; '.join(f'{result["candidate"]}: {result["reason"]}' for result in tried)
         summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
-        if fallback:
-            first = os.path.join(out_dir, f'placement-{tried[0]["candidate"]}.json')
+        # draw from the first candidate that the writer can draw
+        for result in tried if fallback else []:
+            placement_path = os.path.join(out_dir, f'placement-{result["candidate"]}.json')
             try:
-                drawn = draw.write_drawn(tech, netlist, first, out_dir)
+                drawn = draw.write_drawn(tech, netlist, placement_path, out_dir)
             except draw.DrawError as error:
-                summary['reason'] += f'; icor.draw: {error}'
+                summary['reason'] += f'; icor.draw from {result["candidate"]}: {error}'
             else:
-                summary.update({'outcome': 'drawn', 'rows': drawn['rows'], 'columns': drawn['columns']})
+                summary.update({'outcome': 'drawn', 'drawn': result['candidate'], 'rows': drawn['rows'],
+                                'columns': drawn['columns']})
+                break
         summary['seconds'] = round(time.monotonic() - started, 1)
         with open(os.path.join(out_dir, 'place.json'), 'w') as handle:
             json.dump(summary, handle, indent=1, sort_keys=True)
@@ -926,7 +931,8 @@ def main(argv=None):
     rows = ' / '.join(f'{row}: {"-".join(nets)}' for row, nets in sorted(summary['rows'].items()))
     if summary['outcome'] == 'drawn':
         print(f'icor.place: {summary["cell"]}: {summary["reason"]}')
-        print(f'icor.place: {summary["cell"]}: drawn by icor.draw in {summary["columns"]} columns ({rows}), '
+        print(f'icor.place: {summary["cell"]}: drawn by icor.draw from candidate {summary["drawn"]} in '
+              f'{summary["columns"]} columns ({rows}), '
               f'{summary["seconds"]} s in all')
         return 0
     print(f'icor.place: {summary["cell"]}: routed candidate {summary["routed"]}, {summary["columns"]} columns '

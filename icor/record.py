@@ -15,24 +15,22 @@ class RecordError(Exception):
 def rows_of(folder, cell):
     """One row for each candidate that icor.place tried on a cell."""
     path = os.path.join(folder, cell, 'place.json')
+    rows = []
     try:
         with open(path) as handle:
             summary = json.load(handle)
-        candidates = summary['candidates']
-        outcome = summary['outcome']
+        for result in summary['candidates']:
+            placed = result['rows'] or {}
+            rows.append({
+                'cell': cell, 'candidate': result['candidate'],
+                'n_row': '-'.join(placed.get('n', [])), 'p_row': '-'.join(placed.get('p', [])),
+                'routed': int(result['routed']), 'iterations': '+'.join(map(str, result['iterations'])),
+                'seconds': result['seconds'], 'reason': result['reason'], 'outcome': summary['outcome'],
+            })
     except OSError as error:
         raise RecordError(f'cannot read {path}: {error.strerror}') from error
-    except (ValueError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise RecordError(f'{path}: not a place.json of icor.place ({error})') from error
-    rows = []
-    for result in candidates:
-        placed = result.get('rows') or {}
-        rows.append({
-            'cell': cell, 'candidate': result['candidate'],
-            'n_row': '-'.join(placed.get('n', [])), 'p_row': '-'.join(placed.get('p', [])),
-            'routed': int(result['routed']), 'iterations': '+'.join(map(str, result['iterations'])),
-            'seconds': result['seconds'], 'reason': result['reason'], 'outcome': outcome,
-        })
     return rows
 
 

@@ -86,6 +86,17 @@ def test_writer_check_sees_a_load_tied_as_a_diode(target, tmp_path):
     assert not draw.same_circuit(found, lvs.read_netlist_mos4_to_mos3(str(diode)))
 
 
+@pytest.mark.parametrize('cell', [
+    'dvnand2_1', 'dvxor2_1', 'dvmaj3_1', 'dvnand2_2', 'dvxor2_2',
+    pytest.param('dvmaj3_2', marks=pytest.mark.xfail(strict=True, raises=draw.DrawError,
+                                                      reason='no track assignment fits the 16 nfets of dvmaj3_2')),
+])
+def test_writer_draws_each_dcvsl_cell(target, cell):
+    layout, _, summary = draw.transistor_cell(target, built(f'{cell}/lclayout.sp'), built(f'{cell}/placement.json'))
+    print(f'{cell}: {summary["arrangement"]}, {summary["columns"]} columns, {summary["steps"]} search steps')
+    assert summary['columns'] >= len(summary['rows']['n']) - summary['rows']['n'].count('0')
+
+
 def test_placement_naming_a_net_no_device_has_fails(target):
     print('drawing dvnand2_1 from a placement that gives MNB the net Q')
     with pytest.raises(draw.DrawError, match='MNB names net Q, which no device has'):
@@ -144,11 +155,14 @@ def test_gate_contact_keeps_licon14_from_n_diffusion(target, gap, clash):
     assert writer._clash(contact, diffusion) == clash
 
 
-@pytest.mark.parametrize('name, words', [('absent', 'cannot read'), ('garbled', 'not a place.json')])
+@pytest.mark.parametrize('name, words', [('absent', 'cannot read'), ('garbled', 'not a place.json'),
+                                         ('unnamed', 'not a place.json')])
 def test_candidate_report_of_a_bad_place_json_fails(tmp_path, name, words):
     from icor import record
     (tmp_path / 'garbled').mkdir()
     (tmp_path / 'garbled' / 'place.json').write_text('{"cell": "x", "candidates": [')
+    (tmp_path / 'unnamed').mkdir()
+    (tmp_path / 'unnamed' / 'place.json').write_text('{"outcome": "routed", "candidates": [{"routed": true}]}')
     with pytest.raises(record.RecordError, match=words):
         record.rows_of(str(tmp_path), name)
 
