@@ -125,7 +125,7 @@ After routing, the drawing is compared with the netlist as lclayout's own LVS do
 
 ### Fallback writer
 
-A transistor cell that no candidate routes is drawn by `icor.draw` from the first candidate's placement that it can draw, by a fixed recipe with the widths of the netlist. Each transistor takes one column, and the diffusions, the source and drain contacts and the gates are drawn as icor.place draws them, width steps and breaks included. Each net that joins two or more terminals takes one met1 track. Its contact strips reach the track in li1 and its gates in poly, with a poly contact, an mcon and the usual pads on the track. A contact in the outermost column may reach its track instead in li1 up the cell side, which is how one of the two outputs of a DCVSL stage passes the other's load gate. A single-gate input gets a poly contact on a track, which is its pin. The writer searches the track of every net in turn, checking each new shape against the template's spacing rules (li1, poly, met1, mcon and licon, a gate contact's 0.19 and 0.235 um from n and p diffusion, poly to diffusion and to diffusion licons) and every net's own shapes, merged, for gaps and notches. It stops after 200000 steps. A drawing is kept only if every signal pin has a landing and finish can draw its npc, and only if its transistors and nets match the netlist. It tries the rows as placed first, then the p row beside the n row with no gap and with one empty column. With cross-coupled loads above the tree, each load's gate lies beside the other output's contact, so only the rows side by side can be drawn, and a writer cell is wider than a routed one.
+A transistor cell that no candidate routes is drawn by `icor.draw` from the first candidate's placement that it can draw, by a fixed recipe with the widths of the netlist. Each transistor takes one column, and the diffusions, the source and drain contacts and the gates are drawn as icor.place draws them, width steps and breaks included. Each net that joins two or more terminals takes one met1 track. Its contact strips reach the track in li1 and its gates in poly, with a poly contact, an mcon and the usual pads on the track. A contact in the outermost column may reach its track instead in li1 up the cell side, which is how one of the two outputs of a DCVSL stage passes the other's load gate. A single-gate input gets a poly contact on a track, which is its pin. The writer searches the track of every net in turn, checking each new shape against the template's spacing rules (li1, poly, met1, mcon and licon, a gate contact's 0.19 and 0.235 um from n and p diffusion, poly to diffusion and to diffusion licons) and every net's own shapes, merged, for gaps and notches. It stops after 200000 steps. A drawing is kept only if every signal pin has a landing and finish can draw its npc, and only if its transistors and nets match the netlist. It tries the rows as placed first, then the p row beside the n row with no gap and with one empty column. With cross-coupled loads above the tree, each load's gate lies beside the other output's contact, so every DCVSL cell so far could only be drawn with the rows side by side, and a writer cell is wider than a routed one.
 
 `make drawn` draws the DCVSL cells from the placements of the routed cells into build/icor_hs_drawn, and signoff/icor_hs_drawn.toml signs them off beside the tap. Every cell of the library routes at present, so no library cell is drawn by the writer, and these drawings are the writer's check. They pass drc, abutment, lvs, pex, lef and original, each wider than the routed cell:
 
@@ -146,6 +146,6 @@ icor.finish shifts the drawing right by the least multiple of 0.48 um plus 0.24 
 
 `make views` copies the built abstracts and the site LEF into lef/, and the reports of `make channel` and `make candidates` into reports/ where they have been written. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF with the one just built.
 
-signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings. Its one fault, tests/faults/narrow_site.patch, writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`.
+signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. Its one fault, tests/faults/narrow_site.patch, writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`. signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings.
 
 doc/design_review.rst is the review table of the plan: each finding, its severity, its fix and the test or run that covers it.
