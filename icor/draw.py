@@ -188,13 +188,10 @@ def _trimmed(slots):
 
 
 def _gap(first, second):
-    """Gaps in x and y between two boxes, and whether they share an edge or area."""
+    """Gaps in x and y between two boxes, 0 where they overlap or touch."""
     dx = max(0, second[0] - first[2], first[0] - second[2])
     dy = max(0, second[1] - first[3], first[1] - second[3])
-    overlap_x = min(first[2], second[2]) - max(first[0], second[0])
-    overlap_y = min(first[3], second[3]) - max(first[1], second[1])
-    joined = dx == 0 and dy == 0 and (overlap_x > 0 or overlap_y > 0)
-    return dx, dy, joined
+    return dx, dy
 
 
 def _box(x, y, half_x, half_y):
@@ -411,7 +408,7 @@ class Writer:
             return False
         if shape.owners & other.owners and {shape.layer, other.layer} <= {'poly', 'diff_n', 'diff_p'}:
             return False
-        dx, dy, _ = _gap(shape.box, other.box)
+        dx, dy = _gap(shape.box, other.box)
         if shape.layer != other.layer and (dx, dy) == (0, 0):
             return True
         return max(dx, dy) < rule
@@ -533,7 +530,7 @@ class Writer:
                            for box in own):
                     continue
                 pad = _box(x, y, pad_x, pad_y)
-                if all(max(_gap(pad, box)[:2]) >= tech.landing_clearance for box in others):
+                if all(max(_gap(pad, box)) >= tech.landing_clearance for box in others):
                     return x, y
         return None
 
