@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, and R26 to R31 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, and T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, and R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, and T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -169,6 +169,11 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - blocks the mission
      - the writer tries the rows as placed, then the p row beside the n row, and a contact in the outermost column may reach its track up the cell side
      - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (every writer cell is drawn with the rows side by side, clean in drc and lvs)
+   * - R32
+     - after R26 and R27, s2d_1's YB pin landed on li1 that jogs within the pin's 0.17 um band, so finish found no straight run to draw as the pin, and a straight run need not hold the landing cut
+     - breaks a requirement
+     - the pin is the largest rectangle of the band's li1, cut in x or in y, that holds the whole landing cut, and finish stops where none does
+     - tests: ``test_pin_on_a_jog_takes_the_largest_rectangle_that_holds_the_cut``, ``test_pin_run_must_hold_the_landing_cut``; run: icor.finish of s2d_1
    * - S1
      - the count of 10 of 12 cells through retargeting also counts drawn cells, so it would read 12 of 12 if lclayout routed nothing; counted honestly, three cells have no transistors, so at most nine can be kept or re-placed
      - breaks the acceptance
