@@ -24,6 +24,10 @@ HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
 PLACE_SOURCES := icor/place.py icor/draw.py icor/netlist.py icor/template.py icor/sky130.py
 FINISH_SOURCES := icor/finish.py icor/template.py icor/sky130.py
 
+# finish and abstract of CELL, for the library and for the writer's cells
+FINISH = $(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+ABSTRACT = $(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+
 # the DCVSL cells as the fallback writer draws them, from the placements of the routed cells
 DRAWN := build/icor_hs_drawn
 # The writer finds no track assignment for dvmaj3_2 (README, Fallback writer).
@@ -61,7 +65,7 @@ $(HS_DRAWN:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS_TEMPLATE) icor/draw.py | $(
 
 $(HS)/gds/icor_hs__%.gds: $(HS)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
 	@mkdir -p $(@D)
-	$(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+	$(FINISH)
 
 $(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* --placement $(HS)/$*/placement.json \
@@ -69,18 +73,18 @@ $(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
 
 $(DRAWN)/gds/icor_hs__%.gds: $(DRAWN)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
 	@mkdir -p $(@D)
-	$(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+	$(FINISH)
 
 $(DRAWN)/lef/icor_hs__%.lef: $(DRAWN)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl
 	@mkdir -p $(@D)
-	$(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+	$(ABSTRACT)
 
 drawn: $(DRAWN_CELLS:%=$(DRAWN)/gds/icor_hs__%.gds) $(DRAWN_CELLS:%=$(DRAWN)/lef/icor_hs__%.lef)
 
 # abstracts
 $(HS)/lef/icor_hs__%.lef: $(HS)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl
 	@mkdir -p $(@D)
-	$(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+	$(ABSTRACT)
 
 $(HS)/lef/icor_hs_site.lef: $(HS_TEMPLATE) icor/template.py | $(STAMP)
 	@mkdir -p $(@D)

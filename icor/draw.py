@@ -10,6 +10,7 @@ from dataclasses import dataclass
 
 import gdstk
 import klayout.db as db
+from lclayout.place.euler_placer import _trim_none
 
 from icor import template as templates
 
@@ -34,6 +35,28 @@ def contact_rows(low, high, tech):
     span = count * pitch - (pitch - size)
     start = (low + (high - low - span) // 2) // 5 * 5
     return [start + index * pitch for index in range(count)]
+
+
+def contact_column(tech, bottom, top, rail_below, rail_above):
+    """y of each licon over a diffusion from bottom to top, and the li1 strip over them.
+
+    A strip that does not run to its rail keeps li.3 from it, extension
+    included. Raises ValueError where no licon fits.
+    """
+    size = tech.via_size['ndiff_contact']
+    extension = tech.li1_contact_extension
+    height = tech.unit_cell_height
+    clearance = tech.power_rail_width // 2 + tech.min_spacing[('metal1', 'metal1')] + extension
+    low = bottom + tech.diff_contact_enclosure
+    high = top - tech.diff_contact_enclosure
+    if not rail_below:
+        low = max(low, clearance)
+    if not rail_above:
+        high = min(high, height - clearance)
+    ys = contact_rows(low, high, tech)
+    strip_low = 0 if rail_below else ys[0] - extension
+    strip_high = height if rail_above else ys[-1] + size + extension
+    return ys, strip_low, strip_high
 
 
 def tap(tech, name):
@@ -123,16 +146,21 @@ def read_rows(path, devices):
     try:
         with open(path) as handle:
             data = json.load(handle)
-        locations, nets = data['transistor_locations'], data['transistor_nets']
+        locations = {name: (int(x), int(y)) for name, (x, y) in data['transistor_locations'].items()}
+        nets = {name: tuple(net.upper() for net in triple) for name, triple in data['transistor_nets'].items()}
+        nets = {name: nets[name] for name in locations}
+        if not locations or any(len(triple) != 3 for triple in nets.values()) or \
+                any(x < 0 or y not in (0, 1) for x, y in locations.values()):
+            raise ValueError('no transistors, or a location or net list out of form')
     except OSError as error:
         raise DrawError(f'cannot read the placement {path}: {error.strerror}') from error
-    except (ValueError, KeyError, TypeError) as error:
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise DrawError(f'{path}: not a placement file ({error})') from error
 
     known = {net for device in devices.values() for net in (device.drain, device.gate, device.source)}
     for name, triple in sorted(nets.items()):
         for net in triple:
-            if net.upper() not in known:
+            if net not in known:
                 raise DrawError(f'{path}: {name} names net {net}, which no device has')
     missing = sorted(set(devices) - set(locations))
     unknown = sorted(set(locations) - set(devices))
@@ -144,7 +172,7 @@ def read_rows(path, devices):
     rows = {'n': [None] * width, 'p': [None] * width}
     for name, (x, y) in sorted(locations.items()):
         device = devices[name]
-        source, gate, drain = (net.upper() for net in nets[name])
+        source, gate, drain = nets[name]
         if gate != device.gate or {source, drain} != {device.source, device.drain}:
             raise DrawError(f'{path}: {name} is placed with nets {source} {gate} {drain}, '
                             f'and the netlist gives {device.source} {device.gate} {device.drain}')
@@ -171,20 +199,11 @@ def check_rows(rows):
 def arrangements(rows):
     """The rows as placed, then the p row beside the n row, with no gap and with one empty column."""
     yield 'placed', rows
-    lower = _trimmed(rows['n'])
-    upper = _trimmed(rows['p'])
+    lower = _trim_none(rows['n'])
+    upper = _trim_none(rows['p'])
     for gap in (0, 1):
         yield f'beside-{gap}', {'n': lower + [None] * (gap + len(upper)),
                                 'p': [None] * (len(lower) + gap) + upper}
-
-
-def _trimmed(slots):
-    slots = list(slots)
-    while slots and slots[0] is None:
-        slots.pop(0)
-    while slots and slots[-1] is None:
-        slots.pop()
-    return slots
 
 
 def _gap(first, second):
@@ -296,25 +315,15 @@ class Writer:
                                      frozenset([device.name])))
 
     def _contact_column(self, row, x, bottom, top, net):
-        tech = self.tech
-        size = tech.via_size['ndiff_contact']
-        extension = tech.li1_contact_extension
-        clearance = tech.power_rail_width // 2 + tech.min_spacing[('metal1', 'metal1')] + extension
-        low = bottom + tech.diff_contact_enclosure
-        high = top - tech.diff_contact_enclosure
+        size = self.tech.via_size['ndiff_contact']
         to_rail = net == SUPPLIES[row]
-        if not (to_rail and row == 'n'):
-            low = max(low, clearance)
-        if not (to_rail and row == 'p'):
-            high = min(high, self.height - clearance)
         try:
-            ys = contact_rows(low, high, tech)
+            ys, strip_low, strip_high = contact_column(self.tech, bottom, top, to_rail and row == 'n',
+                                                       to_rail and row == 'p')
         except ValueError as error:
             raise DrawError(f'{net} at x={x} nm: {error}') from error
         for y in ys:
             self.shapes.append(Shape('licon', net, (x - size // 2, y, x + size // 2, y + size)))
-        strip_low = 0 if to_rail and row == 'n' else ys[0] - extension
-        strip_high = self.height if to_rail and row == 'p' else ys[-1] + size + extension
         self.shapes.append(Shape('li1', net, (x - size // 2, strip_low, x + size // 2, strip_high)))
         return strip_low, strip_high
 

@@ -30,7 +30,7 @@ from lclayout.writer.writer import remap_layers
 from icor import finish
 from icor import template as templates
 from icor import draw
-from icor.draw import contact_rows, same_circuit
+from icor.draw import contact_column, same_circuit
 
 ROUTE_ITERATIONS = 100
 HISTORY_GROWTH = 0.25
@@ -522,30 +522,17 @@ class CellLayout(LcLayout):
         return inward
 
     def _draw_contacts(self, layer, x, bottom, top, net):
-        tech = self.tech
-        height = tech.unit_cell_height
-        size = tech.via_size[l_ndiff_contact]
-        extension = tech.li1_contact_extension
-        rail_clearance = tech.power_rail_width // 2 + tech.min_spacing[(l_metal1, l_metal1)] + extension
-
-        low = bottom + tech.diff_contact_enclosure
-        high = top - tech.diff_contact_enclosure
-        supply_below = net == self.GND_NET and layer == l_ndiffusion
-        supply_above = net == self.SUPPLY_VOLTAGE_NET and layer == l_pdiffusion
-        if not supply_below:
-            low = max(low, rail_clearance)
-        if not supply_above:
-            high = min(high, height - rail_clearance)
+        size = self.tech.via_size[l_ndiff_contact]
         try:
-            rows = contact_rows(low, high, tech)
+            rows, strip_low, strip_high = contact_column(
+                self.tech, bottom, top, net == self.GND_NET and layer == l_ndiffusion,
+                net == self.SUPPLY_VOLTAGE_NET and layer == l_pdiffusion)
         except ValueError as error:
             raise PlaceError(f'{net} at x={x} nm: {error}') from error
 
         contact_layer = l_ndiff_contact if layer == l_ndiffusion else l_pdiff_contact
         for y in rows:
             self.shapes[contact_layer].insert(db.Box(x - size // 2, y, x + size // 2, y + size)).set_property('net', net)
-        strip_low = 0 if supply_below else rows[0] - extension
-        strip_high = height if supply_above else rows[-1] + size + extension
         self.shapes[l_metal1].insert(db.Box(x - size // 2, strip_low, x + size // 2, strip_high)).set_property('net', net)
         self.contact_columns.append((layer, x, net, len(rows)))
 

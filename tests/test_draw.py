@@ -116,6 +116,18 @@ def test_unreadable_placement_fails(target, name, words):
         draw.transistor_cell(target, built('dvnand2_1/lclayout.sp'), os.path.join(CASES, name))
 
 
+@pytest.mark.parametrize('change', [('"MNB": [2, 0]', '"MNB": [2, 2]'), ('"MNB": [2, 0]', '"MNB": [2]'),
+                                    ('["M", "B", "VGND"]', '["M", "B"]'), ('"MNB": [2, 0]', '"MNB": [-1, 0]')])
+def test_placement_out_of_form_fails(target, tmp_path, change):
+    text = open(os.path.join(CASES, 'dvnand2_1_no_break.json')).read()
+    assert change[0] in text
+    path = tmp_path / 'placement.json'
+    path.write_text(text.replace(*change))
+    print(f'placement with {change[1]}')
+    with pytest.raises(draw.DrawError, match='not a placement file'):
+        draw.transistor_cell(target, built('dvnand2_1/lclayout.sp'), str(path))
+
+
 def test_search_is_bounded_by_a_count(target):
     print('drawing dvnand2_1 with one search step')
     with pytest.raises(draw.DrawError, match='within 1 search steps'):
