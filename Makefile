@@ -11,33 +11,50 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 
-# target library
+# libraries and templates
+HD := build/icor_hd
 HS := build/icor_hs
+HD_TEMPLATE := templates/hd272.py
 HS_TEMPLATE := templates/hs333.py
-# longest routes first, so that make -j keeps every core busy
-HS_ROUTED := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 d2s_2 s2d_1 dvnand2_1 buf_2 inv_4 inv_1 conb_1
-HS_DRAWN := tap_1
-HS_CELLS := $(HS_ROUTED) $(HS_DRAWN)
+
+# transistor cells, longest routes first, so that make -j keeps every core busy
+ROUTED := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 d2s_2 s2d_1 dvnand2_1 buf_2 inv_4 inv_1 conb_1
+NO_TRANSISTORS := tap_1
+
+# Source cells that neither lclayout nor icor.draw could draw on the source
+# template (README, Source library). Their target cells are placed from the
+# schematic, and the retarget count takes each as a miss.
+HD_MISSING := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 d2s_2
+HD_ROUTED := $(filter-out $(HD_MISSING),$(ROUTED))
+HD_CELLS := $(HD_ROUTED) $(NO_TRANSISTORS)
+HD_GDS := $(HD_CELLS:%=$(HD)/gds/icor_hd__%.gds)
+HD_LEF := $(HD_CELLS:%=$(HD)/lef/icor_hd__%.lef)
+HD_PATHS := $(HD_ROUTED:%=$(HD)/%/paths.json)
+
+HS_CELLS := $(ROUTED) $(NO_TRANSISTORS)
 HS_GDS := $(HS_CELLS:%=$(HS)/gds/icor_hs__%.gds)
 HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
+RETARGET := build/reports/retarget.csv
 
 PLACE_SOURCES := icor/place.py icor/draw.py icor/netlist.py icor/template.py icor/sky130.py
 FINISH_SOURCES := icor/finish.py icor/template.py icor/sky130.py
+ABSTRACT_SOURCES := icor/abstract.py icor/magic/abstract.tcl
+RECOVER_SOURCES := icor/euler.py icor/netlist.py icor/magic/extract.tcl
 
-# finish and abstract of CELL, for the library and for the writer's cells
-FINISH = $(PYTHON) -m icor.finish --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
-ABSTRACT = $(PYTHON) -m icor.abstract --template $(HS_TEMPLATE) --cell icor_hs__$* --schematic $(HS)/spice/icor_hs__$*.spice $< $@
+# finish and abstract of CELL in library LIBRARY on TEMPLATE, from the schematic SPICE
+FINISH = $(PYTHON) -m icor.finish --template $(TEMPLATE) --cell $(LIBRARY)__$* --schematic $(SPICE) $< $@
+ABSTRACT = $(PYTHON) -m icor.abstract --template $(TEMPLATE) --cell $(LIBRARY)__$* --schematic $(SPICE) $< $@
 
 # the DCVSL cells as the fallback writer draws them, from the placements of the routed cells
 DRAWN := build/icor_hs_drawn
 # The writer finds no track assignment for dvmaj3_2 (README, Fallback writer).
 DRAWN_CELLS := dvnand2_1 dvxor2_1 dvmaj3_1 dvnand2_2 dvxor2_2
 
-.PHONY: all library drawn venv views refinish channel candidates test clean
+.PHONY: all library drawn venv views refinish check-paths channel candidates source-probe test clean
 
 all: library
 
-library: $(HS_GDS) $(HS_LEF)
+library: $(HD_GDS) $(HD_LEF) $(HS_GDS) $(HS_LEF) $(RETARGET)
 
 venv: $(STAMP)
 
@@ -46,49 +63,99 @@ $(STAMP): pyproject.toml constraints.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test]'
 	touch $@
 
-# schematics
-$(HS)/spice/icor_hs__%.spice: cells/%.sch $(HS_TEMPLATE) icor/netlist.py | $(STAMP)
-	@mkdir -p $(@D) $(HS)/$*
-	$(PYTHON) -m icor.netlist schematic --template $(HS_TEMPLATE) --cell $* $< $@
+# schematics and lclayout views of both libraries
+define NETLISTS
+build/$(1)/spice/$(1)__%.spice: cells/%.sch $(2) icor/netlist.py | $$(STAMP)
+	@mkdir -p $$(@D) build/$(1)/$$*
+	$$(PYTHON) -m icor.netlist schematic --template $(2) --cell $$* $$< $$@
 
-$(HS)/%/lclayout.sp: $(HS)/spice/icor_hs__%.spice icor/netlist.py
-	@mkdir -p $(@D)
-	$(PYTHON) -m icor.netlist view $< $@
+build/$(1)/%/lclayout.sp: build/$(1)/spice/$(1)__%.spice icor/netlist.py
+	@mkdir -p $$(@D)
+	$$(PYTHON) -m icor.netlist view $$< $$@
+endef
+$(eval $(call NETLISTS,icor_hd,$(HD_TEMPLATE)))
+$(eval $(call NETLISTS,icor_hs,$(HS_TEMPLATE)))
 
-# drawings
-$(HS_ROUTED:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCES)
+# source drawings, then the rows read back from each
+$(HD_ROUTED:%=$(HD)/%/raw.gds): $(HD)/%/raw.gds: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOURCES)
+	$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* $< $(@D)
+
+$(HD)/%/paths.json: $(HD)/gds/icor_hd__%.gds $(HD)/spice/icor_hd__%.spice $(HD_TEMPLATE) $(RECOVER_SOURCES)
+	$(PYTHON) -m icor.euler recover --template $(HD_TEMPLATE) --cell icor_hd__$* \
+	  --netlist $(HD)/spice/icor_hd__$*.spice --gds $< $@
+
+# target drawings from the recovered rows, or from the schematic where no source exists
+$(HD_ROUTED:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HD)/%/paths.json $(HS_TEMPLATE) $(PLACE_SOURCES) icor/euler.py
+	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* \
+	  --paths $(HD)/$*/paths.json --source $(HD)/spice/icor_hd__$*.spice $< $(@D)
+
+$(HD_MISSING:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* $< $(@D)
 
-$(HS_DRAWN:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS_TEMPLATE) icor/draw.py | $(STAMP)
+# cells without transistors
+DRAW = $(PYTHON) -m icor.draw --template $< --cell $(notdir $(@D)) $@
+$(NO_TRANSISTORS:%=$(HD)/%/raw.gds): $(HD_TEMPLATE) icor/draw.py | $(STAMP)
 	@mkdir -p $(@D)
-	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* $@
+	$(DRAW)
 
-$(HS)/gds/icor_hs__%.gds: $(HS)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
+$(NO_TRANSISTORS:%=$(HS)/%/raw.gds): $(HS_TEMPLATE) icor/draw.py | $(STAMP)
 	@mkdir -p $(@D)
-	$(FINISH)
+	$(DRAW)
 
-$(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
-	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* --placement $(HS)/$*/placement.json \
-	  --netlist $(HS)/$*/lclayout.sp $(@D)
+# finished cells and abstracts of both libraries
+define VIEWS
+build/$(1)/gds/$(1)__%.gds: LIBRARY := $(1)
+build/$(1)/gds/$(1)__%.gds: TEMPLATE := $(2)
+build/$(1)/gds/$(1)__%.gds: SPICE = build/$(1)/spice/$(1)__$$*.spice
+build/$(1)/gds/$(1)__%.gds: build/$(1)/%/raw.gds build/$(1)/spice/$(1)__%.spice $(2) $$(FINISH_SOURCES)
+	@mkdir -p $$(@D)
+	$$(FINISH)
 
-$(DRAWN)/gds/icor_hs__%.gds: $(DRAWN)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
-	@mkdir -p $(@D)
-	$(FINISH)
-
-$(DRAWN)/lef/icor_hs__%.lef: $(DRAWN)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl
-	@mkdir -p $(@D)
-	$(ABSTRACT)
-
-drawn: $(DRAWN_CELLS:%=$(DRAWN)/gds/icor_hs__%.gds) $(DRAWN_CELLS:%=$(DRAWN)/lef/icor_hs__%.lef)
-
-# abstracts
-$(HS)/lef/icor_hs__%.lef: $(HS)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice icor/abstract.py icor/magic/abstract.tcl
-	@mkdir -p $(@D)
-	$(ABSTRACT)
+build/$(1)/lef/$(1)__%.lef: LIBRARY := $(1)
+build/$(1)/lef/$(1)__%.lef: TEMPLATE := $(2)
+build/$(1)/lef/$(1)__%.lef: SPICE = build/$(1)/spice/$(1)__$$*.spice
+build/$(1)/lef/$(1)__%.lef: build/$(1)/gds/$(1)__%.gds build/$(1)/spice/$(1)__%.spice $$(ABSTRACT_SOURCES)
+	@mkdir -p $$(@D)
+	$$(ABSTRACT)
+endef
+$(eval $(call VIEWS,icor_hd,$(HD_TEMPLATE)))
+$(eval $(call VIEWS,icor_hs,$(HS_TEMPLATE)))
 
 $(HS)/lef/icor_hs_site.lef: $(HS_TEMPLATE) icor/template.py | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.template site-lef $(HS_TEMPLATE) -o $@
+
+# outcome of every target cell
+$(RETARGET): $(HS_LEF) $(HD_PATHS) icor/retarget.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.retarget report --source $(HD) --target $(HS) $@ $(ROUTED) $(NO_TRANSISTORS)
+
+# Check every recovered path against its source netlist (the dropped_break fault runs it).
+check-paths: $(HD_PATHS)
+	for cell in $(HD_ROUTED); do \
+	  $(PYTHON) -m icor.euler check --netlist $(HD)/spice/icor_hd__$$cell.spice $(HD)/$$cell/paths.json || exit 1; \
+	done
+
+# the writer's drawings
+$(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
+	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* --placement $(HS)/$*/placement.json \
+	  --netlist $(HS)/$*/lclayout.sp $(@D)
+
+$(DRAWN)/gds/icor_hs__%.gds: LIBRARY := icor_hs
+$(DRAWN)/gds/icor_hs__%.gds: TEMPLATE := $(HS_TEMPLATE)
+$(DRAWN)/gds/icor_hs__%.gds: SPICE = $(HS)/spice/icor_hs__$*.spice
+$(DRAWN)/gds/icor_hs__%.gds: $(DRAWN)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
+	@mkdir -p $(@D)
+	$(FINISH)
+
+$(DRAWN)/lef/icor_hs__%.lef: LIBRARY := icor_hs
+$(DRAWN)/lef/icor_hs__%.lef: TEMPLATE := $(HS_TEMPLATE)
+$(DRAWN)/lef/icor_hs__%.lef: SPICE = $(HS)/spice/icor_hs__$*.spice
+$(DRAWN)/lef/icor_hs__%.lef: $(DRAWN)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice $(ABSTRACT_SOURCES)
+	@mkdir -p $(@D)
+	$(ABSTRACT)
+
+drawn: $(DRAWN_CELLS:%=$(DRAWN)/gds/icor_hs__%.gds) $(DRAWN_CELLS:%=$(DRAWN)/lef/icor_hs__%.lef)
 
 # Finish and abstract again from the raw drawings already built, whatever their age.
 refinish: | $(STAMP)
@@ -121,18 +188,35 @@ candidates: $(DCVSL:%=build/candidates/%/place.json) icor/record.py
 	@mkdir -p build/reports
 	$(PYTHON) -m icor.record build/candidates build/reports/candidates.csv $(DCVSL)
 
+# Try the source cells that are listed as not drawable on the source template
+# again, every candidate of each, with the writer after. It took minutes a
+# cell at the commit that listed them, so CI never runs it. A cell that now
+# draws should leave HD_MISSING.
+build/source-probe/%/place.json: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOURCES)
+	@mkdir -p $(@D)
+	-$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* --every $< $(@D) > $(@D).out 2>&1
+	@test -f $@
+
+source-probe: $(HD_MISSING:%=build/source-probe/%/place.json) icor/record.py
+	@mkdir -p build/reports
+	$(PYTHON) -m icor.record build/source-probe build/reports/source_probe.csv $(HD_MISSING)
+
 # committed views
 views: library
-	cp $(HS_LEF) lef/
+	cp $(HS_LEF) $(HD_LEF) lef/
 	mkdir -p reports
-	for report in channel candidates; do \
+	cp $(RETARGET) reports/
+	for report in channel candidates source_probe; do \
 	  if [ -f build/reports/$$report.csv ]; then cp build/reports/$$report.csv reports/; fi; \
 	done
 
+# The source library is signed off on its layouts until it has Liberty.
 test: library drawn
 	$(PYTHON) -m pytest -v -s tests
+	signoff run signoff/icor_hd.toml --only drawn
 	signoff run signoff/icor_hs_drawn.toml
 	signoff run signoff/icor_hs.toml
+	$(PYTHON) -m icor.retarget count $(RETARGET) build/signoff/icor_hs/report.json
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, and R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, and T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, and V1 to V10 from the review of the source template and retargeting, by one reviewer given the requirements, the plan and the proposal. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -23,7 +23,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - source cells without finishing have no implants, so Magic extracts no device from them and every recovered path is empty
      - blocks the mission
      - finish and ``lef write`` run on source cells too, and recovery reads the finished GDS
-     - path recovery (pending ``icor:path_recovery``)
+     - run: ``make`` recovers non-empty n and p paths of dvnand2_1 and of every other source cell that is drawn (reports/retarget.csv); tests: ``test_every_drawn_source_cell_reads_back_with_legal_paths``, ``test_magic_reads_back_the_target_s2d_1``
    * - R3
      - lclayout leaves 0.115 um from the outer diffusion to the cell side, so two cells sit 0.23 um apart against difftap.3's 0.27 um
      - blocks the mission
@@ -58,12 +58,12 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - a dropped '0' in a path merges two diffusions, lclayout's LVS fails and the cell is quietly re-placed
      - breaks the acceptance
      - icor.place checks every path against the source netlist and stops with a message naming both devices
-     - the dropped_break fault (pending ``icor:fault:dropped_break``)
+     - the dropped_break [[fault]] of signoff/icor_hs.toml (``make check-paths``); tests: ``test_place_stops_on_a_path_without_its_break_before_lclayout``, ``test_path_without_its_break_fails_the_check``
    * - R10
      - tap_1, fill_1 and fill_2 have no transistors, and lclayout's placer raises on them
      - costs quality
      - they are drawn by icor.draw by design; see S1 for the count
-     - run: icor_hs__tap_1 is drawn by icor.draw; reports/retarget.csv is pending
+     - run: reports/retarget.csv gives tap_1 as drawn, with no transistors, outside the count
    * - R11
      - the least delay of dvnand2_1 lay at the widest one-finger tree, on the grid's edge, and the metric was undefined for s2d_1 and d2s_2
      - breaks a requirement
@@ -174,11 +174,56 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - breaks a requirement
      - the pin is the largest rectangle of the band's li1, cut in x or in y, that holds the whole landing cut, and finish stops where none does
      - tests: ``test_pin_on_a_jog_takes_the_largest_rectangle_that_holds_the_cut``, ``test_pin_run_must_hold_the_landing_cut``; run: icor.finish of s2d_1
+   * - R33
+     - the source template's 1.41 um between 0.42 um n and p diffusions is too little for the router on the dual-rail trees: dvxor2_1, dvmaj3_1, dvxor2_2, dvmaj3_2 and d2s_2 fail every candidate and the writer, while the same template 3.33 um tall routes dvxor2_1 in 35 iterations
+     - breaks the acceptance
+     - the cells are listed in the Makefile as source misses and not tried in CI; their target cells are placed from the schematic and counted as misses; ``make source-probe`` tries them again
+     - run: the count printed by ``make test``; the probe runs named in the README
+   * - R34
+     - the schematics' output stages (0.72/1.02 um) do not route on 2.72 um rows, and at 0.46 um pitch a width step between neighbouring gates breaks poly.7 (buf_2 and s2d_1 with 0.55/0.85 um stages)
+     - breaks a requirement
+     - every source finger is 0.42 um, set by the template when icor.netlist writes the source LVS netlist, which names each change in its title line
+     - test: ``test_source_netlist_holds_every_finger_to_the_template``; run: signoff drc of icor_hd
+   * - R35
+     - one empty column at 0.46 um pitch leaves 0.24 um of diffusion spacing at a break
+     - breaks a requirement
+     - icor.place gives a break as many empty columns as difftap.3 needs at the template's pitch: two on the source, one on the target
+     - tests: ``test_break_columns_at_the_difftap_limit``, ``test_source_template_breaks_take_two_columns``, ``test_kept_placement_gives_each_break_the_columns_of_its_template``
+   * - R36
+     - a path check that asks only for a shared net misses s2d_1's dropped break, because the devices on each side of it share VGND
+     - breaks the acceptance
+     - each unbroken run must have a way to turn every device so that neighbours face one net; the message names the run and a pair where a break makes it legal
+     - tests: ``test_run_that_cannot_face_its_shared_net_needs_a_break`` (both orders)
+   * - R37
+     - lclayout reads net names in upper case, so the kept placement turned dvnand2_2's devices on net m the wrong way and the routed layout failed icor.place's own LVS
+     - blocks the mission
+     - the kept placement compares nets without case
+     - test: ``test_kept_placement_faces_neighbours_on_a_lower_case_net``
+   * - R38
+     - on the source template the npc box grown over a row of gate contacts reached the p row's diffusion licons (dvnand2_1)
+     - breaks a requirement
+     - where the grown boxes fail, finish tries the plain boxes and then the plain boxes with each remaining fault covered by a box of npc.1 each way
+     - tests: ``test_npc_takes_the_patched_bridges_where_the_grown_box_covers_a_licon``, ``test_npc_still_fails_where_every_bridge_covers_a_licon``
+   * - R39
+     - at 0.34 um met1 pitch an mcon pad on the neighbouring track comes 0.11 um from a pin landing's pad, which the router did not see (dvnand2_1's BB had no landing)
+     - blocks the mission
+     - the router makes other nets' mcons that crowd a landing's pad conflict with it; on the target the gap is the full 0.14 um, so nothing changes there
+     - test: ``test_mcon_pad_on_the_neighbouring_track_crowds_a_landing``
+   * - R40
+     - inv_1's Y on the source template widens in two steps around its landing, and no single piece of the band's li1 held the cut
+     - breaks a requirement
+     - the pin may also be the run along the band between the nearest gaps in the li1
+     - test: ``test_pin_where_li1_widens_in_steps_takes_the_run_along_the_band``
+   * - R41
+     - the source cells' implants, lvtn and tap, drawn as on the target, broke nsdm.1, psdm.1 and lvtn.2 beside the kit's cells and the tap
+     - breaks a requirement
+     - the source template takes the kit's implant edges (nsdm to 1.015 um, psdm from 1.355 um), lvtn from 0.19 um, and a tap with the kit's 0.19 um rail implant
+     - run: signoff drc and abutment of icor_hd
    * - S1
      - the count of 10 of 12 cells through retargeting also counts drawn cells, so it would read 12 of 12 if lclayout routed nothing; counted honestly, three cells have no transistors, so at most nine can be kept or re-placed
      - breaks the acceptance
      - the count takes kept and re-placed cells only, and three more transistor cells are needed for ten of twelve
-     - retargeting (pending ``icor:retarget_count``)
+     - run: ``icor.retarget count`` at the end of ``make test`` prints the count from reports/retarget.csv and the drc and lvs items of ``signoff run``, with every miss and its reason (pending ``icor:retarget_count`` until ten pass); tests: ``test_count_takes_kept_and_replaced_cells_with_a_clean_signoff`` and the failing-input cases beside it
    * - S2
      - the template study needs the source library's worst path, but the plan gives the source library no Liberty, and icor.compare covers only three cells
      - breaks a requirement
@@ -243,9 +288,59 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - re-placed runs lclayout's placer again, which returns the kept order, and twins share a topology
      - breaks the acceptance
      - re-placed drops the kept order and adds a placement with each input's gates side by side
-     - retargeting (pending ``icor:retarget_count``)
+     - run: reports/retarget.csv names the candidate that routed (conb_1 is re-placed on lclayout-1); code: icor.place's candidates drop any placement equal to the kept one
    * - T5
      - a swept cell with no routable candidate gets no layout, so the adder cannot be built
      - blocks the mission
      - icor.draw draws a transistor cell from its path with widths as parameters, and icor.place calls it when no candidate routes
      - run: ``make drawn`` and ``signoff run signoff/icor_hs_drawn.toml`` (the writer's dvnand2_1, dvxor2_1, dvmaj3_1, dvnand2_2 and dvxor2_2 pass drc, abutment, lvs, pex, lef and original; it finds no track assignment for dvmaj3_2, an expected failure of ``test_writer_draws_each_dcvsl_cell``); tests: ``test_cell_that_no_candidate_routes_is_drawn``, ``test_writer_draws_dvnand2_1_with_the_devices_and_nets_of_its_schematic``, ``test_placement_naming_a_net_no_device_has_fails``
+   * - V1
+     - five of twelve transistor cells have no source cell, so the count cannot reach ten
+     - blocks the mission
+     - not fixed: neither lclayout nor the writer draws them on 2.72 um rows (R33); the writer places gate contacts only on the met1 tracks, and two of the six tracks lie in the channel
+     - pending ``icor:retarget_count``; the count printed by ``make test``
+   * - V2
+     - the template study, the comparison and the source Liberty lose the cells that have no source cell, and both blocks need fill_1 and fill_2
+     - blocks the mission
+     - the pending rows of the block, the comparison and the fill cells name them
+     - pending ``icor:block``, ``icor:comparison``, ``icor_hd:*:icor_hd__fill_1`` and ``fill_2``
+   * - V3
+     - dvnand2_2's source netlist kept the drive-2 loads of 0.87 um, which leave 0.96 um between the rows, and it failed every candidate
+     - breaks a requirement
+     - a template that does not sweep its loads gives every cross-coupled pfet its one load width; dvnand2_2 then routes and is kept
+     - test: ``test_source_netlist_holds_every_finger_to_the_template``; run: reports/retarget.csv
+   * - V4
+     - a width limit written into the source netlist could reach the target netlist
+     - breaks a requirement
+     - each library netlists the schematic with its own template, and the target template keeps every schematic width
+     - test: ``test_target_netlist_keeps_the_schematic_widths``
+   * - V5
+     - sizing needs a placement for the topologies that have no recovered path
+     - breaks a requirement
+     - open: retarget.csv leaves their paths empty, and the sizing issue must take lclayout's order for them
+     - pending ``icor:sizing``
+   * - V6
+     - the source dvnand2_1 routed in 98 of 100 iterations, with no margin, and CI time was not measured
+     - breaks a requirement
+     - with the landing rule of R39 it routes its first candidate in 72 iterations; CI time is measured on a clean clone
+     - run: the CI time in the closing note of this change
+   * - V7
+     - the dropped_break fault needs the built source library and one cell with a break
+     - breaks a requirement
+     - kept as a command fault on ``make check-paths``, which sign-off runs in a copy of the built project; s2d_1 is the cell whose break it drops
+     - the dropped_break [[fault]] (caught: the check prints the missing-break message for s2d_1)
+   * - V8
+     - the pair named by the missing-break message need not be the pair whose break was dropped
+     - breaks a requirement
+     - the message names every device of the run, and gives the pair only as one place where a break would do
+     - test: ``test_run_that_cannot_face_its_shared_net_needs_a_break``
+   * - V9
+     - the list of source misses was not measured at the commit that made it
+     - costs quality
+     - ``make source-probe`` routes every candidate of the listed cells with the writer after and writes build/reports/source_probe.csv
+     - run: ``make source-probe`` (README, Source library)
+   * - V10
+     - one empty column at a break on the target was not shown to keep difftap.3
+     - costs quality
+     - the column count comes from the pitch and the contact reach, and signoff drc covers s2d_1, whose kept target row has a break
+     - tests: ``test_break_columns_at_the_difftap_limit``; run: signoff drc of icor_hs__s2d_1

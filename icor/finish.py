@@ -24,6 +24,11 @@ def _region(layout, cell, tech, name):
     return db.Region(cell.begin_shapes_rec(_layer(layout, tech, name)))
 
 
+def span(value, low):
+    """A template's (low, high) pair, or (low, value) where it gives one y."""
+    return tuple(value) if isinstance(value, (tuple, list)) else (low, value)
+
+
 def npc_awkward(tech, dx, dy):
     """Two npc squares this far apart that a closing would leave too close or too thin.
 
@@ -72,23 +77,43 @@ def npc_of(poly, licon, tech):
     """npc around each poly contact, joined where two come closer than npc.2.
 
     Straight gaps are closed, and an awkward pair gets the box over both
-    squares. A box over a whole cluster once covered a diffusion licon
-    (licon.4_a), and the router keeps awkward pairs from doing so.
+    squares, grown over every square it comes near. A grown box once reached
+    a diffusion licon across a row of gate contacts (icor_hd dvnand2_1), so
+    where the grown boxes fail the plain ones are tried, and then the plain
+    ones with each remaining fault covered by a box of npc.1 each way.
     """
     contacts = [polygon.bbox().center() for polygon in (licon & poly).each()]
-    npc = (licon & poly).sized(tech.npc['enclosure'])
-    squares = [polygon.bbox() for polygon in npc.each()]
-    for first, second in itertools.combinations(contacts, 2):
-        if npc_awkward(tech, second.x - first.x, second.y - first.y):
-            npc.insert(grown_bridge(tech, npc_bridge(tech, (first.x, first.y), (second.x, second.y)), squares))
-    reach = tech.npc['space'] // 2
-    npc = npc.merged().sized(reach).sized(-reach).merged()
-    faults = npc.width_check(tech.npc['space']).count() + npc.space_check(tech.npc['space']).count()
-    if faults:
-        raise FinishError(f'npc around the gate contacts has {faults} width or spacing faults')
-    if not (npc & (licon - poly)).is_empty():
-        raise FinishError('npc around the gate contacts covers a diffusion licon')
-    return npc
+    squares = [polygon.bbox() for polygon in (licon & poly).sized(tech.npc['enclosure']).each()]
+    rule = tech.npc['space']
+    faults = []
+    for way in ('grown', 'plain', 'patched'):
+        npc = (licon & poly).sized(tech.npc['enclosure'])
+        for first, second in itertools.combinations(contacts, 2):
+            if npc_awkward(tech, second.x - first.x, second.y - first.y):
+                bridge = npc_bridge(tech, (first.x, first.y), (second.x, second.y))
+                npc.insert(grown_bridge(tech, bridge, squares) if way == 'grown' else bridge)
+        reach = rule // 2
+        npc = npc.merged().sized(reach).sized(-reach).merged()
+
+        # Cover each remaining fault with a box of npc.1 on both sides, a few times over.
+        for _ in range(4 if way == 'patched' else 0):
+            pairs = list(npc.width_check(rule).each()) + list(npc.space_check(rule).each())
+            if not pairs:
+                break
+            for pair in pairs:
+                box = pair.bbox()
+                grow_x = max(0, rule - box.width() + 1) // 2 + 1
+                grow_y = max(0, rule - box.height() + 1) // 2 + 1
+                npc.insert(box.enlarged(grow_x, grow_y))
+            npc = npc.merged().sized(reach).sized(-reach).merged()
+        count = npc.width_check(rule).count() + npc.space_check(rule).count()
+        if count:
+            faults.append(f'npc around the gate contacts has {count} width or spacing faults')
+        elif not (npc & (licon - poly)).is_empty():
+            faults.append('npc around the gate contacts covers a diffusion licon')
+        else:
+            return npc
+    raise FinishError(faults[0])
 
 
 def pin_rectangle(shapes, x, y, half):
@@ -109,6 +134,24 @@ def pin_rectangle(shapes, x, y, half):
                 continue
             for mode in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids):
                 runs += [part.bbox() for part in piece.decompose_trapezoids(mode) if part.is_box()]
+
+        # the band's full width along it, where the li1 jogs inside the band
+        gaps = db.Region(band) - shapes
+        horizontal = band.width() > band.height()
+        low, high = (band.left, band.right) if horizontal else (band.bottom, band.top)
+        for gap in gaps.each():
+            box = gap.bbox()
+            start, end = (box.left, box.right) if horizontal else (box.bottom, box.top)
+            centre = x if horizontal else y
+            if end <= centre:
+                low = max(low, end)
+            elif start >= centre:
+                high = min(high, start)
+            else:
+                low, high = centre, centre
+        if high > low:
+            runs.append(db.Box(low, band.bottom, high, band.top) if horizontal
+                        else db.Box(band.left, low, band.right, high))
     runs = [run for run in runs if run.contains(cut.p1) and run.contains(cut.p2)]
     if not runs:
         raise FinishError(f'no straight li1 run through the pin at ({x}, {y}) holds its landing cut')
@@ -265,24 +308,28 @@ def finish(tech, raw_path, out_path, cell, ports):
     put('nwell', db.Box(-overhang, tech.nwell_y, width + overhang, height + overhang))
     # Draw lvtn in every cell, with an nfet or not. Two cells without it, placed
     # diagonally across VGND, would leave lvtn corners touching.
-    put('lvtn', db.Box(0, 0, width, tech.lvtn_y))
+    lvtn_low, lvtn_high = span(tech.lvtn_y, 0)
+    put('lvtn', db.Box(0, lvtn_low, width, lvtn_high))
     taps = finished['tap']
+    outside, band = span(tech.tap_rail_implant, 0)
     if taps.is_empty():
-        put('nsdm', db.Box(0, 0, width, tech.implant_y))
-        put('psdm', db.Box(0, tech.implant_y, width, height))
+        nsdm_top, psdm_bottom = span(tech.implant_y, tech.implant_y)
+        put('nsdm', db.Box(0, -outside, width, nsdm_top))
+        put('psdm', db.Box(0, psdm_bottom, width, height + outside))
     else:
         # Keep the logic implant along both rails. Without it, two taps placed
         # diagonally across a shared rail leave implant corners touching.
         enclosure = tech.implant_enclosure
-        band = tech.tap_rail_implant
         ptaps = (taps & db.Region(db.Box(0, 0, width, tech.nwell_y))).bbox()
         ntaps = (taps - db.Region(db.Box(0, 0, width, tech.nwell_y))).bbox()
         if ptaps.bottom - enclosure < band or ntaps.top + enclosure > height - band:
             raise FinishError(f'a tap comes closer than {band + enclosure} nm to its rail')
-        put('nsdm', db.Box(0, 0, width, band))
+        put('nsdm', db.Box(0, -outside, width, band))
         put('psdm', db.Box(0, band, width, ptaps.top + enclosure))
         put('nsdm', db.Box(0, ntaps.bottom - enclosure, width, height - band))
-        put('psdm', db.Box(0, height - band, width, height))
+        put('psdm', db.Box(0, height - band, width, height + outside))
+    if getattr(tech, 'hvtp_band', None):
+        put('hvtp', db.Box(0, tech.hvtp_band[0], width, tech.hvtp_band[1]))
 
     # pins: signals on li1, supplies on the met1 rails, bodies on the wells
     li1 = finished['li1'].merged()

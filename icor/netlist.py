@@ -147,6 +147,14 @@ def run_xschem(schematic, out_dir, kit):
     return netlist
 
 
+def cross_coupled(circuit):
+    """pfets whose gate is the drain of another pfet whose gate is their own drain."""
+    pfets = [device for device in circuit.devices if device.channel == 'p']
+    return [device for device in pfets
+            if any(other is not device and other.drain == device.gate and other.gate == device.drain
+                   for other in pfets)]
+
+
 def schematic(template_path, cell, sch_path, out_path):
     """LVS schematic of a cell: the xschem netlist under the library's name."""
     tech = templates.load(template_path)
@@ -155,9 +163,27 @@ def schematic(template_path, cell, sch_path, out_path):
     if circuit.name != cell:
         raise NetlistError(f'{sch_path} holds {circuit.name}, not {cell}')
     circuit.name = f'{tech.library}__{cell}'
+
+    # A template that does not sweep its loads gives every cross-coupled pfet its one load width.
+    held = []
+    loads = cross_coupled(circuit) if len(tech.widths['load']) == 1 else []
+    for device in loads:
+        width = tech.widths['load'][0] / 1000
+        if device.width != width:
+            held.append(f'{device.name} {device.width:g} to {width:g}')
+            device.width = width
+
+    # hold each finger to the widest that the template's row takes
     for device in circuit.devices:
+        largest = tech.widths['largest'][device.channel] / 1000
+        if device.width > largest:
+            held.append(f'{device.name} {device.width:g} to {largest:g}')
+            device.width = largest
         templates.check_width(tech, device.width, device.name)
-    write_spice(circuit, out_path, f'{circuit.name}, netlisted by xschem from {sch_path}')
+    title = f'{circuit.name}, netlisted by xschem from {sch_path}'
+    if held:
+        title += f'; widths set by the template (um): {", ".join(held)}'
+    write_spice(circuit, out_path, title)
     return circuit
 
 

@@ -27,7 +27,9 @@ from lclayout.place import euler_placer, eulertours, meta_placer
 from lclayout.standalone import LcLayout
 from lclayout.writer.writer import remap_layers
 
+from icor import euler
 from icor import finish
+from icor import netlist as netlists
 from icor import template as templates
 from icor import draw
 from icor.draw import contact_column, same_circuit
@@ -249,13 +251,12 @@ class ExactRouter(GraphRouter):
                         conflicts[node].add(other)
                         conflicts[other].add(node)
 
-        # other nets keep their met1 off a pin's track near the pin
+        # other nets' met1 near each pin landing
         for landing in conflicts:
             if landing[0] != l_metal1_pin:
                 continue
-            x, y = landing[1]
             for other in buckets_near(buckets, landing, reach):
-                if other[0] == l_metal2 and other[1][1] == y and abs(other[1][0] - x) <= tech.pin_keepout:
+                if self.crowds_landing(landing, other):
                     conflicts[landing].add(other)
         for node, members in conflicts.items():
             for member in members:
@@ -385,6 +386,21 @@ class ExactRouter(GraphRouter):
         nodes = {node for node in nodes if node not in self.terminal_nodes}
         vias = {node for node in nodes if node[0] in self.tech.via_pads}
         return vias or nodes
+
+    def crowds_landing(self, landing, other):
+        """Another net's met1 on a pin's track near the pin, or its mcon pad too near the landing's.
+
+        On the 0.34 um met1 pitch an mcon pad on the neighbouring track comes
+        0.11 um from the landing's pad, where met1.2 asks 0.14 um.
+        """
+        tech = self.tech
+        x, y = landing[1]
+        if other[0] == l_metal2:
+            return other[1][1] == y and abs(other[1][0] - x) <= tech.pin_keepout
+        if other[0] == l_via1 and other[1][1] != y:
+            pad_x, pad_y = (size // 2 for size in tech.landing_via['met1'])
+            return _gap(_box(x, y, pad_x, pad_y), self.footprint(other)[l_metal2][0]) < tech.landing_clearance
+        return False
 
     def conflicting(self, first, second):
         """clash() of two nodes, which depends only on their layers and offset."""
@@ -740,6 +756,51 @@ def aligned(cell):
     return euler_placer._assemble_cell([None] * shift + lower, upper)
 
 
+def break_columns(tech):
+    """Empty columns that a diffusion break takes, so that difftap.3 holds across it."""
+    pitch = tech.unit_cell_width
+    spacing = tech.min_spacing[(l_ndiffusion, l_ndiffusion)]
+    if 2 * pitch - 2 * tech.break_reach >= spacing:
+        return 1
+    reach = pitch // 2 + tech.via_size[l_ndiff_contact] // 2 + tech.diff_contact_enclosure
+    if 3 * pitch - 2 * reach >= spacing:
+        return 2
+    raise PlaceError(f'a diffusion break at {pitch} nm pitch needs more than two empty columns')
+
+
+def widened(cell, columns):
+    """The cell with each break inside a row as wide as the template needs."""
+    rows = []
+    for row in (euler_placer._trim_none(list(cell.lower)), euler_placer._trim_none(list(cell.upper))):
+        wide = []
+        for device in row:
+            if device is None and wide and wide[-1] is None:
+                continue
+            wide += [None] * columns if device is None else [device]
+        rows.append(wide)
+    return euler_placer._assemble_cell(*rows)
+
+
+def kept_placement(tech, transistors, oriented):
+    """The recovered rows in their own order, each device turned to face its neighbours."""
+    devices = {device.name: device for device in transistors}
+    rows = []
+    for channel in ('n', 'p'):
+        row = []
+        for entry in oriented[channel]:
+            if entry is None:
+                row.append(None)
+                continue
+            device, left, _ = entry
+            if device.name not in devices:
+                raise PlaceError(f'the recovered path names {device.name}, which the target netlist lacks')
+            # lclayout reads net names in upper case
+            transistor = devices[device.name]
+            row.append(transistor if transistor.source_net.upper() == left.upper() else transistor.flipped())
+        rows.append(row)
+    return widened(euler_placer._assemble_cell(*rows), break_columns(tech))
+
+
 def write_placement(path, name, cell):
     """A placement file in lclayout's own format."""
     devices = [device for device in cell.lower + cell.upper if device is not None]
@@ -754,24 +815,55 @@ def write_placement(path, name, cell):
         json.dump(data, handle, indent=None, sort_keys=True)
 
 
-def candidates(template_path, name, netlist, count=CANDIDATES):
-    """lclayout's first placements, then the paired one unless lclayout already gave it."""
+def load_netlist(template_path, name, netlist):
+    """The template and an lclayout run with the cell's transistors loaded."""
     tech = templates.fresh(templates.load(template_path))
     loader = CellLayout(tech=tech, layout=db.Layout(), placer=meta_placer.MetaTransistorPlacer(),
                         router=ExactRouter(tech))
     loader._00_00_check_tech()
     loader._00_01_prepare_tech()
     loader._01_load_netlist(netlist, name)
+    return tech, loader
+
+
+def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None):
+    """Placements to route in turn.
+
+    Without a recovered path these are lclayout's first placements, then the
+    paired one unless lclayout already gave it. With one, the kept order comes
+    first, and the others follow less any equal to it.
+    """
+    tech, loader = load_netlist(template_path, name, netlist)
     transistors = loader._transistors_abstract
+    columns = break_columns(tech)
 
     found = {}
+    if recovered is not None:
+        kept = aligned(kept_placement(tech, transistors, recovered))
+        found[cell_key(kept)] = ('kept', kept)
+        yield found[cell_key(kept)]
+    number = 0
     for cell in itertools.islice(lclayout_placer(transistors).place(transistors), count):
-        cell = aligned(cell)
-        found.setdefault(cell_key(cell), (f'lclayout-{len(found) + 1}', cell))
+        cell = aligned(widened(cell, columns))
+        if cell_key(cell) in found:
+            continue
+        number += 1
+        found[cell_key(cell)] = (f'lclayout-{number}', cell)
+        yield found[cell_key(cell)]
     inputs = set(loader.io_pins) & {device.gate_net for device in transistors}
-    paired = aligned(paired_placement(transistors, inputs))
-    found.setdefault(cell_key(paired), ('paired', paired))
-    return list(found.values())
+    paired = aligned(widened(paired_placement(transistors, inputs), columns))
+    if cell_key(paired) not in found:
+        found[cell_key(paired)] = ('paired', paired)
+        yield found[cell_key(paired)]
+
+
+def recovered_rows(paths_path, source_netlist):
+    """The recovered rows, checked against the source netlist before lclayout runs."""
+    try:
+        circuit = netlists.parse(source_netlist)
+        return euler.orient(euler.read_paths(paths_path), circuit)
+    except (euler.EulerError, netlists.NetlistError) as error:
+        raise PlaceError(str(error)) from error
 
 
 def route(template_path, name, netlist, placement_path, iterations):
@@ -812,15 +904,17 @@ def route(template_path, name, netlist, placement_path, iterations):
 
 
 def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, count=CANDIDATES, fallback=True,
-          every=False):
+          every=False, paths=None, source=None):
     """Route the candidates in turn until one routes, else draw the first with icor.draw.
 
-    With every, each candidate is routed and recorded, and the first that
-    routed is kept.
+    With a recovered path (paths, checked against the source netlist) the
+    outcome is kept, re-placed or drawn. With every, each candidate is
+    routed and recorded, and the first that routed is used.
     """
     tech = templates.load(template_path)
     name = f'{tech.library}__{cell}'
     check_view(netlist, name)
+    recovered = recovered_rows(paths, source) if paths else None
     os.makedirs(out_dir, exist_ok=True)
     started = time.monotonic()
     stale = [os.path.join(out_dir, stem) for stem in ('placement.json', 'place.json', 'draw.json', 'raw.gds')]
@@ -829,8 +923,8 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
             os.remove(path)
 
     tried = []
-    kept = None
-    for label, placement in candidates(template_path, name, netlist, count):
+    chosen = None
+    for label, placement in candidates(template_path, name, netlist, count, recovered):
         placement_path = os.path.join(out_dir, f'placement-{label}.json')
         write_placement(placement_path, name, placement)
         result, routed = route(template_path, name, netlist, placement_path, iterations)
@@ -838,14 +932,17 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
         logger.info('%s: %s', label, 'routed' if routed else result['reason'])
         print(f'icor.place: {name}: candidate {label}: {"routed" if routed else "failed"}, '
               f'PathFinder iterations {"+".join(map(str, result["iterations"])) or "none"}, {result["seconds"]} s')
-        if routed and kept is None:
-            kept = (tried[-1], routed)
+        if routed and chosen is None:
+            chosen = (tried[-1], routed)
             shutil.copyfile(placement_path, os.path.join(out_dir, 'placement.json'))
-        if kept and not every:
+        if chosen and not every:
             break
 
     summary = {'cell': name, 'candidates': tried, 'seconds': round(time.monotonic() - started, 1)}
-    if kept is None:
+    if recovered is not None:
+        summary['recovered'] = {channel: ['0' if entry is None else entry[0].gate for entry in row]
+                                for channel, row in recovered.items()}
+    if chosen is None:
         reasons = '; '.join(f'{result["candidate"]}: {result["reason"]}' for result in tried)
         summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
         # draw from the first candidate that the writer can draw
@@ -856,6 +953,7 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
             except draw.DrawError as error:
                 summary['reason'] += f'; icor.draw from {result["candidate"]}: {error}'
             else:
+                print(f'icor.place: {name}: outcome drawn, by icor.draw from {result["candidate"]}')
                 summary.update({'outcome': 'drawn', 'drawn': result['candidate'], 'rows': drawn['rows'],
                                 'columns': drawn['columns']})
                 break
@@ -866,14 +964,19 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
             raise RouteError(f'{name}: {summary["reason"]}')
         return summary
 
-    result, (tech, layout, cell_layout) = kept
+    result, (tech, layout, cell_layout) = chosen
     raw = remap_layers(layout, tech.output_map)
     raw.dbu = tech.db_unit * 1e6
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
     raw.write(os.path.join(out_dir, 'raw.gds'), options)
+    if recovered is None:
+        outcome = 'routed'
+    else:
+        outcome = 'kept' if result['candidate'] == 'kept' else 're-placed'
+    print(f'icor.place: {name}: outcome {outcome}')
     summary.update({
-        'outcome': 'routed',
+        'outcome': outcome,
         'routed': result['candidate'],
         'rows': result['rows'],
         'columns': cell_layout._abstract_cell.width,
@@ -894,9 +997,13 @@ def main(argv=None):
     parser.add_argument('--candidates', type=int, default=CANDIDATES, help="lclayout placements to try")
     parser.add_argument('--no-fallback', action='store_true', help='fail rather than draw with icor.draw')
     parser.add_argument('--every', action='store_true', help='route and record every candidate')
+    parser.add_argument('--paths', help='recovered rows of the source cell (icor.euler)')
+    parser.add_argument('--source', help='source netlist that the recovered rows are checked against')
     parser.add_argument('netlist')
     parser.add_argument('out_dir')
     args = parser.parse_args(argv)
+    if bool(args.paths) != bool(args.source):
+        parser.error('--paths and --source go together')
 
     # refuse a bad template before anything is written
     try:
@@ -911,7 +1018,7 @@ def main(argv=None):
     print(f'icor.place: {args.cell}: placing and routing with lclayout')
     try:
         summary = place(args.template, args.cell, args.netlist, args.out_dir, args.iterations, args.candidates,
-                        fallback=not args.no_fallback, every=args.every)
+                        fallback=not args.no_fallback, every=args.every, paths=args.paths, source=args.source)
     except (PlaceError, templates.TemplateError) as error:
         print(f'icor.place: {error}', file=sys.stderr)
         return 1

@@ -28,6 +28,7 @@ widths = {
     'tree': [420, 570, 720],
     'tree_fingers': [1, 2],
     'load': [420, 570, 720, 870, 1020],
+    'largest': {'n': 720, 'p': 1020},
 }
 sizing_band = 0.05
 

@@ -16,7 +16,7 @@ def drawn_from(cell):
     """The placement a built cell was drawn from, routed or written."""
     with open(built(f'{cell}/place.json')) as handle:
         summary = json.load(handle)
-    if summary['outcome'] == 'routed':
+    if summary['outcome'] in ('routed', 'kept', 're-placed'):
         return summary, built(f'{cell}/placement.json')
     with open(built(f'{cell}/draw.json')) as handle:
         return summary, json.load(handle)['placement']

@@ -175,3 +175,44 @@ def test_tap_ties_keep_the_rail_implant(target, tmp_path, ptap, ntap, fails):
             finish.finish(tech, str(tmp_path / 'raw.gds'), str(tmp_path / 'tap.gds'), 'icor_hs__tap_1', ['VGND', 'VPWR'])
     else:
         finish.finish(tech, str(tmp_path / 'raw.gds'), str(tmp_path / 'tap.gds'), 'icor_hs__tap_1', ['VGND', 'VPWR'])
+
+
+def test_pin_where_li1_widens_in_steps_takes_the_run_along_the_band():
+    # inv_1 on the source template: Y's li1 widens in two steps around the landing
+    li1 = db.Region(db.Polygon([db.Point(*point) for point in (
+        (605, 390), (605, 775), (720, 775), (720, 1595), (890, 1595), (890, 935), (1005, 935), (1005, 765),
+        (890, 765), (890, 605), (775, 605), (775, 390))]))
+    pin = finish.pin_rectangle(li1, 920, 850, 85)
+    print(f'pin {pin}')
+    assert pin.contains(db.Point(835, 765)) and pin.contains(db.Point(1005, 935))
+
+
+@pytest.fixture
+def hd_contacts():
+    # the gate and diffusion licons of a source dvnand2_1 that the grown bridge failed on
+    gates = [(260, 935), (835, 935), (2100, 935), (1410, 1275), (375, 1660), (1640, 2125)]
+    diffusions = [(1065, 360), (1985, 360), (145, 380), (1525, 380), (145, 2170), (1065, 2170), (605, 2190)]
+    poly, licon = db.Region(), db.Region()
+    for x, y in gates:
+        poly.insert(db.Box(x - 50, y - 80, x + 220, y + 250))
+        licon.insert(db.Box(x, y, x + 170, y + 170))
+    for x, y in diffusions:
+        licon.insert(db.Box(x, y, x + 170, y + 170))
+    return poly, licon
+
+
+def test_npc_takes_the_patched_bridges_where_the_grown_box_covers_a_licon(target, hd_contacts):
+    poly, licon = hd_contacts
+    print('npc of six gate contacts whose grown bridge reaches the p row licons')
+    npc = finish.npc_of(poly, licon, target)
+    assert (npc & (licon - poly)).is_empty()
+    assert npc.width_check(target.npc['space']).count() == 0
+    assert npc.space_check(target.npc['space']).count() == 0
+
+
+def test_npc_still_fails_where_every_bridge_covers_a_licon(target, hd_contacts):
+    poly, licon = hd_contacts
+    licon.insert(db.Box(900, 1300, 1070, 1470))
+    print('npc with a diffusion licon between the awkward pair of gate contacts')
+    with pytest.raises(finish.FinishError, match='npc around the gate contacts covers a diffusion licon'):
+        finish.npc_of(poly, licon, target)

@@ -184,8 +184,8 @@ def test_gate_contacts_in_a_row_never_conflict_on_npc(target):
 
 
 def test_paired_candidate_puts_each_input_beside_its_complement():
-    found = place.candidates(os.path.join(ROOT, 'templates', 'hs333.py'), 'icor_hs__dvmaj3_1',
-                             built('dvmaj3_1/lclayout.sp'), count=0)
+    found = list(place.candidates(os.path.join(ROOT, 'templates', 'hs333.py'), 'icor_hs__dvmaj3_1',
+                                  built('dvmaj3_1/lclayout.sp'), count=0))
     assert [label for label, _ in found] == ['paired']
     row = [device.gate_net if device else '0' for device in found[0][1].lower]
     print(f'paired n row: {"-".join(row)}')
@@ -242,3 +242,26 @@ def test_shorter_row_slides_over_the_net_it_shares(shared, shift):
     placed = [device.name if device else '0' for device in cell.upper]
     print(f'p row sharing {shared}: {placed}')
     assert placed[:shift] == ['0'] * shift and placed[shift] == 'P0'
+
+
+@pytest.mark.parametrize('template, dx, crowds', [
+    ('hd272.py', 376, True), ('hd272.py', 377, False), ('hs333.py', 0, False),
+])
+def test_mcon_pad_on_the_neighbouring_track_crowds_a_landing(template, dx, crowds):
+    from icor import template as templates
+    tech = templates.load(os.path.join(ROOT, 'templates', template))
+    router = router_with(tech)
+    pitch = tech.met1_track[0]
+    landing = (place.l_metal1_pin, (1000, 1190))
+    mcon = (place.l_via1, (1000 + dx, 1190 + pitch))
+    print(f'{template}: mcon {dx} nm along and one {pitch} nm track up from a landing')
+    assert router.crowds_landing(landing, mcon) == crowds
+    assert router.crowds_landing(landing, (place.l_via1, (1000 - dx, 1190 - pitch))) == crowds
+
+
+def test_other_met1_on_the_pin_track_crowds_a_landing(target):
+    router = router_with(target)
+    landing = (place.l_metal1_pin, (1000, 1295))
+    print('met1 of another net on the pin track, 0.40 and 0.41 um from the pin')
+    assert router.crowds_landing(landing, (place.l_metal2, (1400, 1295)))
+    assert not router.crowds_landing(landing, (place.l_metal2, (1410, 1295)))

@@ -1,0 +1,176 @@
+# Retargeting report and count
+import argparse
+import csv
+import json
+import os
+import re
+import sys
+
+from icor import netlist as netlists
+
+FIELDS = ['cell', 'n_path', 'p_path', 'outcome', 'candidate', 'sites', 'reason']
+COUNTED = ('kept', 're-placed')
+HEADER = '# outcome of every target cell, written by icor.retarget from place.json, paths.json and the LEF\n'
+
+
+class RetargetError(Exception):
+    pass
+
+
+def _json(path, what):
+    if not os.path.isfile(path):
+        raise RetargetError(f'no {what} at {path}')
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise RetargetError(f'cannot read the {what} {path}: {error}') from error
+
+
+def sites(lef_path, site_width):
+    """Width of a cell in sites, from the SIZE of its LEF."""
+    if not os.path.isfile(lef_path):
+        raise RetargetError(f'no LEF at {lef_path}')
+    with open(lef_path) as handle:
+        match = re.search(r'^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;', handle.read(), re.MULTILINE)
+    if not match:
+        raise RetargetError(f'{lef_path} gives no SIZE')
+    count = float(match.group(1)) * 1000 / site_width
+    if abs(count - round(count)) > 1e-6:
+        raise RetargetError(f'{lef_path}: width {match.group(1)} um is not a whole number of sites')
+    return round(count)
+
+
+def row_of(source, target, library, cell, site_width):
+    """One report row: the recovered paths, the target outcome and its width."""
+    name = f'{library}__{cell}'
+    row = {'cell': cell, 'n_path': '', 'p_path': '', 'candidate': '', 'reason': '',
+           'sites': sites(os.path.join(target, 'lef', f'{name}.lef'), site_width)}
+    circuit = netlists.parse(os.path.join(target, 'spice', f'{name}.spice'))
+    if not circuit.devices:
+        row.update(outcome='drawn', reason='no transistors')
+        return row
+
+    summary = _json(os.path.join(target, cell, 'place.json'), 'placement summary')
+    paths_path = os.path.join(source, cell, 'paths.json')
+    if os.path.isfile(paths_path):
+        rows = _json(paths_path, 'recovered paths').get('rows', {})
+        try:
+            row['n_path'] = '-'.join(rows['n']['path'])
+            row['p_path'] = '-'.join(rows['p']['path'])
+        except (KeyError, TypeError) as error:
+            raise RetargetError(f'{paths_path} lacks the path of a row') from error
+    outcome = summary.get('outcome')
+    tried = summary.get('candidates', [])
+    if outcome in ('kept', 're-placed'):
+        row.update(outcome=outcome, candidate=summary['routed'])
+        if outcome == 're-placed':
+            row['reason'] = f'kept order: {tried[0]["reason"]}'
+    elif outcome == 'drawn':
+        row.update(outcome='drawn', candidate=summary['drawn'], reason=summary['reason'])
+    elif outcome == 'routed' and 'recovered' not in summary:
+        row.update(outcome='unrecovered', candidate=summary['routed'],
+                   reason='no source cell, because it does not route on the source template and is not tried '
+                          'in CI (README, Source library), so the target was placed from its schematic')
+    else:
+        raise RetargetError(f'{cell}: place.json gives no outcome that the report knows ({outcome!r})')
+    return row
+
+
+def report(source, target, out_path, cells, site_width):
+    rows = [row_of(source, target, os.path.basename(os.path.normpath(target)), cell, site_width) for cell in cells]
+    with open(out_path, 'w', newline='') as handle:
+        handle.write(HEADER)
+        writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator='\n')
+        writer.writeheader()
+        writer.writerows(rows)
+    return rows
+
+
+def read_report(path):
+    if not os.path.isfile(path):
+        raise RetargetError(f'no retarget report at {path}')
+    with open(path, newline='') as handle:
+        lines = [line for line in handle if not line.startswith('#')]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != FIELDS:
+        raise RetargetError(f'{path}: the columns are not {", ".join(FIELDS)}')
+    rows = list(reader)
+    for row in rows:
+        if None in row or any(value is None for value in row.values()) or not row['cell']:
+            raise RetargetError(f'{path}: a line does not have {len(FIELDS)} fields')
+    if not rows:
+        raise RetargetError(f'{path}: the report lists no cells')
+    return rows
+
+
+def verdicts(report_path, check):
+    """Status of each item of one check in a sign-off report."""
+    data = _json(report_path, 'sign-off report')
+    try:
+        items = data['checks'][check]['items']
+        return {item['name']: item['status'] for item in items}
+    except (KeyError, TypeError) as error:
+        raise RetargetError(f'{report_path} holds no {check} check with items') from error
+
+
+def count(rows, drc, lvs, library):
+    """Transistor cells kept or re-placed and clean in drc and lvs, and every miss with its reason."""
+    passed, misses = [], []
+    for row in rows:
+        if row['reason'] == 'no transistors':
+            continue
+        name = f'{library}__{row["cell"]}'
+        if name not in drc:
+            raise RetargetError(f'the drc check has no item for {name}')
+        lvs_items = {item: status for item, status in lvs.items() if item == name or item.startswith(name + '/')}
+        if name not in lvs_items:
+            raise RetargetError(f'the lvs check has no item for {name}')
+        failed = [item for item, status in sorted(lvs_items.items()) if status != 'pass']
+        if drc[name] != 'pass':
+            failed.insert(0, f'drc {drc[name]}')
+        if row['outcome'] not in COUNTED:
+            misses.append((row['cell'], f'{row["outcome"]}: {row["reason"]}'))
+        elif failed:
+            misses.append((row['cell'], f'{row["outcome"]}, but not clean: {", ".join(failed)}'))
+        else:
+            passed.append(row['cell'])
+    return passed, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog='icor.retarget')
+    commands = parser.add_subparsers(dest='command', required=True)
+    step = commands.add_parser('report', help='write the retarget report of a target library')
+    step.add_argument('--source', required=True, help='source library build folder')
+    step.add_argument('--target', required=True, help='target library build folder')
+    step.add_argument('--site-width', type=int, default=480, help='target site width in nm')
+    step.add_argument('output')
+    step.add_argument('cells', nargs='+')
+    step = commands.add_parser('count', help='count the cells through retargeting with a clean sign-off')
+    step.add_argument('--library', default='icor_hs')
+    step.add_argument('report')
+    step.add_argument('signoff_report')
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == 'report':
+            rows = report(args.source, args.target, args.output, args.cells, args.site_width)
+            for row in rows:
+                print(f'icor.retarget: {row["cell"]}: {row["outcome"]} {row["candidate"]}, {row["sites"]} sites')
+            return 0
+        rows = read_report(args.report)
+        passed, misses = count(rows, verdicts(args.signoff_report, 'drc'), verdicts(args.signoff_report, 'lvs'),
+                               args.library)
+    except (RetargetError, netlists.NetlistError) as error:
+        print(f'icor.retarget: {error}', file=sys.stderr)
+        return 1
+    total = len(passed) + len(misses)
+    print(f'icor.retarget: {len(passed)} of {total} transistor cells kept or re-placed and clean in drc and lvs')
+    for cell, reason in misses:
+        print(f'icor.retarget: miss {cell}: {reason}')
+    return 0
+
+
+if __name__ == '__main__':
+    sys.exit(main())

@@ -1,0 +1,242 @@
+# Recovered paths through icor.place, and the retarget report and count
+import csv
+import json
+import os
+import shutil
+import subprocess
+import sys
+import types
+
+import pytest
+
+from conftest import ROOT, built
+from icor import euler, netlist, place, retarget
+
+
+def case(name):
+    return os.path.join(ROOT, 'tests', 'cases', name)
+
+
+def recovered(paths):
+    return euler.orient(euler.read_paths(case(paths)), netlist.parse(case('retarget_s2d_1.spice')))
+
+
+def names(row):
+    return ['0' if entry is None else entry[0].name for entry in row]
+
+
+def test_split_row_keeps_its_break_and_faces_each_pair():
+    rows = recovered('retarget_s2d_1_split.json')
+    print(f'n row {names(rows["n"])}, p row {names(rows["p"])}')
+    assert names(rows['n']) == ['MN1', 'MNA', '0', 'MNAN']
+    for row in rows.values():
+        for left, right in zip(row, row[1:]):
+            if left is not None and right is not None:
+                assert left[2] == right[1]
+
+
+@pytest.mark.parametrize('paths, pair', [
+    ('retarget_s2d_1_joined.json', 'as between MN1 and MNA'),
+    ('retarget_s2d_1_joined_reversed.json', 'as between MNAN and MNA'),
+])
+def test_run_that_cannot_face_its_shared_net_needs_a_break(paths, pair):
+    print(f'{paths}: neighbours share VGND, but the three cannot all face one net')
+    with pytest.raises(euler.EulerError, match=f'a diffusion break is missing, {pair}'):
+        recovered(paths)
+
+
+def test_place_stops_on_a_path_without_its_break_before_lclayout(tmp_path):
+    out = tmp_path / 's2d_1'
+    print('placing s2d_1 on the target from a recovered row without its break')
+    result = subprocess.run([sys.executable, '-m', 'icor.place', '--template', 'templates/hs333.py', '--cell', 's2d_1',
+                             '--paths', case('retarget_s2d_1_joined.json'), '--source', case('retarget_s2d_1.spice'),
+                             built('s2d_1/lclayout.sp'), str(out)], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert 'MN1, MNA and MNAN cannot all face their neighbours on one net' in result.stderr
+    assert not (out / 'raw.gds').exists()
+    assert not list(out.glob('placement*.json'))
+
+
+def test_nokit_template_is_refused_by_the_retarget_command(tmp_path):
+    out = tmp_path / 's2d_1'
+    print('retargeting s2d_1 as make does, with a template that names the kit nokit')
+    result = subprocess.run([sys.executable, '-m', 'icor.place', '--template', 'tests/cases/nokit_tech.py',
+                             '--cell', 's2d_1', '--paths', case('retarget_s2d_1_split.json'),
+                             '--source', case('retarget_s2d_1.spice'), built('s2d_1/lclayout.sp'), str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert 'kit nokit is not a folder under PDK_ROOT' in result.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize('template, row', [
+    ('hs333.py', ['MN1', 'MNA', '0', 'MNAN']),
+    ('hd272.py', ['MN1', 'MNA', '0', '0', 'MNAN']),
+])
+def test_kept_placement_gives_each_break_the_columns_of_its_template(template, row):
+    print(f'kept placement of s2d_1 from its split row on {template}')
+    _, loader = place.load_netlist(os.path.join(ROOT, 'templates', 'hs333.py'), 'icor_hs__s2d_1',
+                                   built('s2d_1/lclayout.sp'))
+    tech = place.templates.load(os.path.join(ROOT, 'templates', template))
+    cell = place.kept_placement(tech, loader._transistors_abstract, recovered('retarget_s2d_1_split.json'))
+    placed = ['0' if device is None else device.name for device in cell.lower]
+    print(f'n row {placed}')
+    assert placed == row
+
+
+@pytest.mark.parametrize('reach, columns', [(346, 2), (345, 1)])
+def test_break_columns_at_the_difftap_limit(target, reach, columns):
+    tech = types.SimpleNamespace(unit_cell_width=target.unit_cell_width, min_spacing=target.min_spacing,
+                                 break_reach=reach, via_size=target.via_size,
+                                 diff_contact_enclosure=target.diff_contact_enclosure)
+    gap = 2 * tech.unit_cell_width - 2 * reach
+    print(f'break reach {reach} nm leaves {gap} nm across one empty column')
+    assert place.break_columns(tech) == columns
+
+
+def test_source_template_breaks_take_two_columns():
+    from icor import template
+    tech = template.load(os.path.join(ROOT, 'templates', 'hd272.py'))
+    print('one empty column at 0.46 um pitch leaves 0.24 um of diffusion spacing')
+    assert place.break_columns(tech) == 2
+
+
+def write_report(path, rows):
+    with open(path, 'w', newline='') as handle:
+        handle.write(retarget.HEADER)
+        writer = csv.DictWriter(handle, fieldnames=retarget.FIELDS, lineterminator='\n')
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def report_row(cell, outcome, reason=''):
+    return {'cell': cell, 'n_path': 'A', 'p_path': 'A', 'outcome': outcome, 'candidate': 'kept',
+            'sites': 3, 'reason': reason}
+
+
+def write_signoff(path, drc, lvs):
+    checks = {
+        'drc': {'items': [{'name': name, 'status': status} for name, status in drc.items()]},
+        'lvs': {'items': [{'name': name, 'status': status} for name, status in lvs.items()]},
+    }
+    with open(path, 'w') as handle:
+        json.dump({'checks': checks}, handle)
+
+
+@pytest.fixture
+def counted(tmp_path):
+    rows = [report_row('inv_1', 'kept'), report_row('inv_4', 're-placed', 'kept order: no route'),
+            report_row('buf_2', 'drawn', 'no candidate routed'), report_row('conb_1', 'kept'),
+            report_row('tap_1', 'drawn', 'no transistors')]
+    write_report(tmp_path / 'retarget.csv', rows)
+    drc = {'icor_hs__inv_1': 'pass', 'icor_hs__inv_4': 'pass', 'icor_hs__buf_2': 'pass', 'icor_hs__conb_1': 'pass',
+           'icor_hs__tap_1': 'pass'}
+    lvs = {'icor_hs__inv_1': 'pass', 'icor_hs__inv_1/port_order': 'pass', 'icor_hs__inv_4': 'pass',
+           'icor_hs__buf_2': 'pass', 'icor_hs__conb_1': 'pass', 'icor_hs__conb_1/port_order': 'fail',
+           'icor_hs__tap_1': 'pass'}
+    write_signoff(tmp_path / 'report.json', drc, lvs)
+    return tmp_path
+
+
+def test_count_takes_kept_and_replaced_cells_with_a_clean_signoff(counted):
+    result = subprocess.run([sys.executable, '-m', 'icor.retarget', 'count', str(counted / 'retarget.csv'),
+                             str(counted / 'report.json')], cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0
+    assert '2 of 4 transistor cells kept or re-placed and clean in drc and lvs' in result.stdout
+    assert 'miss buf_2: drawn: no candidate routed' in result.stdout
+    assert 'miss conb_1: kept, but not clean: icor_hs__conb_1/port_order' in result.stdout
+
+
+def test_count_fails_on_a_cell_that_drc_did_not_judge(counted):
+    write_signoff(counted / 'report.json', {'icor_hs__inv_1': 'pass'}, {'icor_hs__inv_1': 'pass'})
+    print('count with a sign-off report that lacks inv_4')
+    with pytest.raises(retarget.RetargetError, match='the drc check has no item for icor_hs__inv_4'):
+        rows = retarget.read_report(str(counted / 'retarget.csv'))
+        retarget.count(rows, retarget.verdicts(str(counted / 'report.json'), 'drc'),
+                       retarget.verdicts(str(counted / 'report.json'), 'lvs'), 'icor_hs')
+
+
+def test_count_fails_without_an_lvs_check(counted):
+    with open(counted / 'report.json', 'w') as handle:
+        json.dump({'checks': {'drc': {'items': []}}}, handle)
+    print('count with a sign-off report that has no lvs check')
+    with pytest.raises(retarget.RetargetError, match='holds no lvs check with items'):
+        retarget.verdicts(str(counted / 'report.json'), 'lvs')
+
+
+def test_count_fails_on_a_missing_signoff_report(counted):
+    os.remove(counted / 'report.json')
+    result = subprocess.run([sys.executable, '-m', 'icor.retarget', 'count', str(counted / 'retarget.csv'),
+                             str(counted / 'report.json')], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert 'no sign-off report at' in result.stderr
+
+
+def test_count_fails_on_a_garbled_report(counted):
+    with open(counted / 'retarget.csv', 'a') as handle:
+        handle.write('dvnand2_1,A-B\n')
+    print('count with a report line of two fields')
+    with pytest.raises(retarget.RetargetError, match='a line does not have 7 fields'):
+        retarget.read_report(str(counted / 'retarget.csv'))
+
+
+def test_built_report_names_every_cell_and_keeps_dvnand2_1():
+    rows = retarget.read_report(os.path.join(ROOT, 'build', 'reports', 'retarget.csv'))
+    outcomes = {row['cell']: row['outcome'] for row in rows}
+    print(outcomes)
+    assert outcomes['dvnand2_1'] == 'kept'
+    assert outcomes['tap_1'] == 'drawn'
+    assert len(rows) == 13
+
+
+def test_kept_placement_faces_neighbours_on_a_lower_case_net():
+    print('kept placement of dvnand2_2, whose internal net m lclayout reads as M')
+    _, loader = place.load_netlist(os.path.join(ROOT, 'templates', 'hs333.py'), 'icor_hs__dvnand2_2',
+                                   built('dvnand2_2/lclayout.sp'))
+    rows = euler.orient(euler.read_paths(case('retarget_dvnand2_2.json')),
+                        netlist.parse(case('retarget_dvnand2_2.spice')))
+    tech = place.templates.load(os.path.join(ROOT, 'templates', 'hs333.py'))
+    cell = place.kept_placement(tech, loader._transistors_abstract, rows)
+    row = [(device.source_net, device.drain_net) for device in cell.lower if device is not None]
+    print(row)
+    for (_, right), (left, _) in zip(row, row[1:]):
+        assert right == left
+
+
+def test_source_netlist_holds_every_finger_to_the_template(tmp_path):
+    print('netlisting buf_2 and dvnand2_2 for the source template')
+    for cell in ('buf_2', 'dvnand2_2'):
+        path = tmp_path / f'{cell}.spice'
+        netlist.schematic(os.path.join(ROOT, 'templates', 'hd272.py'), cell,
+                          os.path.join(ROOT, 'cells', f'{cell}.sch'), str(path))
+        circuit = netlist.parse(str(path))
+        print(f'{cell}: {sorted({device.width for device in circuit.devices})}')
+        assert {device.width for device in circuit.devices} == {0.42}
+        with open(path) as handle:
+            assert 'widths set by the template (um):' in handle.readline()
+
+
+def test_target_netlist_keeps_the_schematic_widths(tmp_path):
+    path = tmp_path / 'buf_2.spice'
+    netlist.schematic(os.path.join(ROOT, 'templates', 'hs333.py'), 'buf_2',
+                      os.path.join(ROOT, 'cells', 'buf_2.sch'), str(path))
+    widths = sorted({device.width for device in netlist.parse(str(path)).devices})
+    print(f'target buf_2 widths {widths}')
+    assert widths == [0.42, 0.57, 0.72, 1.02]
+
+
+def test_every_drawn_source_cell_reads_back_with_legal_paths():
+    source = os.path.join(ROOT, 'build', 'icor_hd')
+    rows = {row['cell']: row for row in retarget.read_report(os.path.join(ROOT, 'build', 'reports', 'retarget.csv'))}
+    recovered = [cell for cell, row in rows.items() if row['outcome'] in ('kept', 're-placed')]
+    assert 'dvnand2_1' in recovered
+    for cell in recovered:
+        paths = euler.read_paths(os.path.join(source, cell, 'paths.json'))
+        circuit = netlist.parse(os.path.join(source, 'spice', f'icor_hd__{cell}.spice'))
+        print(f'{cell}: n {rows[cell]["n_path"]}, p {rows[cell]["p_path"]}')
+        assert paths['n'] and paths['p']
+        euler.check(paths, circuit)

@@ -2,7 +2,7 @@
 
 Icor is a library of differential cascode voltage switch logic (DCVSL) standard cells for SKY130. Each cell is drawn on a 2.72 um source template that abuts sky130_fd_sc_hd, its transistor rows are read back as generalized Euler paths, and the cell is drawn again on Icor's own 3.33 um high-speed template (icor_hs). The device widths of the target cells are chosen by exhaustive enumeration on extracted netlists, after the ASAP7 library paper ("Library Design and Optimization Methodology for ASAP7 PDK", sections 2.2 and 2.3).
 
-So far the library holds the target template and thirteen target cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. Every cell is drawn on the target straight from its schematic. Every other part of the plan is listed in signoff/pending with its reason.
+So far Icor holds both templates, the source library icor_hd and the target library icor_hs. Each has thirteen cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. On the source template five of them do not route yet (see Source library). Each target cell whose source cell exists is drawn again from the rows read back from the source, and the other five are placed from their schematics. Every other part of the plan is listed in signoff/pending with its reason.
 
 ## Building and testing
 
@@ -10,8 +10,8 @@ You need a Debian machine with the tools below on PATH and the SKY130 kit in `$P
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python environment in `.venv` and builds the library under `build/` |
-| `make test` | builds what is missing, runs the tests with pytest, and runs `signoff run` on signoff/icor_hs_drawn.toml and signoff/icor_hs.toml |
+| `make` | makes the Python environment in `.venv`, builds both libraries under `build/` and writes build/reports/retarget.csv |
+| `make test` | builds what is missing, runs the tests with pytest, runs `signoff run` on signoff/icor_hd.toml (`--only drawn`), signoff/icor_hs_drawn.toml and signoff/icor_hs.toml, and prints the retarget count |
 
 `make -j N` builds the cells in parallel. `bash .ci/run` does the same on a fresh clone, installs the Debian packages it needs and prints the pending list.
 
@@ -19,7 +19,7 @@ You need a Debian machine with the tools below on PATH and the SKY130 kit in `$P
 |---|---|
 | Python 3.13 from Debian (`/usr/bin/python3`, with python3-venv) | the `.venv` environment with lclayout 0.0.18, klayout 0.29.12, gdstk and pytest, pinned in constraints.txt |
 | xschem | LVS netlists of the schematics in cells/ |
-| Magic | LEF abstracts |
+| Magic | LEF abstracts, and the extraction that reads the source cells back |
 | signoff | the sign-off of the library |
 
 `signoff` is the project's sign-off. A library is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, and nothing is signed off while that list holds a row.
@@ -70,6 +70,31 @@ The table below is from `taskset -c 2-7 make channel JOBS=6` at commit d1bd570 (
 
 The two-finger point at 1.12 um routes, so the rule is 1.12 um and skips no point of the grid. Whether a point routes does not follow the channel alone: 0.57/1.02 in one finger fails at 1.27 um where 0.72/1.02 in two fingers routes at 1.12 um. The two one-finger points that fail are routed all the same and will stand in the sizing table as unroutable, with the router's reason.
 
+## Source template
+
+templates/hd272.py is the template of the source library icor_hd, drawn to abut the kit's sky130_fd_sc_hd cells. It shares the SKY130 rules, the devices and the use of met1 with the target.
+
+| item | value |
+|---|---|
+| SITE | unithd, 0.46 x 2.72 um, the kit's |
+| gate pitch | 0.46 um |
+| rails | met1 0.48 um wide and li1 0.17 um wide, centred on the cell edge, with an mcon on every site centre |
+| met1 tracks | 0.17 + 0.34k um from the bottom edge, the kit's hd routing grid; the six from 0.51 to 2.21 um lie between the rails |
+| pins | li1, only where a pin track (0.23 + 0.46k um) crosses one of the six met1 tracks |
+| transistor rows | 0.235 um from each rail, as in the kit's cells |
+| widths | every finger 0.42 um |
+| diffusion breaks | two empty columns |
+| nwell | from y = 1.305 um to 0.19 um past the top edge and each side, as in the kit's cells |
+| nsdm, psdm | nsdm up to y = 1.015 um and psdm from y = 1.355 um, as in the kit's cells |
+| lvtn | from y = 0.19 um to 1.015 um |
+| taps | logic cells are tapless; icor_hd__tap_1 has its p-tap from 0.32 to 0.845 um and its n-tap from 1.525 to 2.40 um, and keeps 0.19 um of the logic implant along each rail, as the kit's tapvpwrvgnd_1 does |
+
+The source cells are not swept, and every finger is drawn at the least width of 0.42 um. icor.netlist writes the source LVS netlist from the same schematic as the target's, with each width that the template sets listed in its title line. Wider fingers do not serve on these rows. At 0.46 um pitch a width step between neighbouring gates cannot keep both poly.7 (0.25 um of diffusion past the wider gate) and poly.4 (0.075 um from the narrower gate), which need 0.325 um of the 0.31 um between the gates, and Magic reported poly.7 on buf_2 and s2d_1 drawn with 0.55 um and 0.85 um output stages. The cross-coupled loads of the drive-2 cells take the source load width too.
+
+One empty column at 0.46 um pitch leaves 0.24 um between the diffusions on each side of a break, where difftap.3 asks 0.27 um. A break therefore takes two empty columns on this template, and one on the target. icor.place computes the count from the pitch and the contact reach, and widens lclayout's own placements in the same way.
+
+The implants and the nwell follow the kit's cells, so a source cell abuts a kit cell with both layers continuous. lvtn stops 0.19 um short of the rails, because a kit cell has none and two lvtn corners would otherwise meet across a rail next to it. The 0.34 um met1 pitch leaves 0.11 um between the mcon pads of neighbouring tracks, so the router keeps the mcon pads of other nets clear of each pin landing's pad by the 0.14 um of met1.2.
+
 ## Cells
 
 Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um. A finger is a device of its own in the schematic. A DCVSL stage's tree and loads will be swept on the width grid; until then they take the source widths of the schematic. Output stages take fixed widths, the widest pair that routes in one finger.
@@ -96,16 +121,17 @@ d2s_2's output stage does not route at 0.72/1.02. Of the two pairs that do with 
 
 ## Layout flow
 
-Each cell is built in its own folder, build/icor_hs/CELL/, and the finished views are collected in build/icor_hs/gds, spice and lef.
+Each cell is built in its own folder, build/LIBRARY/CELL/, and the finished views are collected in build/LIBRARY/gds, spice and lef, for the source library icor_hd and the target library icor_hs alike.
 
 | step | program | writes |
 |---|---|---|
 | schematic | `icor.netlist schematic` (xschem, the kit's xschemrc, `top_is_subckt 1`) | spice/icor_hs__CELL.spice, the LVS schematic |
 | lclayout view | `icor.netlist view` | CELL/lclayout.sp, with NMOS and PMOS models, sizes in um and no body ports |
-| place and route | `icor.place` (lclayout through its Python API) | CELL/raw.gds, placement-CANDIDATE.json, placement.json, place.json |
+| place and route | `icor.place` (lclayout through its Python API), on the target with `--paths` from the source | CELL/raw.gds, placement-CANDIDATE.json, placement.json, place.json |
 | draw | `icor.draw`: gdstk for cells without transistors, and the fallback writer for a transistor cell that no candidate routes | CELL/raw.gds, draw.json |
 | finish | `icor.finish` (KLayout) | gds/icor_hs__CELL.gds |
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
+| read back (source only) | `icor.euler recover` (Magic extraction) | CELL/paths.json, paths.records.json |
 
 icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit d1bd570 (`taskset -c 2-7 make -j6 candidates`, 21 min), 14 of the 21 candidates routed, the first candidate of every cell among them. dvmaj3_1 routed on its first candidate only. The paired candidate routed in dvnand2_2 and failed in dvmaj3_1, dvxor2_2 and dvmaj3_2, and in dvxor2_1 and dvnand2_1 it repeats one of lclayout's.
 
@@ -142,10 +168,76 @@ The writer finds no track assignment for dvmaj3_2 from any of its four candidate
 
 icor.finish shifts the drawing right by the least multiple of 0.48 um plus 0.24 um that keeps every edge margin, which puts lclayout's pin columns on the template's tracks, and puts the right side on the next whole site. It never cuts into the drawing. It then adds the boundary and areaid.standardc, the rails and their mcons, nwell, implants, lvtn and npc, and the labels: signal pins on li1, VPWR and VGND on met1, VPB on the nwell and VNB on the substrate. Last, it checks that every signal pin has its landing.
 
+## Retargeting
+
+Every transistor cell is drawn first on the source template, finished and abstracted as icor_hd__CELL. Magic then extracts the finished source GDS in batch mode (icor/magic/extract.tcl), and `icor.euler recover` reads each transistor back from the extraction: its channel, its gate position, its gate and source and drain nodes, and the diffusion polygon of the GDS that holds its gate. It matches every extracted device with one device of the source LVS netlist under one consistent naming of the internal nets, sorts each row by x, and writes build/icor_hd/CELL/paths.json. A row is written as a generalized Euler path: the gate nets from left to right, with '0' where two neighbours lie on different diffusions, and the device names beside them.
+
+The source cells read back as follows (reports/retarget.csv, written by `make` and committed with `make views`):
+
+| cell | n path | p path |
+|---|---|---|
+| dvnand2_2 | B-A-A-B-BB-BB-AB-AB | Y-YB |
+| s2d_1 | A-A-0-AN | A-Y-0-YB |
+| dvnand2_1 | A-B-BB-AB | YB-Y |
+| buf_2 | A-AN-AN | A-AN-AN |
+| inv_4 | A-A-A-A | A-A-A-A |
+| inv_1 | A | A |
+| conb_1 | HI | LO |
+
+icor.place checks the path against the source netlist before lclayout runs. Each run of a row between two breaks must have a way to turn every device so that each pair of neighbours faces one source or drain net. A path that fails stops the build, and the message names the devices of the run and the pair where a break would make it legal, with the words "a diffusion break is missing". Neighbours that merely share a net are not enough: in s2d_1 the devices on either side of the break share VGND, and only the direction in which each must face shows that the break is needed.
+
+The target cell is then placed and routed with three outcomes, tried in this order:
+
+| outcome | placement |
+|---|---|
+| kept | the recovered order, one column per transistor, each device turned to face its neighbours, a break as wide as the template needs, and the shorter row slid under the longer one as every candidate is |
+| re-placed | lclayout's candidates and the paired one, less any equal to the kept order |
+| drawn | icor.draw from the kept placement first, then from each other candidate |
+
+The orientation of a run whose neighbours do not fix it (a single transistor, such as each row of conb_1) is not read back, and the kept placement takes the one whose right-hand net comes first in the alphabet.
+
+build/reports/retarget.csv holds each target cell's paths, its outcome, the candidate that routed and its width in sites, and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten, and the pending row icor:retarget_count stays until the count reaches it.
+
+RUN_REF_COUNT
+
+```
+icor.retarget: 7 of 12 transistor cells kept or re-placed and clean in drc and lvs
+```
+
+| cell | outcome | routed candidate | sites (target) |
+|---|---|---|---|
+| dvnand2_1 | kept | kept | 6 |
+| dvnand2_2 | kept | kept | 10 |
+| s2d_1 | kept | kept | 6 |
+| buf_2 | kept | kept | 5 |
+| inv_1 | kept | kept | 3 |
+| inv_4 | kept | kept | 6 |
+| conb_1 | re-placed | lclayout-1, the mirror image of the kept placement, which found no route in 100 iterations | 3 |
+| dvxor2_1, dvmaj3_1, dvxor2_2, dvmaj3_2, d2s_2 | unrecovered (misses) | lclayout-1, from the schematic | 8, 10, 14, 18, 6 |
+
+### Source library
+
+The source cells that route or that the writer draws on the source template pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`. Five do not route: dvxor2_1, dvmaj3_1, dvxor2_2, dvmaj3_2 and d2s_2. The Makefile lists them (`HD_MISSING`), CI does not try them, and each is a miss of the count with that reason. With 0.42 um devices the source rows leave 1.41 um between the n and p diffusions, against 2.02 um on the target, and the dual-rail trees need more. Probes of dvxor2_1's first candidate, run from scripts outside the project with the router as it was before the landing rule of design review row R39, found that neither 300 PathFinder iterations, a met1 pitch of 0.37 um, cheaper poly or mcons, gate-contact pads long in x nor a coarser grid made it route, while the same template at 3.33 um height routed it in 35 iterations. The fallback writer fails on them as well, because it puts every gate contact on a met1 track, and only two of the six tracks lie in the channel far enough from both diffusions.
+
+`make source-probe` at the same commit (19 min 38 s for the five under `nice make -j3`, beside other work) gave:
+
+| cell | candidates tried, each 100 PathFinder iterations (s) | writer |
+|---|---|---|
+| dvxor2_1 | lclayout-1 (73), lclayout-2 (54), lclayout-3 (42) | no track assignment for any candidate |
+| dvmaj3_1 | lclayout-1 (107), lclayout-2 (74), lclayout-3 (71), paired (92) | no track assignment for any candidate |
+| dvxor2_2 | lclayout-1 (159), lclayout-2 (196), lclayout-3 (185), paired (198) | no track assignment for any candidate |
+| dvmaj3_2 | lclayout-1 (254), lclayout-2 (299), lclayout-3 (296), paired (321) | no track assignment for any candidate |
+| d2s_2 | lclayout-1 (20), lclayout-2 (21), lclayout-3 (22), paired (23) | no track assignment for any candidate |
+
+
+`make source-probe` routes every candidate of these five on the source template with the writer after, and writes build/reports/source_probe.csv, which `make views` commits as reports/source_probe.csv. CI never runs it.
+
 ## Views and sign-off
 
-`make views` copies the built abstracts and the site LEF into lef/, and the reports of `make channel` and `make candidates` into reports/ where they have been written. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF with the one just built.
+`make views` copies the built abstracts of both libraries and the site LEF into lef/, build/reports/retarget.csv into reports/, and the reports of `make channel`, `make candidates` and `make source-probe` into reports/ where they have been written. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF and the retarget report with the ones just built.
 
-signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. Its one fault, tests/faults/narrow_site.patch, writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`. signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings.
+signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. It has two faults. tests/faults/narrow_site.patch writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`. tests/faults/dropped_break.patch makes icor.euler leave out the first break that it writes into a paths file, and `make check-paths`, which reads every source cell back again and checks each path against its source netlist, must print "a diffusion break is missing" (s2d_1's n row). signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings.
+
+signoff/icor_hd.toml does the same for the source library under the icor_hd__ prefix, with the locked signoff/icor_hd.limits.toml and icor_hd__tap_1 as its tap. The site is the kit's unithd, so `abutment` places the source cells beside three of the kit's cells as well. CI runs it with `--only drawn` until the source library has Liberty and Verilog, and a pending row says so.
 
 doc/design_review.rst is the review table of the plan: each finding, its severity, its fix and the test or run that covers it.
