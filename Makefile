@@ -17,7 +17,7 @@ HS := build/icor_hs
 HD_TEMPLATE := templates/hd272.py
 HS_TEMPLATE := templates/hs333.py
 
-# transistor cells, longest routes first, so that make -j keeps every core busy
+# transistor cells, longest target routes first, so that make -j keeps every core busy
 ROUTED := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 d2s_2 s2d_1 dvnand2_1 buf_2 inv_4 inv_1 conb_1
 NO_TRANSISTORS := tap_1
 
@@ -54,7 +54,7 @@ DRAWN_CELLS := dvnand2_1 dvxor2_1 dvmaj3_1 dvnand2_2 dvxor2_2
 
 all: library
 
-library: $(HD_GDS) $(HD_LEF) $(HS_GDS) $(HS_LEF) $(RETARGET)
+library: $(HS_GDS) $(HS_LEF) $(HD_GDS) $(HD_LEF) $(RETARGET)
 
 venv: $(STAMP)
 

@@ -87,13 +87,15 @@ templates/hd272.py is the template of the source library icor_hd, drawn to abut 
 | nwell | from y = 1.305 um to 0.19 um past the top edge and each side, as in the kit's cells |
 | nsdm, psdm | nsdm up to y = 1.015 um and psdm from y = 1.355 um, as in the kit's cells |
 | lvtn | from y = 0.19 um to 1.015 um |
+| hvtp | a band from y = 2.53 to 2.91 um across the VPWR rail, clear of the pfet channels |
+| npc | as on the target, but 0.27 um from the cell side |
 | taps | logic cells are tapless; icor_hd__tap_1 has its p-tap from 0.32 to 0.845 um and its n-tap from 1.525 to 2.40 um, and keeps 0.19 um of the logic implant along each rail, as the kit's tapvpwrvgnd_1 does |
 
 The source cells are not swept, and every finger is drawn at the least width of 0.42 um. icor.netlist writes the source LVS netlist from the same schematic as the target's, with each width that the template sets listed in its title line. Wider fingers do not serve on these rows. At 0.46 um pitch a width step between neighbouring gates cannot keep both poly.7 (0.25 um of diffusion past the wider gate) and poly.4 (0.075 um from the narrower gate), which need 0.325 um of the 0.31 um between the gates, and Magic reported poly.7 on buf_2 and s2d_1 drawn with 0.55 um and 0.85 um output stages. The cross-coupled loads of the drive-2 cells take the source load width too.
 
 One empty column at 0.46 um pitch leaves 0.24 um between the diffusions on each side of a break, where difftap.3 asks 0.27 um. A break therefore takes two empty columns on this template, and one on the target. icor.place computes the count from the pitch and the contact reach, and widens lclayout's own placements in the same way.
 
-The implants and the nwell follow the kit's cells, so a source cell abuts a kit cell with both layers continuous. lvtn stops 0.19 um short of the rails, because a kit cell has none and two lvtn corners would otherwise meet across a rail next to it. The 0.34 um met1 pitch leaves 0.11 um between the mcon pads of neighbouring tracks, so the router keeps the mcon pads of other nets clear of each pin landing's pad by the 0.14 um of met1.2.
+The implants and the nwell follow the kit's cells, so a source cell abuts a kit cell with both layers continuous. lvtn stops 0.19 um short of the rails, because a kit cell has none and two lvtn corners would otherwise meet across a rail next to it. The kit's cells carry hvtp from 1.25 um to the top edge, and the source cells have no hvt device, so two kit cells placed diagonally across VPWR with source cells beside them would meet at one hvtp corner. The hvtp band across the rail joins the kit's hvtp on both sides. The kit's npc runs to the cell side, so a source cell keeps its npc the whole 0.27 um of npc.2 away from its side. The 0.34 um met1 pitch leaves 0.11 um between the mcon pads of neighbouring tracks, so the router keeps the mcon pads of other nets clear of each pin landing's pad by the 0.14 um of met1.2.
 
 ## Cells
 
@@ -198,7 +200,7 @@ The orientation of a run whose neighbours do not fix it (a single transistor, su
 
 build/reports/retarget.csv holds each target cell's paths, its outcome, the candidate that routed and its width in sites, and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten, and the pending row icor:retarget_count stays until the count reaches it.
 
-RUN_REF_COUNT
+The CI run of commit 5b04743 (`.ci/run` on a clean clone, two cores) printed this count, then one line for each of the five misses:
 
 ```
 icor.retarget: 7 of 12 transistor cells kept or re-placed and clean in drc and lvs
