@@ -21,10 +21,11 @@ HS_TEMPLATE := templates/hs333.py
 ROUTED := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 d2s_2 s2d_1 dvnand2_1 buf_2 inv_4 inv_1 conb_1
 NO_TRANSISTORS := tap_1
 
-# Source cells that neither lclayout nor icor.draw could draw on the source
-# template (README, Source library). Their target cells are placed from the
-# schematic, and the retarget count takes each as a miss.
-HD_MISSING := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 d2s_2
+# Source cells that are not drawn in CI (README, Source library): dvmaj3_1
+# routes on the source template only with one device per diffusion, and
+# dvmaj3_2 only after candidates that take tens of minutes. Their target cells
+# are placed from the schematic, and the retarget count takes each as a miss.
+HD_MISSING := dvmaj3_2 dvmaj3_1
 HD_ROUTED := $(filter-out $(HD_MISSING),$(ROUTED))
 HD_CELLS := $(HD_ROUTED) $(NO_TRANSISTORS)
 HD_GDS := $(HD_CELLS:%=$(HD)/gds/icor_hd__%.gds)
@@ -77,8 +78,10 @@ $(eval $(call NETLISTS,icor_hd,$(HD_TEMPLATE)))
 $(eval $(call NETLISTS,icor_hs,$(HS_TEMPLATE)))
 
 # source drawings, then the rows read back from each
+# Every source cell that routes does so on lclayout's first placement or on its
+# split forms, so the others are not tried.
 $(HD_ROUTED:%=$(HD)/%/raw.gds): $(HD)/%/raw.gds: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOURCES)
-	$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* $< $(@D)
+	$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* --candidates 1 $< $(@D)
 
 $(HD)/%/paths.json: $(HD)/gds/icor_hd__%.gds $(HD)/spice/icor_hd__%.spice $(HD_TEMPLATE) $(RECOVER_SOURCES)
 	$(PYTHON) -m icor.euler recover --template $(HD_TEMPLATE) --cell icor_hd__$* \

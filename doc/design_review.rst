@@ -175,10 +175,10 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - the pin is the largest rectangle of the band's li1, cut in x or in y, that holds the whole landing cut, and finish stops where none does
      - tests: ``test_pin_on_a_jog_takes_the_largest_rectangle_that_holds_the_cut``, ``test_pin_run_must_hold_the_landing_cut``; run: icor.finish of s2d_1
    * - R33
-     - the source template's 1.41 um between 0.42 um n and p diffusions is too little for the router on the dual-rail trees: dvxor2_1, dvmaj3_1, dvxor2_2, dvmaj3_2 and d2s_2 fail every candidate and the writer, while the same template 3.33 um tall routes dvxor2_1 in 35 iterations
+     - the source template's 1.41 um between 0.42 um n and p diffusions is too little for lclayout's placements of the dual-rail trees: dvxor2_1, dvmaj3_1, dvxor2_2, dvmaj3_2 and d2s_2 failed every candidate and the writer, while the same template 3.33 um tall routes dvxor2_1 in 35 iterations
      - breaks the acceptance
-     - the cells are listed in the Makefile as source misses and not tried in CI; their target cells are placed from the schematic and counted as misses; ``make source-probe`` tries them again
-     - run: the count printed by ``make test``; the probe runs named in the README
+     - the source template tries lclayout's first placement split into runs of three and then of two devices (``split_runs``); dvxor2_1, dvxor2_2 and d2s_2 route split into runs of three and are kept on the target, one to three sites wider; dvmaj3_1 and dvmaj3_2 stay listed in the Makefile as misses, with their reasons in the README
+     - run: the count printed by ``make test`` (10 of 12); test: ``test_split_breaks_each_run_after_so_many_devices``
    * - R34
      - the schematics' output stages (0.72/1.02 um) do not route on 2.72 um rows, and at 0.46 um pitch a width step between neighbouring gates breaks poly.7 (buf_2 and s2d_1 with 0.55/0.85 um stages)
      - breaks a requirement
@@ -223,7 +223,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - the count of 10 of 12 cells through retargeting also counts drawn cells, so it would read 12 of 12 if lclayout routed nothing; counted honestly, three cells have no transistors, so at most nine can be kept or re-placed
      - breaks the acceptance
      - the count takes kept and re-placed cells only, and three more transistor cells are needed for ten of twelve
-     - run: ``icor.retarget count`` at the end of ``make test`` prints the count from reports/retarget.csv and the drc and lvs items of ``signoff run``, with every miss and its reason (pending ``icor:retarget_count`` until ten pass); tests: ``test_count_takes_kept_and_replaced_cells_with_a_clean_signoff`` and the failing-input cases beside it
+     - run: ``icor.retarget count`` at the end of ``make test`` prints the count from reports/retarget.csv and the drc and lvs items of ``signoff run``, with every miss and its reason (ten of twelve at this change); tests: ``test_count_takes_kept_and_replaced_cells_with_a_clean_signoff`` and the failing-input cases beside it
    * - S2
      - the template study needs the source library's worst path, but the plan gives the source library no Liberty, and icor.compare covers only three cells
      - breaks a requirement
@@ -297,12 +297,12 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
    * - V1
      - five of twelve transistor cells have no source cell, so the count cannot reach ten
      - blocks the mission
-     - not fixed: neither lclayout nor the writer draws them on 2.72 um rows (R33); the writer places gate contacts only on the met1 tracks, and two of the six tracks lie in the channel
-     - pending ``icor:retarget_count``; the count printed by ``make test``
+     - the split forms of R33 draw three of the five on the source template, and the count reaches ten; dvmaj3_1 and dvmaj3_2 remain misses
+     - run: the count printed by ``make test``
    * - V2
      - the template study, the comparison and the source Liberty lose the cells that have no source cell, and both blocks need fill_1 and fill_2
      - blocks the mission
-     - the pending rows of the block, the comparison and the fill cells name them
+     - the pending rows of the block, the comparison and the fill cells name the missing cells
      - pending ``icor:block``, ``icor:comparison``, ``icor_hd:*:icor_hd__fill_1`` and ``fill_2``
    * - V3
      - dvnand2_2's source netlist kept the drive-2 loads of 0.87 um, which leave 0.96 um between the rows, and it failed every candidate

@@ -781,6 +781,21 @@ def widened(cell, columns):
     return euler_placer._assemble_cell(*rows)
 
 
+def split(cell, length):
+    """The cell with a break after every length devices of each unbroken run."""
+    rows = []
+    for row in (euler_placer._trim_none(list(cell.lower)), euler_placer._trim_none(list(cell.upper))):
+        cut, run = [], 0
+        for device in row:
+            if device is not None and run == length:
+                cut.append(None)
+                run = 0
+            cut.append(device)
+            run = 0 if device is None else run + 1
+        rows.append(cut)
+    return euler_placer._assemble_cell(*rows)
+
+
 def kept_placement(tech, transistors, oriented):
     """The recovered rows in their own order, each device turned to face its neighbours."""
     devices = {device.name: device for device in transistors}
@@ -829,9 +844,11 @@ def load_netlist(template_path, name, netlist):
 def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None):
     """Placements to route in turn.
 
-    Without a recovered path these are lclayout's first placements, then the
-    paired one unless lclayout already gave it. With one, the kept order comes
-    first, and the others follow less any equal to it.
+    Without a recovered path these are lclayout's first placements, then
+    the first of them split into shorter diffusions where the template gives
+    split_runs, then the paired one unless an earlier candidate equals it.
+    With one, the kept order comes first, and the others follow less any
+    equal to it.
     """
     tech, loader = load_netlist(template_path, name, netlist)
     transistors = loader._transistors_abstract
@@ -843,13 +860,22 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None):
         found[cell_key(kept)] = ('kept', kept)
         yield found[cell_key(kept)]
     number = 0
+    first = None
     for cell in itertools.islice(lclayout_placer(transistors).place(transistors), count):
+        first = first or cell
         cell = aligned(widened(cell, columns))
         if cell_key(cell) in found:
             continue
         number += 1
         found[cell_key(cell)] = (f'lclayout-{number}', cell)
         yield found[cell_key(cell)]
+
+    # lclayout's first placement in shorter diffusions, where the template asks for it
+    for length in getattr(tech, 'split_runs', ()) if first else ():
+        cell = aligned(widened(split(first, length), columns))
+        if cell_key(cell) not in found:
+            found[cell_key(cell)] = (f'split-{length}', cell)
+            yield found[cell_key(cell)]
     inputs = set(loader.io_pins) & {device.gate_net for device in transistors}
     paired = aligned(widened(paired_placement(transistors, inputs), columns))
     if cell_key(paired) not in found:

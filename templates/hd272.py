@@ -37,6 +37,11 @@ widths = {
 }
 sizing_band = 0.05
 
+# The dual-rail trees do not route in one diffusion on these rows. After
+# lclayout's placement fails, it is tried again split into runs of three
+# devices and then of two, each break two columns wide.
+split_runs = (3, 2)
+
 # A gate contact between the rows needs 0.19 + 0.17 + 0.235 um. Not measured
 # with the router on this template.
 min_channel = 595

@@ -240,3 +240,17 @@ def test_every_drawn_source_cell_reads_back_with_legal_paths():
         print(f'{cell}: n {rows[cell]["n_path"]}, p {rows[cell]["p_path"]}')
         assert paths['n'] and paths['p']
         euler.check(paths, circuit)
+
+
+@pytest.mark.parametrize('length, lower, upper', [
+    (2, ['a', 'b', '0', 'c', 'd', '0', 'e'], ['f', '0', 'g', 'h', '0', 'i']),
+    (3, ['a', 'b', 'c', '0', 'd', 'e'], ['f', '0', 'g', 'h', 'i']),
+])
+def test_split_breaks_each_run_after_so_many_devices(length, lower, upper):
+    from lclayout.place import euler_placer
+    cell = euler_placer._assemble_cell(['a', 'b', 'c', 'd', 'e'], ['f', None, 'g', 'h', 'i'])
+    cut = place.split(cell, length)
+    rows = [['0' if device is None else device for device in row] for row in (cut.lower, cut.upper)]
+    print(f'runs of {length}: n {rows[0]}, p {rows[1]}')
+    assert rows[0][:len(lower)] == lower and set(rows[0][len(lower):]) <= {'0'}
+    assert rows[1][:len(upper)] == upper and set(rows[1][len(upper):]) <= {'0'}
