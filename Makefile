@@ -21,7 +21,7 @@ HS_TEMPLATE := templates/hs333.py
 ROUTED := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 d2s_2 s2d_1 dvnand2_1 buf_2 inv_4 inv_1 conb_1
 NO_TRANSISTORS := tap_1
 
-# Source cells that are not drawn in CI (README, Source library): dvmaj3_1
+# Source cells that make does not draw (README, Source library): dvmaj3_1
 # routes on the source template only with one device per diffusion, and
 # dvmaj3_2 only after candidates that take tens of minutes. Their target cells
 # are placed from the schematic, and the retarget count takes each as a miss.

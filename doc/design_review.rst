@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, and V1 to V10 from the review of the source template and retargeting, by one reviewer given the requirements, the plan and the proposal. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -344,3 +344,28 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - costs quality
      - the column count comes from the pitch and the contact reach, and signoff drc covers s2d_1, whose kept target row has a break
      - tests: ``test_break_columns_at_the_difftap_limit``; run: signoff drc of icor_hs__s2d_1
+   * - W1
+     - one empty column per '0' on the target would leave 0.23 um of diffusion spacing at the breaks that the split sources bring
+     - blocks the mission
+     - not a fault here: at a one-column break the contacts move in and the diffusion ends 0.04 um past them (P3, R35), which leaves 0.28 um
+     - run: signoff drc of icor_hs__dvxor2_1, dvxor2_2, d2s_2 and s2d_1, kept with breaks; test: ``test_break_columns_at_the_difftap_limit``
+   * - W2
+     - without source cells of dvmaj3_1 and dvmaj3_2, their target cells are not made from a recovered path, and sizing, the comparison and the source block lack the carry cell
+     - blocks the mission
+     - open: one device per diffusion (dvmaj3_1) or runs of two (dvmaj3_2) would draw them, at the cost of much wider target cells and, for dvmaj3_2, of tens of minutes of routing before that form is reached
+     - pending ``icor_hd:*:icor_hd__dvmaj3_1`` and ``dvmaj3_2``, ``icor:sizing``, ``icor:comparison``, ``icor:block``
+   * - W3
+     - the pending row of the count was removed on a forecast
+     - breaks a requirement
+     - the row is removed with the change whose CI run prints ten
+     - run: the CI log of the change, quoted in its closing note
+   * - W4
+     - a list of cells left out in CI alone would make CI and local builds differ, and ``rebuilt`` of reports/retarget.csv would fail
+     - breaks a requirement
+     - not a fault here: ``HD_MISSING`` applies to every ``make``; only ``make source-probe`` routes the listed cells, into its own folder and report
+     - run: ``rebuilt`` of reports/retarget.csv on a clean clone
+   * - W5
+     - kept cells carry the breaks that their source needed only for routing, and sizing's mirrored two-finger placement will repeat them
+     - costs quality
+     - the README gives each kept width beside the width from the schematic (dvxor2_1 9 against 8 sites, dvxor2_2 17 against 14, d2s_2 7 against 6); the sizing issue must weigh them
+     - README, Retargeting

@@ -70,7 +70,7 @@ def row_of(source, target, library, cell, site_width):
         row.update(outcome='drawn', candidate=summary['drawn'], reason=summary['reason'])
     elif outcome == 'routed' and 'recovered' not in summary:
         row.update(outcome='unrecovered', candidate=summary['routed'],
-                   reason='no source cell is drawn in CI (README, Source library), so the target was '
+                   reason='make draws no source cell of it (README, Source library), so the target was '
                           'placed from its schematic')
     else:
         raise RetargetError(f'{cell}: place.json gives no outcome that the report knows ({outcome!r})')

@@ -2,7 +2,7 @@
 
 Icor is a library of differential cascode voltage switch logic (DCVSL) standard cells for SKY130. Each cell is drawn on a 2.72 um source template that abuts sky130_fd_sc_hd, its transistor rows are read back as generalized Euler paths, and the cell is drawn again on Icor's own 3.33 um high-speed template (icor_hs). The device widths of the target cells are chosen by exhaustive enumeration on extracted netlists, after the ASAP7 library paper ("Library Design and Optimization Methodology for ASAP7 PDK", sections 2.2 and 2.3).
 
-So far Icor holds both templates, the source library icor_hd and the target library icor_hs. The target library has thirteen cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. The source library has eleven of them: dvmaj3_1 and dvmaj3_2 are not drawn on the source template in CI (see Source library). Each target cell whose source cell exists is drawn again from the rows read back from the source, and the two majority cells are placed from their schematics. Every other part of the plan is listed in signoff/pending with its reason.
+So far Icor holds both templates, the source library icor_hd and the target library icor_hs. The target library has thirteen cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. The source library has eleven of them: `make` does not draw dvmaj3_1 and dvmaj3_2 on the source template (see Source library). Each target cell whose source cell exists is drawn again from the rows read back from the source, and the two majority cells are placed from their schematics. Every other part of the plan is listed in signoff/pending with its reason.
 
 ## Building and testing
 
@@ -136,7 +136,7 @@ Each cell is built in its own folder, build/LIBRARY/CELL/, and the finished view
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
 | read back (source only) | `icor.euler recover` (Magic extraction) | CELL/paths.json, paths.records.json |
 
-icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit d1bd570 (`taskset -c 2-7 make -j6 candidates`, 21 min), 14 of the 21 candidates routed, the first candidate of every cell among them. dvmaj3_1 routed on its first candidate only. The paired candidate routed in dvnand2_2 and failed in dvmaj3_1, dvxor2_2 and dvmaj3_2, and in dvxor2_1 and dvnand2_1 it repeats one of lclayout's.
+icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions (see Source library) and the paired one, and on the target a cell's recovered order comes first (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit d1bd570 (`taskset -c 2-7 make -j6 candidates`, 21 min), 14 of the 21 candidates routed, the first candidate of every cell among them. dvmaj3_1 routed on its first candidate only. The paired candidate routed in dvnand2_2 and failed in dvmaj3_1, dvxor2_2 and dvmaj3_2, and in dvxor2_1 and dvnand2_1 it repeats one of lclayout's.
 
 icor.place changes lclayout in nine ways at run time:
 
@@ -204,7 +204,7 @@ The orientation of a run whose neighbours do not fix it (a single transistor, su
 
 build/reports/retarget.csv holds each target cell's paths, its outcome, the candidate that routed and its width in sites, and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten.
 
-The count that `make test` prints, then one line for each miss:
+The CI run of commit 8559ef5 (`.ci/run` on a clean clone, two cores) printed this count, then one line for each miss:
 
 ```
 icor.retarget: 10 of 12 transistor cells kept or re-placed and clean in drc and lvs
@@ -230,12 +230,12 @@ The breaks that a split source brings along cost target width. Placed from their
 
 With 0.42 um devices the source rows leave 1.41 um between the n and p diffusions, against 2.02 um on the target, and lclayout's placements of the dual-rail trees do not route in it. The source template therefore gives `split_runs = (3, 2)`. After lclayout's first placement fails, icor.place tries it again split into runs of three devices, then of two, each break two columns wide, before the paired placement and the writer. dvxor2_1, dvxor2_2 and d2s_2 route split into runs of three. Only lclayout's first placement is tried on the source template, because every source cell that routes does so on it or on its split forms.
 
-The eleven source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`. Two are not drawn in CI, listed in the Makefile as `HD_MISSING`, and each is a miss of the count:
+The eleven source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`. `make` does not draw the other two, listed in the Makefile as `HD_MISSING`, and each is a miss of the count:
 
 | cell | on the source template |
 |---|---|
 | dvmaj3_1 | lclayout's first placement, its split forms into runs of three and of two, and the others fail; one device per diffusion routes (12 iterations), which the template does not try, because the kept target would take 15 columns where the schematic's placement takes 8 |
-| dvmaj3_2 | lclayout's first placement fails (254 s at 100 iterations) and its split form into runs of three ran for more than 20 minutes without routing; split into runs of two it routes (38 iterations, 338 s), too late in the order for CI's budget |
+| dvmaj3_2 | lclayout's first placement fails (254 s at 100 iterations) and its split form into runs of three had not routed when it was stopped after 22 minutes; split into runs of two it routes (38 iterations, 338 s), too late in the order for the time CI has |
 
 The 254 s come from `make source-probe` at commit 5b04743. The other figures come from probes run from scripts outside the project on the working tree of commit 9655a15, with the split forms added by the probe itself. Probes of dvxor2_1's first candidate with the router as it was before the landing rule of design review row R39 found that neither 300 PathFinder iterations, a met1 pitch of 0.37 um, cheaper poly or mcons, gate-contact pads long in x nor a coarser grid made it route in one diffusion, while the same template at 3.33 um height routed it in 35 iterations. The fallback writer fails on these cells as well, because it puts every gate contact on a met1 track, and only two of the six tracks lie in the channel far enough from both diffusions.
 
