@@ -232,14 +232,16 @@ With 0.42 um devices the source rows leave 1.41 um between the n and p diffusion
 
 The eleven source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`. `make` does not draw the other two, listed in the Makefile as `HD_MISSING`, and each is a miss of the count:
 
-| cell | on the source template |
-|---|---|
-| dvmaj3_1 | lclayout's first placement, its split forms into runs of three and of two, and the others fail; one device per diffusion routes (12 iterations), which the template does not try, because the kept target would take 15 columns where the schematic's placement takes 8 |
-| dvmaj3_2 | lclayout's first placement fails (254 s at 100 iterations) and its split form into runs of three had not routed when it was stopped after 22 minutes; split into runs of two it routes (38 iterations, 338 s), too late in the order for the time CI has |
+`make source-probe` at commit 8559ef5 routed every candidate of the two (48 min under `nice make -j2` on two cores, beside other work), 100 PathFinder iterations a round:
 
-The 254 s come from `make source-probe` at commit 5b04743. The other figures come from probes run from scripts outside the project on the working tree of commit 9655a15, with the split forms added by the probe itself. Probes of dvxor2_1's first candidate with the router as it was before the landing rule of design review row R39 found that neither 300 PathFinder iterations, a met1 pitch of 0.37 um, cheaper poly or mcons, gate-contact pads long in x nor a coarser grid made it route in one diffusion, while the same template at 3.33 um height routed it in 35 iterations. The fallback writer fails on these cells as well, because it puts every gate contact on a met1 track, and only two of the six tracks lie in the channel far enough from both diffusions.
+| cell | candidates (s) | result |
+|---|---|---|
+| dvmaj3_1 | lclayout-1 (114), lclayout-2 (127), lclayout-3 (109), split-3 (195), split-2 (246), paired (120) | none routes, and the writer finds no track assignment |
+| dvmaj3_2 | lclayout-1 (340), lclayout-2 (323), lclayout-3 (336), split-3 (1295, three rounds), split-2 (320), paired (276) | split-2 routes in 38 iterations |
 
-`make source-probe` routes every candidate of the listed cells on the source template with the writer after, and writes build/reports/source_probe.csv, which `make views` commits as reports/source_probe.csv. CI never runs it.
+dvmaj3_2 would route on the source template, but in the order that `make` uses (lclayout-1, split-3, split-2) it would take about 33 minutes on one core, against the 20 minutes that all of `.ci/run` takes now, and its kept target would carry seven breaks. dvmaj3_1 routes only with one device per diffusion (12 iterations in a probe run from a script outside the project), a form that the template does not try, because its kept target would take 15 columns where lclayout's placement takes 8. Probes of dvxor2_1's first candidate, with the router as it was before the landing rule of design review row R39, found that neither 300 PathFinder iterations, a met1 pitch of 0.37 um, cheaper poly or mcons, gate-contact pads long in x nor a coarser grid made it route in one diffusion, while the same template at 3.33 um height routed it in 35 iterations. The fallback writer fails on these cells, because it puts every gate contact on a met1 track, and only two of the six tracks lie in the channel far enough from both diffusions.
+
+`make source-probe` writes build/reports/source_probe.csv, which `make views` commits as reports/source_probe.csv. CI never runs it.
 
 ## Views and sign-off
 
