@@ -105,24 +105,25 @@ $(NO_TRANSISTORS:%=$(HS)/%/raw.gds): $(HS_TEMPLATE) icor/draw.py | $(STAMP)
 	@mkdir -p $(@D)
 	$(DRAW)
 
-# finished cells and abstracts of both libraries
+# finished cells and abstracts: folder, library, template, folder of the schematics
 define VIEWS
-build/$(1)/gds/$(1)__%.gds: LIBRARY := $(1)
-build/$(1)/gds/$(1)__%.gds: TEMPLATE := $(2)
-build/$(1)/gds/$(1)__%.gds: SPICE = build/$(1)/spice/$(1)__$$*.spice
-build/$(1)/gds/$(1)__%.gds: build/$(1)/%/raw.gds build/$(1)/spice/$(1)__%.spice $(2) $$(FINISH_SOURCES)
+$(1)/gds/$(2)__%.gds: LIBRARY := $(2)
+$(1)/gds/$(2)__%.gds: TEMPLATE := $(3)
+$(1)/gds/$(2)__%.gds: SPICE = $(4)/spice/$(2)__$$*.spice
+$(1)/gds/$(2)__%.gds: $(1)/%/raw.gds $(4)/spice/$(2)__%.spice $(3) $$(FINISH_SOURCES)
 	@mkdir -p $$(@D)
 	$$(FINISH)
 
-build/$(1)/lef/$(1)__%.lef: LIBRARY := $(1)
-build/$(1)/lef/$(1)__%.lef: TEMPLATE := $(2)
-build/$(1)/lef/$(1)__%.lef: SPICE = build/$(1)/spice/$(1)__$$*.spice
-build/$(1)/lef/$(1)__%.lef: build/$(1)/gds/$(1)__%.gds build/$(1)/spice/$(1)__%.spice $$(ABSTRACT_SOURCES)
+$(1)/lef/$(2)__%.lef: LIBRARY := $(2)
+$(1)/lef/$(2)__%.lef: TEMPLATE := $(3)
+$(1)/lef/$(2)__%.lef: SPICE = $(4)/spice/$(2)__$$*.spice
+$(1)/lef/$(2)__%.lef: $(1)/gds/$(2)__%.gds $(4)/spice/$(2)__%.spice $$(ABSTRACT_SOURCES)
 	@mkdir -p $$(@D)
 	$$(ABSTRACT)
 endef
-$(eval $(call VIEWS,icor_hd,$(HD_TEMPLATE)))
-$(eval $(call VIEWS,icor_hs,$(HS_TEMPLATE)))
+$(eval $(call VIEWS,$(HD),icor_hd,$(HD_TEMPLATE),$(HD)))
+$(eval $(call VIEWS,$(HS),icor_hs,$(HS_TEMPLATE),$(HS)))
+$(eval $(call VIEWS,$(DRAWN),icor_hs,$(HS_TEMPLATE),$(HS)))
 
 $(HS)/lef/icor_hs_site.lef: $(HS_TEMPLATE) icor/template.py | $(STAMP)
 	@mkdir -p $(@D)
@@ -143,20 +144,6 @@ check-paths: $(HD_PATHS)
 $(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* --placement $(HS)/$*/placement.json \
 	  --netlist $(HS)/$*/lclayout.sp $(@D)
-
-$(DRAWN)/gds/icor_hs__%.gds: LIBRARY := icor_hs
-$(DRAWN)/gds/icor_hs__%.gds: TEMPLATE := $(HS_TEMPLATE)
-$(DRAWN)/gds/icor_hs__%.gds: SPICE = $(HS)/spice/icor_hs__$*.spice
-$(DRAWN)/gds/icor_hs__%.gds: $(DRAWN)/%/raw.gds $(HS)/spice/icor_hs__%.spice $(HS_TEMPLATE) $(FINISH_SOURCES)
-	@mkdir -p $(@D)
-	$(FINISH)
-
-$(DRAWN)/lef/icor_hs__%.lef: LIBRARY := icor_hs
-$(DRAWN)/lef/icor_hs__%.lef: TEMPLATE := $(HS_TEMPLATE)
-$(DRAWN)/lef/icor_hs__%.lef: SPICE = $(HS)/spice/icor_hs__$*.spice
-$(DRAWN)/lef/icor_hs__%.lef: $(DRAWN)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice $(ABSTRACT_SOURCES)
-	@mkdir -p $(@D)
-	$(ABSTRACT)
 
 drawn: $(DRAWN_CELLS:%=$(DRAWN)/gds/icor_hs__%.gds) $(DRAWN_CELLS:%=$(DRAWN)/lef/icor_hs__%.lef)
 

@@ -862,7 +862,8 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None):
     number = 0
     first = None
     for cell in itertools.islice(lclayout_placer(transistors).place(transistors), count):
-        first = first or cell
+        if first is None:
+            first = cell
         cell = aligned(widened(cell, columns))
         if cell_key(cell) in found:
             continue

@@ -6,6 +6,7 @@ import os
 import re
 import sys
 
+from icor import euler
 from icor import netlist as netlists
 
 FIELDS = ['cell', 'n_path', 'p_path', 'outcome', 'candidate', 'sites', 'reason']
@@ -54,12 +55,13 @@ def row_of(source, target, library, cell, site_width):
     summary = _json(os.path.join(target, cell, 'place.json'), 'placement summary')
     paths_path = os.path.join(source, cell, 'paths.json')
     if os.path.isfile(paths_path):
-        rows = _json(paths_path, 'recovered paths').get('rows', {})
         try:
-            row['n_path'] = '-'.join(rows['n']['path'])
-            row['p_path'] = '-'.join(rows['p']['path'])
-        except (KeyError, TypeError) as error:
-            raise RetargetError(f'{paths_path} lacks the path of a row') from error
+            rows = euler.read_paths(paths_path)
+        except euler.EulerError as error:
+            raise RetargetError(str(error)) from error
+        for channel in ('n', 'p'):
+            row[f'{channel}_path'] = '-'.join(entry if entry == euler.BREAK else entry['gate']
+                                              for entry in rows[channel])
     outcome = summary.get('outcome')
     tried = summary.get('candidates', [])
     if outcome in ('kept', 're-placed'):
