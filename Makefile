@@ -32,6 +32,14 @@ HD_GDS := $(HD_CELLS:%=$(HD)/gds/icor_hd__%.gds)
 HD_LEF := $(HD_CELLS:%=$(HD)/lef/icor_hd__%.lef)
 HD_PATHS := $(HD_ROUTED:%=$(HD)/%/paths.json)
 
+# Sized cells are given the recovered path of each drive of their topology,
+# and icor.place takes the one drawn with the chosen fingers (README, Sizing).
+SIZED := dvnand2_1 dvnand2_2
+DRIVES_dvnand2 := dvnand2_1 dvnand2_2
+PATHS_OF = $(foreach cell,$(1),--paths $(HD)/$(cell)/paths.json --source $(HD)/spice/icor_hd__$(cell).spice)
+PATH_FILES = $(foreach cell,$(1),$(HD)/$(cell)/paths.json $(HD)/spice/icor_hd__$(cell).spice)
+KEPT := $(filter-out $(SIZED),$(HD_ROUTED))
+
 HS_CELLS := $(ROUTED) $(NO_TRANSISTORS)
 HS_GDS := $(HS_CELLS:%=$(HS)/gds/icor_hs__%.gds)
 HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
@@ -51,11 +59,28 @@ DRAWN := build/icor_hs_drawn
 # The writer finds no track assignment for dvmaj3_2 (README, Fallback writer).
 DRAWN_CELLS := dvnand2_1 dvxor2_1 dvmaj3_1 dvnand2_2 dvxor2_2
 
-.PHONY: all library drawn venv views refinish check-paths channel candidates source-probe test clean
+# Sizing: each swept topology takes the schematic and recovered path of its
+# drive-1 cell, and every point of the width grid is laid out, finished and
+# extracted once for both drives. The grid is the template's (icor.size bench
+# fails on a point that has no record).
+SWEEP := build/sizing
+LIMITS := signoff/icor_hs.limits.toml
+CORNERS := tt_025C_1v80 ss_100C_1v60
+POINTS := $(foreach tree,042 057 072,$(foreach fingers,1 2,$(foreach load,042 057 072 087 102,t$(fingers)x$(tree)_l$(load))))
+SIZE_SOURCES := icor/size.py icor/bench.py icor/cells.py icor/channel.py icor/euler.py $(PLACE_SOURCES) $(FINISH_SOURCES)
+SIZING := $(SIZED:%=$(SWEEP)/%.json)
+
+# cells with Liberty and Verilog
+CHARACTERISED := dvnand2_1 dvnand2_2 tap_1
+CHARACTERISE_SOURCES := icor/characterise.py icor/liberty.py icor/bench.py icor/cells.py
+HS_LIB := $(CORNERS:%=$(HS)/lib/icor_hs__%.lib)
+HS_VERILOG := $(CHARACTERISED:%=$(HS)/verilog/icor_hs__%.v)
+
+.PHONY: all library drawn venv views refinish check-paths channel candidates source-probe size size-probe mirror-probe compare test clean
 
 all: library
 
-library: $(HS_GDS) $(HS_LEF) $(HD_GDS) $(HD_LEF) $(RETARGET)
+library: $(HS_GDS) $(HS_LEF) $(HD_GDS) $(HD_LEF) $(RETARGET) $(HS_LIB) $(HS_VERILOG)
 
 venv: $(STAMP)
 
@@ -88,9 +113,21 @@ $(HD)/%/paths.json: $(HD)/gds/icor_hd__%.gds $(HD)/spice/icor_hd__%.spice $(HD_T
 	  --netlist $(HD)/spice/icor_hd__$*.spice --gds $< $@
 
 # target drawings from the recovered rows, or from the schematic where no source exists
-$(HD_ROUTED:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HD)/%/paths.json $(HS_TEMPLATE) $(PLACE_SOURCES) icor/euler.py
+$(KEPT:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HD)/%/paths.json $(HS_TEMPLATE) $(PLACE_SOURCES) icor/euler.py
 	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* \
 	  --paths $(HD)/$*/paths.json --source $(HD)/spice/icor_hd__$*.spice $< $(@D)
+
+# sized cells: the drive-1 circuit at the committed widths, from the path with their fingers
+define SIZED_CELL
+$(HS)/spice/icor_hs__$(1).spice: sizing/$(1).json cells/$(2).sch $(HS_TEMPLATE) icor/netlist.py icor/size.py | $$(STAMP)
+	@mkdir -p $$(@D) $(HS)/$(1)
+	$$(PYTHON) -m icor.netlist schematic --template $(HS_TEMPLATE) --cell $(1) --sizing $$< cells/$(2).sch $$@
+
+$(HS)/$(1)/raw.gds: $(HS)/$(1)/lclayout.sp $$(call PATH_FILES,$(3)) $(HS_TEMPLATE) $$(PLACE_SOURCES) icor/euler.py
+	$$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $(1) $$(call PATHS_OF,$(3)) $$< $$(@D)
+endef
+$(eval $(call SIZED_CELL,dvnand2_1,dvnand2_1,$(DRIVES_dvnand2)))
+$(eval $(call SIZED_CELL,dvnand2_2,dvnand2_1,$(DRIVES_dvnand2)))
 
 $(HD_MISSING:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* $< $(@D)
@@ -191,17 +228,104 @@ source-probe: $(HD_MISSING:%=build/source-probe/%/place.json) icor/record.py
 	@mkdir -p build/reports
 	$(PYTHON) -m icor.record build/source-probe build/reports/source_probe.csv $(HD_MISSING)
 
+# every point of a topology's grid
+define SWEEP_POINTS
+$$(POINTS:%=$(SWEEP)/$(1)/%/candidate.json): $(SWEEP)/$(1)/%/candidate.json: cells/$(2).sch $(4) $(HS_TEMPLATE) $$(SIZE_SOURCES) | $$(STAMP)
+	$$(PYTHON) -m icor.size layout --template $(HS_TEMPLATE) --limits $(LIMITS) --cell $(2) --point $$* \
+	  $(3) $$< $$(@D)
+endef
+$(eval $(call SWEEP_POINTS,dvnand2,dvnand2_1,$(call PATHS_OF,$(DRIVES_dvnand2)),$(call PATH_FILES,$(DRIVES_dvnand2))))
+
+# dvmaj3_1 has no source cell, so its points take the order of its routed
+# target. CI never runs this; it measures the layouts of a three-high tree.
+$(SWEEP)/dvmaj3/order.json: $(HS)/dvmaj3_1/placement.json icor/size.py | $(STAMP)
+	@mkdir -p $(@D)
+	$(PYTHON) -m icor.size order $< $@
+$(eval $(call SWEEP_POINTS,dvmaj3,dvmaj3_1,--paths $(SWEEP)/dvmaj3/order.json --source $(HS)/spice/icor_hs__dvmaj3_1.spice,$(SWEEP)/dvmaj3/order.json $(HS)/spice/icor_hs__dvmaj3_1.spice))
+
+size-probe: $(POINTS:%=$(SWEEP)/dvmaj3/%/candidate.json) icor/size.py
+	@mkdir -p build/reports
+	$(PYTHON) -m icor.size layouts --template $(HS_TEMPLATE) $(SWEEP)/dvmaj3 build/reports/dvmaj3_layouts.csv
+
+# Lay out dvnand2's two-finger points from dvnand2_1's path and its mirror
+# image, the form that a topology without a drive-2 source cell takes. CI
+# never runs it.
+MIRROR_POINTS := $(filter t2x%,$(POINTS))
+$(eval $(call SWEEP_POINTS,dvnand2-mirror,dvnand2_1,$(call PATHS_OF,dvnand2_1),$(call PATH_FILES,dvnand2_1)))
+
+mirror-probe: $(MIRROR_POINTS:%=$(SWEEP)/dvnand2-mirror/%/candidate.json) icor/size.py
+	@mkdir -p build/reports
+	$(PYTHON) -m icor.size layouts --template $(HS_TEMPLATE) $(SWEEP)/dvnand2-mirror build/reports/dvnand2_mirror_layouts.csv $(MIRROR_POINTS)
+
+# one bench a cell and corner over the points of its topology, then the table
+define SWEEP_TABLE
+$(SWEEP)/$(1)/%.json: $$(POINTS:%=$(SWEEP)/$(2)/%/candidate.json) icor/size.py icor/bench.py icor/cells.py $(LIMITS)
+	@mkdir -p $$(@D)
+	$$(PYTHON) -m icor.size bench --template $(HS_TEMPLATE) --limits $(LIMITS) --corner $$* --cell $(1) $(SWEEP)/$(2) $$@
+
+$(SWEEP)/$(1).json: $(CORNERS:%=$(SWEEP)/$(1)/%.json)
+	$$(PYTHON) -m icor.size choose --template $(HS_TEMPLATE) --cell $(1) --circuit $(3) $(SWEEP)/$(2) $$^ -o $$@
+endef
+$(eval $(call SWEEP_TABLE,dvnand2_1,dvnand2,dvnand2_1))
+$(eval $(call SWEEP_TABLE,dvnand2_2,dvnand2,dvnand2_1))
+
+size: $(SIZING)
+
+# Liberty, from the netlists that signoff extract writes with resistance
+
+$(HS)/extracted/icor_hs__%.spice: $(HS)/gds/icor_hs__%.gds $(HS)/spice/icor_hs__%.spice signoff/icor_hs.toml
+	@mkdir -p $(@D)
+	signoff extract signoff/icor_hs.toml icor_hs__$* --to $(@D)
+
+define CHARACTERISE
+$(HS)/lib/$(1)/icor_hs__%.json: $(HS)/extracted/icor_hs__%.spice $(HS)/lef/icor_hs__%.lef $(HS_TEMPLATE) $(LIMITS) $$(CHARACTERISE_SOURCES)
+	@mkdir -p $$(@D)
+	$$(PYTHON) -m icor.characterise cell --template $(HS_TEMPLATE) --limits $(LIMITS) --corner $(1) \
+	  --cell icor_hs__$$* --netlist $$< --lef $(HS)/lef/icor_hs__$$*.lef $$@
+
+$(NO_TRANSISTORS:%=$(HS)/lib/$(1)/icor_hs__%.json): $(HS)/lib/$(1)/icor_hs__%.json: $(HS)/lef/icor_hs__%.lef $(HS_TEMPLATE) $(LIMITS) $$(CHARACTERISE_SOURCES)
+	@mkdir -p $$(@D)
+	$$(PYTHON) -m icor.characterise cell --template $(HS_TEMPLATE) --limits $(LIMITS) --corner $(1) \
+	  --cell icor_hs__$$* --lef $$< $$@
+
+$(HS)/lib/icor_hs__$(1).lib: $(CHARACTERISED:%=$(HS)/lib/$(1)/icor_hs__%.json)
+	$$(PYTHON) -m icor.characterise library --limits $(LIMITS) --corner $(1) --library icor_hs $$@ $$^
+endef
+$(foreach corner,$(CORNERS),$(eval $(call CHARACTERISE,$(corner))))
+
+# Verilog models, their delays from the typical corner
+$(HS)/verilog/icor_hs__%.v: $(HS)/lib/icor_hs__$(firstword $(CORNERS)).lib icor/verilog.py icor/cells.py
+	$(PYTHON) -m icor.verilog --cell icor_hs__$* $< $(@D)
+
+# The DCVSL NAND cells beside the kit's nand2_1 and and2_1, and the sizing
+# table's row of dvnand2_1 checked against this second bench.
+COMPARE := build/compare
+COMPARED := $(foreach cell,dvnand2_1 dvnand2_2,$(HS)/gds/icor_hs__$(cell).gds $(HS)/spice/icor_hs__$(cell).spice $(HS)/lef/icor_hs__$(cell).lef)
+
+$(COMPARE)/comparison.json: $(COMPARED) icor/compare.py icor/size.py icor/bench.py icor/cells.py $(HS_TEMPLATE) $(LIMITS) | $(STAMP)
+	$(PYTHON) -m icor.compare run --template $(HS_TEMPLATE) --limits $(LIMITS) $(@D)
+
+build/reports/comparison.md: $(COMPARE)/comparison.json sizing/dvnand2_1.json
+	$(PYTHON) -m icor.compare check $^
+	@mkdir -p $(@D)
+	cp $(COMPARE)/comparison.md $@
+
+compare: build/reports/comparison.md
+
 # committed views
-views: library
+views: library $(SIZING) build/reports/comparison.md
 	cp $(HS_LEF) $(HD_LEF) lef/
-	mkdir -p reports
-	cp $(RETARGET) reports/
-	for report in channel candidates source_probe; do \
+	mkdir -p lib verilog sizing reports
+	cp $(HS_LIB) lib/
+	cp $(HS_VERILOG) verilog/
+	cp $(SIZING) sizing/
+	cp $(RETARGET) build/reports/comparison.md reports/
+	for report in channel candidates source_probe dvmaj3_layouts dvnand2_mirror_layouts; do \
 	  if [ -f build/reports/$$report.csv ]; then cp build/reports/$$report.csv reports/; fi; \
 	done
 
 # The source library is signed off on its layouts until it has Liberty.
-test: library drawn
+test: library drawn size compare
 	$(PYTHON) -m pytest -v -s tests
 	signoff run signoff/icor_hd.toml --only drawn
 	signoff run signoff/icor_hs_drawn.toml

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -52,8 +52,8 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
    * - R8
      - ``signoff extract`` names every sizing candidate after the cell, ngspice keeps the first definition, and all benches simulate one candidate
      - breaks a requirement
-     - each candidate's subcircuit is renamed after its widths and icor.size fails on any "redefinition"
-     - sizing (pending ``icor:sizing``)
+     - each candidate is named after its widths from its netlist on (icor_hs__dvnand2__t2x072_l072), and icor.size fails on any "redefinition"
+     - tests: ``test_two_candidates_give_two_delays``, ``test_one_subcircuit_twice_fails_on_its_redefinition``
    * - R9
      - a dropped '0' in a path merges two diffusions, lclayout's LVS fails and the cell is quietly re-placed
      - breaks the acceptance
@@ -68,7 +68,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - the least delay of dvnand2_1 lay at the widest one-finger tree, on the grid's edge, and the metric was undefined for s2d_1 and d2s_2
      - breaks a requirement
      - two-finger tree widths, ranking over tt and ss, a 5% band for skew, per-cell delay and skew definitions, fixed output stages
-     - sizing (pending ``icor:sizing``)
+     - run: sizing/dvnand2_1.json and dvnand2_2.json, both at t2x072_l072, on the edge of the tree widths (X5); the other topologies are pending (``icor:sizing``)
    * - R12
      - the CI budget had no room for the [[fault]] phase, failed routes or ngspice's model load
      - breaks the 60-minute bound
@@ -232,8 +232,8 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
    * - S3
      - 15 of 30 sizing candidates have two-finger trees, which the one-finger kept placement cannot hold, and the placement follows the committed sizing, so the sweep depends on its own last result
      - blocks the mission
-     - two placements from the recovered path, whatever sizing is committed: the path for one finger, the path followed by its mirror image for two
-     - sizing (pending ``icor:two_finger_placement``)
+     - two placements from the recovered paths, whatever sizing is committed: the drive-1 path for one finger, the drive-2 path for two, and the drive-1 path with its mirror image where no drive-2 path exists (X1)
+     - tests: ``test_sizing_candidates_route_from_the_path_with_their_fingers``, ``test_recovered_row_doubles_around_its_output``; run: ``make size``, 28 of 30 points routed
    * - S4
      - nothing simulates the routed adder, so a swapped rail pair in block/adder4.v would pass every check
      - breaks a requirement
@@ -283,7 +283,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - routing 240 sizing candidates takes longer than the sizing line of the CI budget
      - breaks the 60-minute bound
      - a candidate is a width point shared by drive-1 and drive-2 twins, each a make target, and points under the channel rule are skipped
-     - sizing (pending ``icor:sizing``); the channel rule is ``min_channel`` in templates/hs333.py
+     - run: ``make -j6 size``, 30 layouts and 4 benches in 6 min 41 s on six cores; test: ``test_channel_rule_makes_a_point_unroutable_without_routing``
    * - T4
      - re-placed runs lclayout's placer again, which returns the kept order, and twins share a topology
      - breaks the acceptance
@@ -369,3 +369,63 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - costs quality
      - the README gives each kept width beside the width from the schematic (dvxor2_1 9 against 8 sites, dvxor2_2 17 against 14, d2s_2 7 against 6); the sizing issue must weigh them
      - README, Retargeting
+   * - X1
+     - the drive-1 path followed by its mirror image, with Y at both ends of the row, routed 4 of dvnand2's 15 two-finger points (a ``make size`` run of the working tree before the join rule), and a drive-2 cell placed from its twin's path is kept from another cell's path
+     - blocks the mission
+     - icor.place is given the recovered path of each drive and takes the one whose devices the netlist has: dvnand2_2's path routes all 15 two-finger points; the mirror form, used only where no drive-2 path exists, joins the halves at the end that is not a rail
+     - tests: ``test_sizing_candidates_route_from_the_path_with_their_fingers``, ``test_recovered_row_doubles_around_its_output``; runs: ``make size``, ``make mirror-probe`` (reports/dvnand2_mirror_layouts.csv)
+   * - X2
+     - both dvnand2 cells chose two fingers, so dvnand2_1 is kept from dvnand2_2's recovered path, and the retarget count counts it on that path
+     - costs quality
+     - reports/retarget.csv gives the path and names its cell in the reason column; the README says so
+     - run: reports/retarget.csv
+   * - X3
+     - the sweep could choose a layout that sign-off's drc refuses: icor.finish's grown npc box came 0.055 um under the load licons of t2x072_l072 (licon.4), because finish only refused npc that covered a diffusion licon
+     - breaks a requirement
+     - npc keeps licon.4's 0.09 um from every diffusion licon, and a point that finish refuses stays in the table as unroutable with the reason. The cell then took finish's patched npc, whose patches left vertices off the 5 nm grid (x.1b, the plan's H3), so each patch is snapped out to the grid
+     - tests: ``test_npc_keeps_licon4_from_the_load_contacts``, ``test_npc_patches_are_snapped_out_to_the_grid``, ``test_npc_takes_the_patched_bridges_where_the_grown_box_covers_a_licon``; run: signoff ``drc`` and ``abutment`` of icor_hs__dvnand2_1 and dvnand2_2
+   * - X4
+     - the diode_loads schematic has no cross-coupled pair, so a sizing that finds its stage by the loads cannot size it and the fault's build fails; a build that reached the sweep would also redo 30 layouts
+     - breaks a requirement
+     - the table names the stage's devices, and the target netlist reads only the committed table
+     - test: ``test_named_stage_sizes_loads_that_are_no_longer_cross_coupled``; run: the diode_loads [[fault]] (caught by ``logic``)
+   * - X5
+     - the self-loaded bench ranks the points alike for four and eight copies, so dvnand2_2 takes dvnand2_1's point, the widest tree of the grid
+     - costs quality
+     - open: the two cells are one circuit; a drive-2 cell that differs needs trees wider than two fingers of 0.72 um, which the grid does not hold
+     - run: sizing/dvnand2_2.json
+   * - X6
+     - characterisation events 5 ns apart may not settle at 60 fF and 500 ps at ss for a weak drive-2 cell
+     - breaks a requirement
+     - not a fault at the chosen widths: dvnand2_2 settles (1.23 ns delay, 1.03 ns slew there); a cell that does not settle stops the characterisation with the point named
+     - test: ``test_output_that_does_not_settle_stops_the_characterisation``; run: ``make`` at ss
+   * - X7
+     - the share of an event's internal energy among its arcs is a guess until sign-off compares it
+     - breaks a requirement
+     - each arc takes the event's energy over the switching outputs times the moving rails (four for a pair that switches both outputs)
+     - run: signoff ``arcs`` energy items of dvnand2_1 and dvnand2_2 at both corners
+   * - X8
+     - ``rebuilt`` compares the sizing tables exactly, and a rejection reason with voltages in it would move with the last millivolt
+     - costs quality
+     - reasons name the output, the level and the event, not a voltage; the tables round delays to 0.1 ps
+     - run: ``rebuilt`` of sizing/*.json
+   * - X9
+     - a slow candidate would be marked as failing to switch
+     - costs quality
+     - the reason says that the output had not settled 2.7 ns after the event
+     - run: sizing/dvnand2_1.json (t1x042_l087 and t1x042_l102 at ss)
+   * - X10
+     - 28 candidates with four copies each took 3 min 40 s a session with the default solver, and 4 sessions are needed
+     - breaks the 60-minute bound
+     - KLU (the same figures, half the time) and a largest step of 10 ps (0.2% from 5 ps)
+     - run: ``make -j6 size`` and the CI time
+   * - X11
+     - the kit's Liberty tables of nand2_1 differ from ngspice on the combined models by -30 to +24% by edge, so they cannot check the comparison bench's delays
+     - costs quality
+     - the bench's delays at 10 fF are checked edge by edge against Icor's own Liberty, which sign-off re-simulates, and its input capacitance against the kit's figure
+     - tests: ``test_dual_rail_figures_agree_with_the_liberty_and_by_hand``, ``test_kit_cell_figures_agree_with_the_kit_liberty_and_by_hand``
+   * - X12
+     - a sized cell that differed from its chosen candidate would carry figures that the table does not describe
+     - breaks a requirement
+     - the target cell takes the same netlist and placement as the candidate
+     - test: ``test_sized_cell_is_its_chosen_candidate``

@@ -73,16 +73,30 @@ def grown_bridge(tech, bridge, squares):
     return bridge
 
 
+def on_grid(tech, box):
+    """The box grown out to the manufacturing grid.
+
+    A width or space check marks corners with points off the grid, so a
+    patch grown from its marker must be snapped before it is drawn.
+    """
+    step = tech.manufacturing_grid
+    return db.Box(box.left // step * step, box.bottom // step * step,
+                  -(-box.right // step) * step, -(-box.top // step) * step)
+
+
 def npc_of(poly, licon, tech):
     """npc around each poly contact, joined where two come closer than npc.2.
 
     Straight gaps are closed, and an awkward pair gets the box over both
     squares, grown over every square it comes near. A grown box once reached
-    a diffusion licon across a row of gate contacts (icor_hd dvnand2_1), so
-    where the grown boxes fail the plain ones are tried, and then the plain
-    ones with each remaining fault covered by a box of npc.1 each way.
+    a diffusion licon across a row of gate contacts (icor_hd dvnand2_1), and
+    another came within licon.4 of the load contacts of dvnand2_1 at two
+    fingers of 0.72 um, so where the grown boxes fail the plain ones are
+    tried, and then the plain ones with each remaining fault covered by a
+    box of npc.1 each way.
     """
     contacts = [polygon.bbox().center() for polygon in (licon & poly).each()]
+    diffusion = (licon - poly).sized(tech.npc['licon_space'] - 1)
     squares = [polygon.bbox() for polygon in (licon & poly).sized(tech.npc['enclosure']).each()]
     rule = tech.npc['space']
     faults = []
@@ -104,13 +118,14 @@ def npc_of(poly, licon, tech):
                 box = pair.bbox()
                 grow_x = max(0, rule - box.width() + 1) // 2 + 1
                 grow_y = max(0, rule - box.height() + 1) // 2 + 1
-                npc.insert(box.enlarged(grow_x, grow_y))
+                npc.insert(on_grid(tech, box.enlarged(grow_x, grow_y)))
             npc = npc.merged().sized(reach).sized(-reach).merged()
         count = npc.width_check(rule).count() + npc.space_check(rule).count()
         if count:
             faults.append(f'npc around the gate contacts has {count} width or spacing faults')
-        elif not (npc & (licon - poly)).is_empty():
-            faults.append('npc around the gate contacts covers a diffusion licon')
+        elif not (npc & diffusion).is_empty():
+            faults.append(f'npc around the gate contacts comes within {tech.npc["licon_space"]} nm of a diffusion '
+                          'licon (licon.4)')
         else:
             return npc
     raise FinishError(faults[0])

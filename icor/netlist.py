@@ -6,7 +6,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from icor import template as templates
 
@@ -45,6 +45,7 @@ class Subcircuit:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    stage: dict = None
 
 
 def _number(text, where):
@@ -155,13 +156,74 @@ def cross_coupled(circuit):
                    for other in pfets)]
 
 
-def schematic(template_path, cell, sch_path, out_path):
-    """LVS schematic of a cell: the xschem netlist under the library's name."""
+def stage(circuit):
+    """The cross-coupled loads of a DCVSL stage and the nfets of the trees below them."""
+    loads = cross_coupled(circuit)
+    rails = set(BODIES.values())
+    nets = {device.drain for device in loads} | {device.source for device in loads}
+    nets -= rails
+    tree = []
+    grown = True
+    while grown:
+        grown = False
+        for device in circuit.devices:
+            if device.channel != 'n' or device in tree or not {device.drain, device.source} & nets:
+                continue
+            tree.append(device)
+            nets |= {device.drain, device.source} - rails
+            grown = True
+    return tree, loads
+
+
+def sized(circuit, tree_nm, fingers, load_nm, names=None):
+    """The circuit with its trees at one width in fingers and its loads at another.
+
+    names ({'tree': [...], 'loads': [...]}) gives the devices of the stage,
+    as a sizing table records them; without it they are found from the
+    cross-coupled loads.
+    """
+    if names is None:
+        tree, loads = stage(circuit)
+    else:
+        devices = {device.name: device for device in circuit.devices}
+        missing = [name for name in names['tree'] + names['loads'] if name not in devices]
+        if missing:
+            raise NetlistError(f'{circuit.name} has no device {", ".join(missing)} of the sized stage')
+        tree = [devices[name] for name in names['tree']]
+        loads = [devices[name] for name in names['loads']]
+    if not tree or not loads:
+        raise NetlistError(f'{circuit.name} has no DCVSL stage to size')
+    devices = []
+    for device in circuit.devices:
+        if device in loads:
+            devices.append(replace(device, width=load_nm / 1000))
+        elif device in tree and fingers == 1:
+            devices.append(replace(device, width=tree_nm / 1000))
+        elif device in tree:
+            devices += [replace(device, name=f'{device.name}{finger}', width=tree_nm / 1000)
+                        for finger in range(1, fingers + 1)]
+        else:
+            devices.append(device)
+    names = [device.name for device in devices]
+    if len(set(names)) != len(names):
+        raise NetlistError(f'{circuit.name}: a finger name is already a device of the circuit')
+    return Subcircuit(circuit.name, list(circuit.ports), devices,
+                      {'tree': [device.name for device in tree], 'loads': [device.name for device in loads]})
+
+
+def schematic(template_path, cell, sch_path, out_path, point=None, circuit_cell=None, names=None):
+    """LVS schematic of a cell: the xschem netlist under the library's name.
+
+    With a point (tree width, fingers, load width in nm) the DCVSL stage of
+    circuit_cell's schematic takes those widths, and the result is named cell.
+    """
     tech = templates.load(template_path)
     with tempfile.TemporaryDirectory() as work:
         circuit = parse(run_xschem(sch_path, work, tech.kit))
-    if circuit.name != cell:
-        raise NetlistError(f'{sch_path} holds {circuit.name}, not {cell}')
+    if circuit.name != (circuit_cell or cell):
+        raise NetlistError(f'{sch_path} holds {circuit.name}, not {circuit_cell or cell}')
+    if point is not None:
+        circuit = sized(circuit, *point, names)
     circuit.name = f'{tech.library}__{cell}'
 
     # A template that does not sweep its loads gives every cross-coupled pfet its one load width.
@@ -181,6 +243,8 @@ def schematic(template_path, cell, sch_path, out_path):
             device.width = largest
         templates.check_width(tech, device.width, device.name)
     title = f'{circuit.name}, netlisted by xschem from {sch_path}'
+    if point is not None:
+        title += f'; trees {point[0] / 1000:g} um in {point[1]} finger{"s" * (point[1] > 1)}, loads {point[2] / 1000:g} um'
     if held:
         title += f'; widths set by the template (um): {", ".join(held)}'
     write_spice(circuit, out_path, title)
@@ -193,6 +257,7 @@ def main(argv=None):
     step = commands.add_parser('schematic', help='netlist a schematic for LVS')
     step.add_argument('--template', required=True)
     step.add_argument('--cell', required=True)
+    step.add_argument('--sizing', help='sizing table whose chosen widths the DCVSL stage takes')
     step.add_argument('schematic')
     step.add_argument('output')
     step = commands.add_parser('view', help='write the lclayout view of a netlist')
@@ -200,13 +265,19 @@ def main(argv=None):
     step.add_argument('output')
     args = parser.parse_args(argv)
 
+    # icor.size reads this module, so it is loaded here
+    from icor import size
     try:
-        if args.command == 'schematic':
+        if args.command == 'schematic' and args.sizing:
+            table = size.read_table(args.sizing, args.cell)
+            circuit = schematic(args.template, args.cell, args.schematic, args.output,
+                                size.parse_point(table['choice']), table['circuit'], table['stage'])
+        elif args.command == 'schematic':
             circuit = schematic(args.template, args.cell, args.schematic, args.output)
         else:
             circuit = parse(args.netlist)
             write_lclayout_view(circuit, args.output)
-    except (NetlistError, templates.TemplateError) as error:
+    except (NetlistError, templates.TemplateError, size.SizeError) as error:
         print(f'icor.netlist: {error}', file=sys.stderr)
         return 1
     print(f'icor.netlist: {args.output}: {circuit.name}, {len(circuit.devices)} devices')

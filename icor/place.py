@@ -1,5 +1,6 @@
 # Transistor placement and routing through lclayout
 import argparse
+import dataclasses
 import glob
 import itertools
 import json
@@ -40,6 +41,7 @@ CANDIDATES = 3
 TOURS = 200
 REPAIR_ROUNDS = 6
 PIN_WEIGHT = 10 ** 13
+SUPPLIES = ('VGND', 'VPWR')
 logger = logging.getLogger('icor.place')
 
 
@@ -796,6 +798,42 @@ def split(cell, length):
     return euler_placer._assemble_cell(*rows)
 
 
+def doubled(oriented, names):
+    """Rows whose devices the target draws in two fingers: the row and its mirror image on the second fingers.
+
+    A device MN of the recovered path stands for MN1 and MN2 of the target
+    netlist, so both fingers of each device meet the same source or drain
+    nets. The halves meet at the row's end that is not a supply rail, which
+    shares that end's diffusion and leaves the rails at the row's ends. Two
+    outputs at the row's ends, the other way round, routed far less often.
+    """
+    rows = {}
+    for channel, row in oriented.items():
+        devices = [entry[0] for entry in row if entry is not None]
+        split = [device for device in devices if device.name not in names]
+        if not split:
+            rows[channel] = row
+            continue
+        lacking = [device.name for device in split if not {device.name + '1', device.name + '2'} <= names]
+        if lacking or len(split) != len(devices):
+            odd = lacking or [device.name for device in devices if device not in split]
+            raise PlaceError(f'{channel} row: the target netlist has neither {", ".join(odd)} nor two fingers '
+                             f'of each, so the recovered row cannot be drawn from it')
+
+        def finger(entry, number, mirrored):
+            if entry is None:
+                return None
+            device, left, right = entry
+            renamed = dataclasses.replace(device, name=f'{device.name}{number}')
+            return (renamed, right, left) if mirrored else (renamed, left, right)
+
+        path = [finger(entry, 1, False) for entry in row]
+        mirror = [finger(entry, 2, True) for entry in row[::-1]]
+        rails = [net.upper() in SUPPLIES for net in (row[0][1], row[-1][2])]
+        rows[channel] = mirror + path if rails == [False, True] else path + mirror
+    return rows
+
+
 def kept_placement(tech, transistors, oriented):
     """The recovered rows in their own order, each device turned to face its neighbours."""
     devices = {device.name: device for device in transistors}
@@ -841,7 +879,7 @@ def load_netlist(template_path, name, netlist):
     return tech, loader
 
 
-def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None):
+def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None, kept_only=False):
     """Placements to route in turn.
 
     Without a recovered path these are lclayout's first placements, then
@@ -859,6 +897,8 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None):
         kept = aligned(kept_placement(tech, transistors, recovered))
         found[cell_key(kept)] = ('kept', kept)
         yield found[cell_key(kept)]
+        if kept_only:
+            return
     number = 0
     first = None
     for cell in itertools.islice(lclayout_placer(transistors).place(transistors), count):
@@ -891,6 +931,27 @@ def recovered_rows(paths_path, source_netlist):
         return euler.orient(euler.read_paths(paths_path), circuit)
     except (euler.EulerError, netlists.NetlistError) as error:
         raise PlaceError(str(error)) from error
+
+
+def view_devices(netlist):
+    """Transistor names of an lclayout view as lclayout reads them, without the M of the device line."""
+    with open(netlist) as handle:
+        return {line.split()[0][1:] for line in handle if line[:1].upper() == 'M' and len(line.split()) > 1}
+
+
+def chosen_rows(paths, sources, netlist):
+    """The recovered rows whose devices the target netlist has, else the first, doubled into two fingers.
+
+    A sized cell is given the path of each drive of its topology, and takes
+    the one drawn with the fingers of its widths.
+    """
+    names = view_devices(netlist)
+    found = [(path, recovered_rows(path, source)) for path, source in zip(paths, sources)]
+    for path, rows in found:
+        if all(entry is None or entry[0].name in names for row in rows.values() for entry in row):
+            return path, rows
+    path, rows = found[0]
+    return path, doubled(rows, names)
 
 
 def route(template_path, name, netlist, placement_path, iterations):
@@ -931,17 +992,19 @@ def route(template_path, name, netlist, placement_path, iterations):
 
 
 def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, count=CANDIDATES, fallback=True,
-          every=False, paths=None, source=None):
+          every=False, paths=(), sources=(), kept_only=False):
     """Route the candidates in turn until one routes, else draw the first with icor.draw.
 
-    With a recovered path (paths, checked against the source netlist) the
+    With recovered paths (each checked against its source netlist) the
     outcome is kept, re-placed or drawn. With every, each candidate is
     routed and recorded, and the first that routed is used.
     """
     tech = templates.load(template_path)
     name = f'{tech.library}__{cell}'
     check_view(netlist, name)
-    recovered = recovered_rows(paths, source) if paths else None
+    if len(paths) != len(sources):
+        raise PlaceError('each paths file needs its source netlist')
+    taken, recovered = chosen_rows(paths, sources, netlist) if paths else (None, None)
     os.makedirs(out_dir, exist_ok=True)
     started = time.monotonic()
     stale = [os.path.join(out_dir, stem) for stem in ('placement.json', 'place.json', 'draw.json', 'raw.gds')]
@@ -951,7 +1014,7 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
 
     tried = []
     chosen = None
-    for label, placement in candidates(template_path, name, netlist, count, recovered):
+    for label, placement in candidates(template_path, name, netlist, count, recovered, kept_only):
         placement_path = os.path.join(out_dir, f'placement-{label}.json')
         write_placement(placement_path, name, placement)
         result, routed = route(template_path, name, netlist, placement_path, iterations)
@@ -969,6 +1032,7 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
     if recovered is not None:
         summary['recovered'] = {channel: ['0' if entry is None else entry[0].gate for entry in row]
                                 for channel, row in recovered.items()}
+        summary['paths'] = taken
     if chosen is None:
         reasons = '; '.join(f'{result["candidate"]}: {result["reason"]}' for result in tried)
         summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
@@ -1024,13 +1088,18 @@ def main(argv=None):
     parser.add_argument('--candidates', type=int, default=CANDIDATES, help="lclayout placements to try")
     parser.add_argument('--no-fallback', action='store_true', help='fail rather than draw with icor.draw')
     parser.add_argument('--every', action='store_true', help='route and record every candidate')
-    parser.add_argument('--paths', help='recovered rows of the source cell (icor.euler)')
-    parser.add_argument('--source', help='source netlist that the recovered rows are checked against')
+    parser.add_argument('--paths', action='append', default=[],
+                        help='recovered rows of a source cell (icor.euler); repeat for each drive of a sized cell')
+    parser.add_argument('--source', action='append', default=[],
+                        help='source netlist that the recovered rows are checked against, one for each --paths')
+    parser.add_argument('--kept-only', action='store_true', help='route the recovered order alone')
     parser.add_argument('netlist')
     parser.add_argument('out_dir')
     args = parser.parse_args(argv)
-    if bool(args.paths) != bool(args.source):
+    if len(args.paths) != len(args.source):
         parser.error('--paths and --source go together')
+    if args.kept_only and not args.paths:
+        parser.error('--kept-only needs --paths')
 
     # refuse a bad template before anything is written
     try:
@@ -1045,7 +1114,8 @@ def main(argv=None):
     print(f'icor.place: {args.cell}: placing and routing with lclayout')
     try:
         summary = place(args.template, args.cell, args.netlist, args.out_dir, args.iterations, args.candidates,
-                        fallback=not args.no_fallback, every=args.every, paths=args.paths, source=args.source)
+                        fallback=not args.no_fallback, every=args.every, paths=args.paths, sources=args.source,
+                        kept_only=args.kept_only)
     except (PlaceError, templates.TemplateError) as error:
         print(f'icor.place: {error}', file=sys.stderr)
         return 1

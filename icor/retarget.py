@@ -53,8 +53,12 @@ def row_of(source, target, library, cell, site_width):
         return row
 
     summary = _json(os.path.join(target, cell, 'place.json'), 'placement summary')
+    placed = summary.get('recovered')
     paths_path = os.path.join(source, cell, 'paths.json')
-    if os.path.isfile(paths_path):
+    if isinstance(placed, dict):
+        for channel in ('n', 'p'):
+            row[f'{channel}_path'] = '-'.join(placed.get(channel, []))
+    elif os.path.isfile(paths_path):
         try:
             rows = euler.read_paths(paths_path)
         except euler.EulerError as error:
@@ -62,12 +66,15 @@ def row_of(source, target, library, cell, site_width):
         for channel in ('n', 'p'):
             row[f'{channel}_path'] = '-'.join(entry if entry == euler.BREAK else entry['gate']
                                               for entry in rows[channel])
+    origin = os.path.basename(os.path.dirname(summary.get('paths') or ''))
     outcome = summary.get('outcome')
     tried = summary.get('candidates', [])
     if outcome in ('kept', 're-placed'):
         row.update(outcome=outcome, candidate=summary['routed'])
         if outcome == 're-placed':
             row['reason'] = f'kept order: {tried[0]["reason"]}'
+        elif origin and origin != cell:
+            row['reason'] = f'sized: the recovered path of {origin}, which has the chosen fingers'
     elif outcome == 'drawn':
         row.update(outcome='drawn', candidate=summary['drawn'], reason=summary['reason'])
     elif outcome == 'routed' and 'recovered' not in summary:

@@ -2,6 +2,7 @@
 from lclayout.layout.layers import *
 
 db_unit = 1e-9
+manufacturing_grid = 5
 transistor_channel_width_sizing = 1
 
 # devices
@@ -125,8 +126,9 @@ output_map = {
 }
 output_writers = []
 
-# npc grown around poly contacts and bridged as the kit's Magic rules do
-npc = {'enclosure': 100, 'space': 270}
+# npc grown around poly contacts and bridged as the kit's Magic rules do, kept
+# licon.4's 0.09 um from every diffusion licon
+npc = {'enclosure': 100, 'space': 270, 'licon_space': 90}
 implant_enclosure = 125
 tap_contact_enclosure = 120
 body_pin = 170

@@ -73,7 +73,10 @@ def test_writer_draws_dvnand2_1_with_the_devices_and_nets_of_its_schematic(targe
     found = extract_finished(target, path)
     reference = lvs.read_netlist_mos4_to_mos3(built('dvnand2_1/lclayout.sp'))
     print(found)
-    assert sum(1 for _ in next(found.each_circuit()).each_device()) == 6
+    devices = sum(1 for circuit in reference.each_circuit() if circuit.name.lower() == 'icor_hs__dvnand2_1'
+                  for _ in circuit.each_device())
+    assert devices in (6, 10)
+    assert sum(1 for _ in next(found.each_circuit()).each_device()) == devices
     assert draw.same_circuit(found, reference)
 
 
@@ -100,20 +103,20 @@ def test_writer_draws_each_dcvsl_cell(target, cell):
 def test_placement_naming_a_net_no_device_has_fails(target):
     print('drawing dvnand2_1 from a placement that gives MNB the net Q')
     with pytest.raises(draw.DrawError, match='MNB names net Q, which no device has'):
-        draw.transistor_cell(target, built('dvnand2_1/lclayout.sp'), os.path.join(CASES, 'dvnand2_1_unknown_net.json'))
+        draw.transistor_cell(target, os.path.join(CASES, 'dvnand2_1_view.sp'), os.path.join(CASES, 'dvnand2_1_unknown_net.json'))
 
 
 def test_neighbours_sharing_no_net_fail_naming_both(target):
     print('drawing dvnand2_1 with MNA beside MNAB and no break')
     with pytest.raises(draw.DrawError, match='MNA and MNAB are neighbours in the n row.*a diffusion break is missing'):
-        draw.transistor_cell(target, built('dvnand2_1/lclayout.sp'), os.path.join(CASES, 'dvnand2_1_no_break.json'))
+        draw.transistor_cell(target, os.path.join(CASES, 'dvnand2_1_view.sp'), os.path.join(CASES, 'dvnand2_1_no_break.json'))
 
 
 @pytest.mark.parametrize('name, words', [('garbled_placement.json', 'not a placement file'),
                                          ('absent_placement.json', 'cannot read the placement')])
 def test_unreadable_placement_fails(target, name, words):
     with pytest.raises(draw.DrawError, match=words):
-        draw.transistor_cell(target, built('dvnand2_1/lclayout.sp'), os.path.join(CASES, name))
+        draw.transistor_cell(target, os.path.join(CASES, 'dvnand2_1_view.sp'), os.path.join(CASES, name))
 
 
 @pytest.mark.parametrize('change', [('"MNB": [2, 0]', '"MNB": [2, 2]'), ('"MNB": [2, 0]', '"MNB": [2]'),
@@ -125,7 +128,7 @@ def test_placement_out_of_form_fails(target, tmp_path, change):
     path.write_text(text.replace(*change))
     print(f'placement with {change[1]}')
     with pytest.raises(draw.DrawError, match='not a placement file'):
-        draw.transistor_cell(target, built('dvnand2_1/lclayout.sp'), str(path))
+        draw.transistor_cell(target, os.path.join(CASES, 'dvnand2_1_view.sp'), str(path))
 
 
 def test_search_is_bounded_by_a_count(target):

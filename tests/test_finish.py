@@ -104,7 +104,7 @@ def test_npc_over_a_diffusion_licon_fails(target):
     poly, licon = gate_contacts([(480, 1200), (960, 1570)])
     licon.insert(db.Box(395, 1500, 565, 1670))
     print('a diffusion licon beside the bridge of two gate contacts')
-    with pytest.raises(finish.FinishError, match='covers a diffusion licon'):
+    with pytest.raises(finish.FinishError, match='comes within 90 nm of a diffusion licon'):
         finish.npc_of(poly, licon, target)
 
 
@@ -206,6 +206,7 @@ def test_npc_takes_the_patched_bridges_where_the_grown_box_covers_a_licon(target
     print('npc of six gate contacts whose grown bridge reaches the p row licons')
     npc = finish.npc_of(poly, licon, target)
     assert (npc & (licon - poly)).is_empty()
+    assert off_grid(npc) == []
     assert npc.width_check(target.npc['space']).count() == 0
     assert npc.space_check(target.npc['space']).count() == 0
 
@@ -214,5 +215,38 @@ def test_npc_still_fails_where_every_bridge_covers_a_licon(target, hd_contacts):
     poly, licon = hd_contacts
     licon.insert(db.Box(900, 1300, 1070, 1470))
     print('npc with a diffusion licon between the awkward pair of gate contacts')
-    with pytest.raises(finish.FinishError, match='npc around the gate contacts covers a diffusion licon'):
+    with pytest.raises(finish.FinishError, match='npc around the gate contacts comes within 90 nm of a diffusion licon'):
         finish.npc_of(poly, licon, target)
+
+
+def test_npc_keeps_licon4_from_the_load_contacts(target):
+    # the gate contacts of dvnand2_1 at two fingers of 0.72 um, whose grown box came 55 nm under the p row licons
+    gates = [(635, 1210), (1595, 1210), (2555, 1210), (3515, 1210), (3995, 1210), (2075, 1395), (1115, 1950),
+             (2915, 2135)]
+    loads = [(875, 2460), (1355, 2480), (1835, 2460)]
+    poly, licon = db.Region(), db.Region()
+    for x, y in gates:
+        poly.insert(db.Box(x - 50, y - 80, x + 220, y + 250))
+        licon.insert(db.Box(x, y, x + 170, y + 170))
+    for x, y in loads:
+        licon.insert(db.Box(x, y, x + 170, y + 170))
+    print('npc of eight gate contacts below three p row licons')
+    npc = finish.npc_of(poly, licon, target)
+    assert (npc & (licon - poly).sized(89)).is_empty()
+    assert off_grid(npc) == []
+    assert npc.width_check(target.npc['space']).count() == 0
+    assert npc.space_check(target.npc['space']).count() == 0
+
+
+def off_grid(region):
+    """Vertices of a region that lie off the 5 nm grid."""
+    return [(point.x, point.y) for polygon in region.each() for point in polygon.each_point_hull()
+            if point.x % 5 or point.y % 5]
+
+
+@pytest.mark.parametrize('box, snapped', [((1403, 1409, 1495, 1497), (1400, 1405, 1495, 1500)),
+                                          ((-3, -7, 5, 10), (-5, -10, 5, 10))])
+def test_npc_patches_are_snapped_out_to_the_grid(target, box, snapped):
+    found = finish.on_grid(target, db.Box(*box))
+    print(f'patch {box} drawn as {found}')
+    assert (found.left, found.bottom, found.right, found.top) == snapped

@@ -2,7 +2,7 @@
 
 Icor is a library of differential cascode voltage switch logic (DCVSL) standard cells for SKY130. Each cell is drawn on a 2.72 um source template that abuts sky130_fd_sc_hd, its transistor rows are read back as generalized Euler paths, and the cell is drawn again on Icor's own 3.33 um high-speed template (icor_hs). The device widths of the target cells are chosen by exhaustive enumeration on extracted netlists, after the ASAP7 library paper ("Library Design and Optimization Methodology for ASAP7 PDK", sections 2.2 and 2.3).
 
-So far Icor holds both templates, the source library icor_hd and the target library icor_hs. The target library has thirteen cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. The source library has eleven of them: `make` does not draw dvmaj3_1 and dvmaj3_2 on the source template (see Source library). Each target cell whose source cell exists is drawn again from the rows read back from the source, and the two majority cells are placed from their schematics. Every other part of the plan is listed in signoff/pending with its reason.
+So far Icor holds both templates, the source library icor_hd and the target library icor_hs. The widths of dvnand2_1 and dvnand2_2 come from the sizing sweep, and these two cells and the tap have Liberty files at both corners and Verilog models. The target library has thirteen cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. The source library has eleven of them: `make` does not draw dvmaj3_1 and dvmaj3_2 on the source template (see Source library). Each target cell whose source cell exists is drawn again from the rows read back from the source, and the two majority cells are placed from their schematics. Every other part of the plan is listed in signoff/pending with its reason.
 
 ## Building and testing
 
@@ -10,17 +10,19 @@ You need a Debian machine with the tools below on PATH and the SKY130 kit in `$P
 
 | command | what it does |
 |---|---|
-| `make` | makes the Python environment in `.venv`, builds both libraries under `build/` and writes build/reports/retarget.csv |
-| `make test` | builds what is missing, runs the tests with pytest, runs `signoff run` on signoff/icor_hd.toml (`--only drawn`), signoff/icor_hs_drawn.toml and signoff/icor_hs.toml, and prints the retarget count |
+| `make` | makes the Python environment in `.venv`, builds both libraries under `build/` with the Liberty and Verilog views of the target library, and writes build/reports/retarget.csv |
+| `make test` | builds what is missing, runs the sizing sweep of dvnand2 (`make size`) and the comparison bench (`make compare`), runs the tests with pytest, runs `signoff run` on signoff/icor_hd.toml (`--only drawn`), signoff/icor_hs_drawn.toml and signoff/icor_hs.toml, and prints the retarget count |
 
-`make -j N` builds the cells in parallel. `bash .ci/run` does the same on a fresh clone, installs the Debian packages it needs and prints the pending list.
+`make -j N` builds the cells and the sweep's points in parallel. `bash .ci/run` does the same on a fresh clone (`make -j all drawn size compare`, then `make test`), checks that the tools below are on PATH, installs the Debian packages it needs and prints the pending list.
 
 | tool | used for |
 |---|---|
 | Python 3.13 from Debian (`/usr/bin/python3`, with python3-venv) | the `.venv` environment with lclayout 0.0.18, klayout 0.29.12, gdstk and pytest, pinned in constraints.txt |
 | xschem | LVS netlists of the schematics in cells/ |
 | Magic | LEF abstracts, and the extraction that reads the source cells back |
-| signoff | the sign-off of the library |
+| ngspice | the sizing benches, characterisation and the comparison bench, with the kit's models in libs.tech/combined |
+| Icarus Verilog (`iverilog`, `vvp`) | a test of the Verilog models |
+| signoff | the sign-off of the library, and `signoff extract`, which writes every netlist that is simulated |
 
 `signoff` is the project's sign-off. A library is signed off only when the last line that `signoff run` prints is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item is on the pending list in signoff/pending, and nothing is signed off while that list holds a row.
 
@@ -42,7 +44,7 @@ templates/hs333.py is an lclayout technology file with the fields that Icor read
 | nwell | from y = 1.595 um to 0.19 um past the top edge, 0.19 um past each side |
 | nsdm, psdm | nsdm below y = 1.595 um, psdm above it, each from side to side |
 | lvtn | from the bottom edge to y = 1.595 um, in every cell |
-| npc | 0.1 um around each poly contact; gaps under 0.27 um are closed, and two contacts that meet near a corner are bridged by the box over both |
+| npc | 0.1 um around each poly contact; gaps under 0.27 um are closed, and two contacts that meet near a corner are bridged by the box over both; npc keeps 0.09 um from every diffusion licon (licon.4), and a patch over a remaining fault is snapped out to the 5 nm grid |
 | edge margins | half of each spacing rule inside the cell side: diffusion and tap 0.135, poly 0.105, licon and li1 0.085, npc 0.135, mcon 0.095, met1 0.07 um |
 | widths | 0.42 um and up on a 0.15 um step; trees 0.42, 0.57 or 0.72 um in one or two fingers, loads 0.42 to 1.02 um |
 | channel | at least 1.12 um between the n and p diffusions of a swept cell (`min_channel`), which every point of the grid leaves |
@@ -100,14 +102,15 @@ The implants and the nwell follow the kit's cells, so a source cell abuts a kit 
 
 ## Cells
 
-Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um. A finger is a device of its own in the schematic. A DCVSL stage's tree and loads will be swept on the width grid; until then they take the source widths of the schematic. Output stages take fixed widths, the widest pair that routes in one finger.
+Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um. A finger is a device of its own in the schematic. The trees and loads of dvnand2_1 and dvnand2_2 take the widths of their sizing tables (see Sizing). The other DCVSL stages are not swept yet and take the source widths of the schematic. Output stages take fixed widths, the widest pair that routes in one finger.
 
 | cell | function | circuit | widths (um) |
 |---|---|---|---|
-| dvnand2_1 | Y = !(A & B), YB = A & B | cross-coupled pfet loads; Y tree A-B in series, YB tree AB and BB in parallel | trees 0.42, loads 0.42 |
+| dvnand2_1 | Y = !(A & B), YB = A & B | cross-coupled pfet loads; Y tree A-B in series, YB tree AB and BB in parallel | trees 2 x 0.72, loads 0.72 (sizing/dvnand2_1.json) |
 | dvxor2_1 | Y = A ^ B, YB = !(A ^ B) | cross-coupled pfet loads over one differential tree | trees 0.42, loads 0.42 |
 | dvmaj3_1 | Y = A&B or A&C or B&C, YB its complement | cross-coupled pfet loads over one differential tree | trees 0.42, loads 0.42 |
-| dvnand2_2, dvxor2_2, dvmaj3_2 | as drive 1 | the drive-1 circuit for twice the load | trees 2 x 0.42, loads 0.87 |
+| dvnand2_2 | as drive 1 | the drive-1 circuit, sized for twice the load | trees 2 x 0.72, loads 0.72 (sizing/dvnand2_2.json) |
+| dvxor2_2, dvmaj3_2 | as drive 1 | the drive-1 circuit for twice the load | trees 2 x 0.42, loads 0.87 |
 | s2d_1 | Y = A, YB = !A | an inverter makes AN from A; a DCVSL stage pulls YB down from A and Y down from AN | inverter 0.72 n, 1.02 p; trees 0.42, loads 0.42 |
 | d2s_2 | Y = A | a DCVSL stage restores X and XB from A and AB; an inverter of two pairs drives Y from XB | trees 0.42, loads 0.42; output 2 x (0.57 n, 1.02 p) |
 | inv_1 | Y = !A | static inverter | 0.72 n, 1.02 p |
@@ -118,7 +121,7 @@ Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um. A finger is a d
 
 dvxor2_1 and dvmaj3_1 each share one tree between Y and YB, so every input pair steers the output pulled low rather than driving two separate networks. In dvxor2_1, A and AB pull the nodes MA and MAB to ground, and the B pair above them connects Y to MA and YB to MAB when B is high, and the other way round when BB is. Y thus falls when A and B are equal. That takes six nfets, against eight in two separate trees, and every path to ground stays two devices high, as in dvnand2_1. dvmaj3_1 follows the decision diagram of the majority function: A and AB at the bottom pull MA and MAB low, the B pair decides on its own where A and B agree and otherwise hands over to node MC, and the C pair on top connects MC to YB or Y. That takes eight nfets against ten for two majority networks, and A and C each drive one gate per rail instead of two. Its stack is three devices high, so the C pair, which switches its output through one device, is the one for the latest input (the carry of an adder). In both cells the n row is one diffusion strip with no break.
 
-A drive-2 cell has the drive-1 circuit with each tree nfet in two fingers of 0.42 um and each load in one finger of 0.87 um, the grid width nearest twice 0.42 um, so the ratio of tree to load stays that of drive 1.
+Until its topology is swept, a drive-2 cell has the drive-1 circuit with each tree nfet in two fingers of 0.42 um and each load in one finger of 0.87 um, the grid width nearest twice 0.42 um, so the ratio of tree to load stays that of drive 1. A swept drive-2 cell is the drive-1 circuit at the widths of its own table.
 
 d2s_2's output stage does not route at 0.72/1.02. Of the two pairs that do with 1.59 um in all, 0.57/1.02 and 0.72/0.87, it takes 0.57/1.02, the nearer to equal rise and fall.
 
@@ -243,9 +246,79 @@ dvmaj3_2 would route on the source template, but in the order that `make` uses (
 
 `make source-probe` writes build/reports/source_probe.csv, which `make views` commits as reports/source_probe.csv. CI never runs it.
 
+## Sizing
+
+The DCVSL stage of a swept cell is sized by exhaustive enumeration on extracted netlists, as the ASAP7 library paper sizes its basic cells ("Library Design and Optimization Methodology for ASAP7 PDK", section 2.2). So far dvnand2 is swept, for dvnand2_1 and dvnand2_2. `make size` writes build/sizing/CELL.json, `make views` commits it as sizing/CELL.json, and the target netlist of the cell takes its widths from the committed table only.
+
+### Candidates
+
+A candidate is a point of the template's width grid: a tree width of 0.42, 0.57 or 0.72 um in one finger or in two, and a load width from 0.42 to 1.02 um in steps of 0.15 um, 30 points in all. Every nfet of the stage's trees takes the tree width, and both cross-coupled pfets the load width. The table names these devices, so a schematic whose loads are no longer cross-coupled still takes the table's widths. A point is laid out, finished and extracted once, with `signoff extract` and wire resistance, and is shared by dvnand2_1 and dvnand2_2, whose benches differ only in their load. Each point is a make target of its own in build/sizing/dvnand2/POINT/.
+
+A candidate is named after its point, for example icor_hs__dvnand2__t2x072_l072 for trees of two 0.72 um fingers and loads of 0.72 um. Its netlist, its layout and its extraction carry that name from the start, so no two candidates share a subcircuit name. icor.size still fails on any "redefinition" in an ngspice log, because ngspice only warns and keeps the first of two subcircuits with one name.
+
+Each candidate is routed on one placement, taken from a recovered path, and on nothing else. A one-finger point takes the path of dvnand2_1 (A-B-BB-AB). A two-finger point takes the path of dvnand2_2, whose devices are those of dvnand2_1 in two fingers (B-A-A-B-BB-BB-AB-AB). Both paths are given to icor.place, which takes the one whose devices the netlist has. Where a topology has no drive-2 source, the drive-1 path is drawn followed by its mirror image on the second fingers, so that each doubled gate meets its own source or drain net, and the two halves meet at the end of the path that is not a rail (VGND-AB-YB-BB-VGND-B-m-A-Y-A-m-B-VGND-BB-YB-AB-VGND for dvnand2, sharing Y). For dvnand2's 15 two-finger points, with 100 PathFinder iterations:
+
+| two-finger placement | run | points routed |
+|---|---|---|
+| path of dvnand2_2 | `make size` | 15 |
+| path of dvnand2_1 and its mirror image, meeting at Y | `make mirror-probe` (reports/dvnand2_mirror_layouts.csv) | MIRROR |
+
+A point that the template's channel rule forbids is written into the table as unroutable with that rule, and is not routed. At 1.12 um the rule forbids no point. A point that does not route within 100 PathFinder iterations stays in the table with the router's reason.
+
+### Bench
+
+One ngspice session a cell and corner simulates every routed candidate side by side in one transient, so the models are loaded once. Each output of a candidate drives four copies of the same candidate for dvnand2_1 and eight for dvnand2_2 (Y into the copy's A, YB into its AB, with the copy's B at 1 and BB at 0 so that the copies switch), and 0.6 fF of wire. The inputs are straight ramps of 50 ps from 20 to 80%, the middle slew of the Liberty grid, and every input pair switches both ways at each level of the other pair, 3 ns apart.
+
+| figure | definition |
+|---|---|
+| delay | from the input pair's crossing to the crossing of Y and YB, the worst over the events that switch the outputs |
+| skew | between the 50% crossings of Y and YB, the worst over the same events |
+
+A candidate whose outputs are not within 10% of their rails 2.7 ns after an event, or never cross, fails to switch at that corner and is rejected, with the reason in the table. The benches use the KLU solver, which gave the same figures as the default solver in half the time, and a largest time step of 10 ps, which moved no figure by more than 0.2% from 5 ps.
+
+### Choice
+
+The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 size` wrote (6 min 41 s on six cores), which the landing commits:
+
+| cell | choice | worst delay (ps) | worst skew (ps) | sites | routed | rejected | unroutable |
+|---|---|---|---|---|---|---|---|
+| dvnand2_1 | t2x072_l072 | 173.1 at ss | 217.3 at ss | 10 | 28 | 2 | 2 |
+| dvnand2_2 | t2x072_l072 | 250.0 at ss | 328.9 at ss | 10 | 28 | 2 | 2 |
+
+Both cells take the widest tree of the grid, two fingers of 0.72 um, which lies on the grid's edge. The load of 0.72 um lies inside it: the 0.57 um load was 1.7% faster at ss, but inside the band its skew was 41 ps larger. With its own fanout of eight, dvnand2_2 ranks the points as dvnand2_1 does, so the two cells are one circuit and one layout. The two points with 1.02 um loads in one finger do not route, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
+
+CI runs the sweep on every landing (`make size` is part of `make test`), and `rebuilt` compares each table with the committed one. A test also holds each sized cell to its chosen candidate, shape for shape.
+
+## Liberty, Verilog and comparison
+
+`icor.characterise` writes build/icor_hs/lib/icor_hs__tt_025C_1v80.lib and icor_hs__ss_100C_1v60.lib from the netlists that `signoff extract` writes with wire resistance (signoff/icor_hs.toml sets `parasitics = "rc"`), which are the netlists that sign-off simulates. It simulates each cell at each corner in one ngspice session, with the kit's models in libs.tech/combined, and every point of the 5 x 5 grid is an instance of its own in one transient.
+
+| item | value |
+|---|---|
+| input slews (20 to 80%) | 10, 25, 50, 150 and 500 ps, straight ramps |
+| output loads | 0.5, 2, 5, 12 and 30 fF times the drive, on every output at once |
+| delay | from the input's 50% crossing to the output's 50% crossing, of the slowest side state |
+| arcs | from every input rail to both output rails, a pair switching together |
+| internal energy | the supply's energy of an event less C V2 / 2 for each output that switches, shared equally among the arcs that fire (two outputs and two input rails) |
+| input pin energy | the supply's energy of an event that switches no output, shared between the pair's rails |
+| leakage | from every source at the DC operating point, for each legal input state, and their mean as the cell's |
+| pin capacitance | charge of the pin's own source over the swing, at 50 ps and the lightest load, averaged over the pin's events |
+
+tap_1 has area and power pins only. `icor.verilog` writes one model a cell into build/icor_hs/verilog/, whose outputs go to x when an input pair is not complementary and otherwise follow the Liberty function, with one `specify` path for each arc whose delays are the middle point of the typical table. `make views` commits both views into lib/ and verilog/.
+
+`make compare` runs `icor.compare`, one deck a corner, on dvnand2_1 and dvnand2_2 beside the kit's sky130_fd_sc_hd__nand2_1 and and2_1, each extracted by `signoff extract` with wire resistance. It writes build/reports/comparison.md, which `make views` commits as reports/comparison.md, and then checks dvnand2_1's differential delay and skew against its sizing table within 15% or 3 ps. At tt, from reports/comparison.md:
+
+| cell | worst 50% delay at FO4 (ps) | skew (ps) | input capacitance (fF) | energy (fJ) | delay at 10 fF (ps) | area (um2) |
+|---|---|---|---|---|---|---|
+| icor_hs__dvnand2_1 | 206.8 | 157.3 | 2.80 | 72.1 | 231.4 | 15.98 |
+| sky130_fd_sc_hd__nand2_1 | 131.2 | | 2.48 | 21.7 | 134.2 | 3.75 |
+| sky130_fd_sc_hd__and2_1 | 183.5 | | 1.63 | 21.8 | 202.3 | 6.26 |
+
+The sized dvnand2_1 is 13% slower than and2_1 at its own FO4 at tt, and 3% at ss, with 3.3 times its energy and 2.6 times its area. Its differential delay (110.4 ps at tt) is shorter than either kit cell's 50% delay, because the falling output leads and the rising one lags by the skew.
+
 ## Views and sign-off
 
-`make views` copies the built abstracts of both libraries and the site LEF into lef/, build/reports/retarget.csv into reports/, and the reports of `make channel`, `make candidates` and `make source-probe` into reports/ where they have been written. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF and the retarget report with the ones just built.
+`make views` copies the built abstracts of both libraries and the site LEF into lef/, the Liberty files into lib/, the Verilog models into verilog/, the sizing tables into sizing/, build/reports/retarget.csv and comparison.md into reports/, and the reports of `make channel`, `make candidates` and `make source-probe` into reports/ where they have been written. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF, Liberty file, Verilog model, sizing table and the retarget report with the ones just built.
 
 signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. It has two faults. tests/faults/narrow_site.patch writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`. tests/faults/dropped_break.patch makes icor.euler leave out the first break that it writes into a paths file, and `make check-paths`, which reads every source cell back again and checks each path against its source netlist, must print "a diffusion break is missing" (s2d_1's n row). signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings.
 
