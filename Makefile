@@ -59,10 +59,10 @@ DRAWN := build/icor_hs_drawn
 # The writer finds no track assignment for dvmaj3_2 (README, Fallback writer).
 DRAWN_CELLS := dvnand2_1 dvxor2_1 dvmaj3_1 dvnand2_2 dvxor2_2
 
-# Sizing: each swept topology takes the schematic and recovered path of its
-# drive-1 cell, and every point of the width grid is laid out, finished and
-# extracted once for both drives. The grid is the template's (icor.size bench
-# fails on a point that has no record).
+# Sizing: each swept topology takes the schematic of its drive-1 cell and the
+# recovered path of each drive, and every point of the width grid is laid out,
+# finished and extracted once for both drives. The grid is the template's
+# (icor.size bench fails on a point that has no record).
 SWEEP := build/sizing
 LIMITS := signoff/icor_hs.limits.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
@@ -245,7 +245,7 @@ $(eval $(call SWEEP_POINTS,dvmaj3,dvmaj3_1,--paths $(SWEEP)/dvmaj3/order.json --
 
 size-probe: $(POINTS:%=$(SWEEP)/dvmaj3/%/candidate.json) icor/size.py
 	@mkdir -p build/reports
-	$(PYTHON) -m icor.size layouts --template $(HS_TEMPLATE) $(SWEEP)/dvmaj3 build/reports/dvmaj3_layouts.csv
+	$(PYTHON) -m icor.size layouts --template $(HS_TEMPLATE) --run 'make size-probe' $(SWEEP)/dvmaj3 build/reports/dvmaj3_layouts.csv
 
 # Lay out dvnand2's two-finger points from dvnand2_1's path and its mirror
 # image, the form that a topology without a drive-2 source cell takes. CI
@@ -255,7 +255,8 @@ $(eval $(call SWEEP_POINTS,dvnand2-mirror,dvnand2_1,$(call PATHS_OF,dvnand2_1),$
 
 mirror-probe: $(MIRROR_POINTS:%=$(SWEEP)/dvnand2-mirror/%/candidate.json) icor/size.py
 	@mkdir -p build/reports
-	$(PYTHON) -m icor.size layouts --template $(HS_TEMPLATE) $(SWEEP)/dvnand2-mirror build/reports/dvnand2_mirror_layouts.csv $(MIRROR_POINTS)
+	$(PYTHON) -m icor.size layouts --template $(HS_TEMPLATE) --run 'make mirror-probe' $(SWEEP)/dvnand2-mirror \
+	  build/reports/dvnand2_mirror_layouts.csv $(MIRROR_POINTS)
 
 # one bench a cell and corner over the points of its topology, then the table
 define SWEEP_TABLE

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from icor import bench
 from icor import cells
 from icor import characterise
@@ -185,7 +187,7 @@ def switching(columns, prefix, functions, events, vdd, step, whole):
 
         # check every output settles by the end of the window
         for name, level in expected.items():
-            volts = float(bench.np.interp(end, time, wave[name]))
+            volts = float(np.interp(end, time, wave[name]))
             if abs(volts - level * vdd) > size.SETTLE * vdd:
                 raise CompareError(f'{prefix}: {name} is {volts:.3f} V at the end of the window after {happening}, '
                                    f'where it should be {level}')
@@ -411,13 +413,10 @@ def compare(template_path, limits, out, command):
 # agreement with the sizing table
 
 def read_json(path, what):
-    if not os.path.isfile(path):
-        raise CompareError(f'no {what} at {path}')
     try:
-        with open(path) as handle:
-            return json.load(handle)
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CompareError(f'cannot read the {what} {path}: {error}') from error
+        return size.read_json(path, what)
+    except size.SizeError as error:
+        raise CompareError(str(error)) from error
 
 
 def value(entry, key, what):

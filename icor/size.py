@@ -10,6 +10,8 @@ import subprocess
 import sys
 import time
 
+import numpy as np
+
 from icor import bench
 from icor import cells
 from icor import finish
@@ -116,6 +118,8 @@ def lay_out(template_path, limits, cell, point, schematic, paths, sources, folde
                             f'under the template\'s min_channel of {tech.min_channel} nm')
         return write_record(folder, record, started)
 
+    if not paths:
+        raise SizeError(f'{point}: a sizing point is placed from a recovered path, and none is given')
     view = os.path.join(folder, 'lclayout.sp')
     netlists.write_lclayout_view(circuit, view)
     try:
@@ -163,11 +167,25 @@ def order(placement_path, out_path):
     return rows
 
 
-def write_layouts(sweep, records, out_path):
+def provenance(command):
+    """The command, its jobs and cores, and the commit of the tree, for the head of a committed report."""
+    jobs = re.search(r'(?:^|\s)-j\s*(\d+)', os.environ.get('MAKEFLAGS', ''))
+    cores = len(os.sched_getaffinity(0))
+    try:
+        head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', 'icor', 'templates',
+                                  'cells', 'sizing', 'Makefile'], capture_output=True, text=True).stdout.strip()
+    except OSError:
+        head, changed = '', ''
+    where = f'commit {head}' + ' with uncommitted changes' * bool(changed) if head else 'no commit'
+    return f'`{command}` ({jobs.group(1) if jobs else 1} jobs on {cores} cores) at {where}'
+
+
+def write_layouts(sweep, records, out_path, command):
     """One line a point: its status, sites, rows and layout time."""
     fields = ['point', 'status', 'sites', 'n_row', 'seconds', 'reason']
     with open(out_path, 'w', newline='') as handle:
-        handle.write(f'# layouts of the points in {sweep}, written by icor.size layouts\n')
+        handle.write(f'# layouts of the points in {sweep}, written by icor.size layouts for {provenance(command)}\n')
         writer = csv.DictWriter(handle, fieldnames=fields, lineterminator='\n')
         writer.writeheader()
         for record in records:
@@ -276,7 +294,7 @@ def measure(columns, label, functions, events, vdd, step):
         expected = {name: cells.evaluate(function, after) for name, function in functions.items()}
         settled = at + step * (1 - SETTLE)
         for name, level in expected.items():
-            volts = float(bench.np.interp(settled, time, wave[name]))
+            volts = float(np.interp(settled, time, wave[name]))
             if abs(volts - level * vdd) > SETTLE * vdd:
                 return {'works': False, 'reason': f'{name} has not settled at {level} {step * (1 - SETTLE) * 1e9:g} ns '
                         f'after {group[0]} {"rises" if after[group[0]] else "falls"} with {describe(before, group)}'}
@@ -460,6 +478,7 @@ def main(argv=None):
     step.add_argument('--template', required=True)
     step.add_argument('sweep')
     step.add_argument('output')
+    step.add_argument('--run', required=True, help='the make command that ran the layouts, for the head line')
     step.add_argument('points', nargs='*', help='points to list (default: the whole grid)')
     step = commands.add_parser('bench', help='simulate every routed candidate at one corner')
     step.add_argument('--template', required=True)
@@ -495,7 +514,7 @@ def main(argv=None):
         points = grid(templates.load(args.template))
         if args.command == 'layouts':
             records = read_candidates(args.sweep, args.points or points)
-            write_layouts(args.sweep, records, args.output)
+            write_layouts(args.sweep, records, args.output, args.run)
             return 0
         if args.command == 'bench':
             run_bench(args.template, args.limits, args.corner, args.cell, args.sweep, points, args.output,

@@ -190,7 +190,7 @@ def test_kit_cell_figures_agree_with_the_kit_liberty_and_by_hand(corner):
     print(f'input capacitance: bench {found["input_cap_ff"]} fF, kit {stated:.3f} fF')
     assert found['input_cap_ff'] == pytest.approx(stated, rel=0.15)
 
-    # energy by hand: every second switching event charges the FO4 load
+    # energy against half the C V2 of the FO4 load, which every second switching event charges
     load = 4 * found['input_cap_ff'] + 0.6
     charge = load * volts ** 2 / 2
     print(f'energy: bench {found["energy_fj"]} fJ, half of C V2 of the {load:.2f} fF load {charge:.1f} fJ')

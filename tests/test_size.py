@@ -258,3 +258,20 @@ def test_sized_cell_is_its_chosen_candidate(cell):
     built, swept_shapes = shapes(library), shapes(candidate)
     assert sorted(built) == sorted(swept_shapes)
     assert all((built[layer] ^ swept_shapes[layer]).is_empty() for layer in built)
+
+
+def test_order_of_a_placement_keeps_its_breaks(tmp_path):
+    print('rows of a placement with an empty column between MNB and MNBB')
+    rows = size.order(os.path.join(CASES, 'size_placement_gap.json'), str(tmp_path / 'order.json'))
+    assert rows['n']['path'] == ['A', 'B', '0', 'BB', 'AB']
+    assert rows['n']['devices'] == ['MNA', 'MNB', '0', 'MNBB', 'MNAB']
+    assert rows['p']['path'] == ['YB', 'Y']
+
+
+@pytest.mark.parametrize('case, words', [('absent.json', 'no placement at'), ('garbled.spice', 'cannot read the placement'),
+                                         ('sizing_no_stage.json', 'is not a placement file')])
+def test_order_of_a_missing_or_garbled_placement_fails(tmp_path, case, words):
+    print(f'rows of {case}')
+    with pytest.raises(size.SizeError, match=words):
+        size.order(os.path.join(CASES, case), str(tmp_path / 'order.json'))
+    assert not (tmp_path / 'order.json').exists()
