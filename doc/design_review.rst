@@ -283,7 +283,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - routing 240 sizing candidates takes longer than the sizing line of the CI budget
      - breaks the 60-minute bound
      - a candidate is a width point shared by drive-1 and drive-2 twins, each a make target, and points under the channel rule are skipped
-     - run: ``make -j6 size``, 30 layouts and 4 benches in 6 min 41 s on six cores; test: ``test_channel_rule_makes_a_point_unroutable_without_routing``
+     - run: ``make size`` in the CI run of 1e2f926 (25 min 40 s on two cores in all); its 30 layouts take 409 core-seconds and its four benches 148 and 286 s each at tt (dvnand2_1, dvnand2_2); test: ``test_channel_rule_makes_a_point_unroutable_without_routing``
    * - T4
      - re-placed runs lclayout's placer again, which returns the kept order, and twins share a topology
      - breaks the acceptance
@@ -418,7 +418,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - 28 candidates with four copies each took 3 min 40 s a session with the default solver, and 4 sessions are needed
      - breaks the 60-minute bound
      - KLU (the same figures, half the time) and a largest step of 10 ps (0.2% from 5 ps)
-     - run: ``make -j6 size`` and the CI time
+     - run: ``make size`` and the CI time of 1e2f926
    * - X11
      - the kit's Liberty tables of nand2_1 differ from ngspice on the combined models by -30 to +24% by edge, so they cannot check the comparison bench's delays
      - costs quality

@@ -261,7 +261,7 @@ Each candidate is routed on one placement, taken from a recovered path, and on n
 | two-finger placement | run | points routed |
 |---|---|---|
 | path of dvnand2_2 | `make size` | 15 |
-| path of dvnand2_1 and its mirror image, meeting at Y | `make mirror-probe` (reports/dvnand2_mirror_layouts.csv) | MIRROR |
+| path of dvnand2_1 and its mirror image, meeting at Y | `make mirror-probe` at commit 601af82 (reports/dvnand2_mirror_layouts.csv) | 12 |
 
 A point that the template's channel rule forbids is written into the table as unroutable with that rule, and is not routed. At 1.12 um the rule forbids no point. A point that does not route within 100 PathFinder iterations stays in the table with the router's reason.
 
@@ -278,16 +278,20 @@ A candidate whose outputs are not within 10% of their rails 2.7 ns after an even
 
 ### Choice
 
-The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 size` wrote (6 min 41 s on six cores), which the landing commits:
+The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 all drawn size compare` wrote on the tree of commit f9c79d7 (7 min 39 s on six cores, with the whole library), and that the CI run of commit 1e2f926 built again byte for byte:
 
 | cell | choice | worst delay (ps) | worst skew (ps) | sites | routed | rejected | unroutable |
 |---|---|---|---|---|---|---|---|
 | dvnand2_1 | t2x072_l072 | 173.1 at ss | 217.3 at ss | 10 | 28 | 2 | 2 |
 | dvnand2_2 | t2x072_l072 | 250.0 at ss | 328.9 at ss | 10 | 28 | 2 | 2 |
 
-Both cells take the widest tree of the grid, two fingers of 0.72 um, which lies on the grid's edge. The load of 0.72 um lies inside it: the 0.57 um load was 1.7% faster at ss, but inside the band its skew was 41 ps larger. With its own fanout of eight, dvnand2_2 ranks the points as dvnand2_1 does, so the two cells are one circuit and one layout. The two points with 1.02 um loads in one finger do not route, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
+Both cells take the widest tree of the grid, two fingers of 0.72 um, which lies on the grid's edge. The load of 0.72 um lies inside it: the 0.57 um load was 1.8% faster at ss, but inside the band its skew was 41 ps larger. With its own fanout of eight, dvnand2_2 ranks the points as dvnand2_1 does, so the two cells are one circuit and one layout. The two points with 1.02 um loads in one finger do not route, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
 
 CI runs the sweep on every landing (`make size` is part of `make test`), and `rebuilt` compares each table with the committed one. A test also holds each sized cell to its chosen candidate, shape for shape.
+
+### The other topologies
+
+`make size-probe` lays out the 30 points of dvmaj3 and writes build/reports/dvmaj3_layouts.csv, which `make views` commits as reports/dvmaj3_layouts.csv. dvmaj3_1 has no source cell, so the probe takes the order of its routed target (`icor.size order`, B-C-B-BB-CB-BB-A-AB) and its mirror image for two fingers. CI never runs it. At commit 601af82 (`make -j6 size-probe mirror-probe` on six cores, 15 min 23 s) only 3 of the 30 points routed within 100 PathFinder iterations, all in one finger (t1x042_l042, t1x057_l042 and t1x072_l072), and the 30 layouts took 4,669 core-seconds, against 409 for dvnand2's 30 in the run that made its tables. The three-high tree leaves the router too little room at the present router speed and iteration bound, so dvmaj3 is not swept yet.
 
 ## Liberty, Verilog and comparison
 
