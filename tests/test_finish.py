@@ -187,11 +187,8 @@ def test_pin_where_li1_widens_in_steps_takes_the_run_along_the_band():
     assert pin.contains(db.Point(835, 765)) and pin.contains(db.Point(1005, 935))
 
 
-@pytest.fixture
-def hd_contacts():
-    # the gate and diffusion licons of a source dvnand2_1 that the grown bridge failed on
-    gates = [(260, 935), (835, 935), (2100, 935), (1410, 1275), (375, 1660), (1640, 2125)]
-    diffusions = [(1065, 360), (1985, 360), (145, 380), (1525, 380), (145, 2170), (1065, 2170), (605, 2190)]
+def contact_regions(gates, diffusions):
+    """Poly and licon of gate contacts and diffusion licons at these lower left corners."""
     poly, licon = db.Region(), db.Region()
     for x, y in gates:
         poly.insert(db.Box(x - 50, y - 80, x + 220, y + 250))
@@ -199,6 +196,14 @@ def hd_contacts():
     for x, y in diffusions:
         licon.insert(db.Box(x, y, x + 170, y + 170))
     return poly, licon
+
+
+@pytest.fixture
+def hd_contacts():
+    # the gate and diffusion licons of a source dvnand2_1 that the grown bridge failed on
+    gates = [(260, 935), (835, 935), (2100, 935), (1410, 1275), (375, 1660), (1640, 2125)]
+    diffusions = [(1065, 360), (1985, 360), (145, 380), (1525, 380), (145, 2170), (1065, 2170), (605, 2190)]
+    return contact_regions(gates, diffusions)
 
 
 def test_npc_takes_the_patched_bridges_where_the_grown_box_covers_a_licon(target, hd_contacts):
@@ -224,12 +229,7 @@ def test_npc_keeps_licon4_from_the_load_contacts(target):
     gates = [(635, 1210), (1595, 1210), (2555, 1210), (3515, 1210), (3995, 1210), (2075, 1395), (1115, 1950),
              (2915, 2135)]
     loads = [(875, 2460), (1355, 2480), (1835, 2460)]
-    poly, licon = db.Region(), db.Region()
-    for x, y in gates:
-        poly.insert(db.Box(x - 50, y - 80, x + 220, y + 250))
-        licon.insert(db.Box(x, y, x + 170, y + 170))
-    for x, y in loads:
-        licon.insert(db.Box(x, y, x + 170, y + 170))
+    poly, licon = contact_regions(gates, loads)
     print('npc of eight gate contacts below three p row licons')
     npc = finish.npc_of(poly, licon, target)
     assert (npc & (licon - poly).sized(89)).is_empty()

@@ -324,7 +324,7 @@ The sized dvnand2_1 is 13% slower than and2_1 at its own FO4 at tt, and 3% at ss
 
 `make views` copies the built abstracts of both libraries and the site LEF into lef/, the Liberty files into lib/, the Verilog models into verilog/, the sizing tables into sizing/, build/reports/retarget.csv and comparison.md into reports/, and the reports of `make channel`, `make candidates` and `make source-probe` into reports/ where they have been written. Run it after a change that moves them and commit the result. CI never runs it, and the `rebuilt` check of sign-off compares each committed LEF, Liberty file, Verilog model, sizing table and the retarget report with the ones just built.
 
-signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. It has two faults. tests/faults/narrow_site.patch writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`. tests/faults/dropped_break.patch makes icor.euler leave out the first break that it writes into a paths file, and `make check-paths`, which reads every source cell back again and checks each path against its source netlist, must print "a diffusion break is missing" (s2d_1's n row). signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings.
+signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. Each corner names its Liberty file in lib/, every cell takes its Verilog model from verilog/, and `parasitics = "rc"` makes sign-off simulate the same netlists that the sweep and the characterisation use. It has three faults. tests/faults/diode_loads.patch ties the load gates of cells/dvnand2_1.sch to their own drains, remakes that cell's GDS with the committed sizing, and must fail `logic`. tests/faults/narrow_site.patch writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`. tests/faults/dropped_break.patch makes icor.euler leave out the first break that it writes into a paths file, and `make check-paths`, which reads every source cell back again and checks each path against its source netlist, must print "a diffusion break is missing" (s2d_1's n row). signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings.
 
 signoff/icor_hd.toml does the same for the source library under the icor_hd__ prefix, with the locked signoff/icor_hd.limits.toml and icor_hd__tap_1 as its tap. The site is the kit's unithd, so `abutment` places the source cells beside three of the kit's cells as well. CI runs it with `--only drawn` until the source library has Liberty and Verilog, and a pending row says so. Because that leaves out its `rebuilt` check, signoff/icor_hs.toml compares the committed source abstracts with the built ones as well.
 
