@@ -54,6 +54,26 @@ def corner(limits_path, name):
     raise BenchError(f'{limits_path} has no corner {name}')
 
 
+def timing(tech):
+    """The template's characterisation grid and bench load."""
+    settings = getattr(tech, 'timing', None)
+    if not isinstance(settings, dict) or not {'slews_ps', 'loads_ff', 'fanout', 'wire_ff'} <= set(settings):
+        raise BenchError('the template gives no timing settings (slews_ps, loads_ff, fanout, wire_ff)')
+    return settings
+
+
+def subckt_ports(path):
+    """Name and ports of the one subcircuit of an extracted netlist."""
+    if not os.path.isfile(path):
+        raise BenchError(f'no extracted netlist at {path}')
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower() == '.subckt':
+                return words[1], words[2:]
+    raise BenchError(f'{path} holds no subcircuit')
+
+
 def header(corner):
     root = os.environ.get('PDK_ROOT')
     if not root:

@@ -27,6 +27,14 @@ def topology(cell):
     return re.sub(r'_\d+$', '', cell.split('__')[-1])
 
 
+def drive(cell):
+    """2 for dvnand2_2."""
+    match = re.search(r'_(\d+)$', cell)
+    if not match:
+        raise CellError(f'{cell}: the name gives no drive strength')
+    return int(match.group(1))
+
+
 def logic(cell):
     name = topology(cell)
     if name not in LOGIC:

@@ -38,25 +38,8 @@ def area(lef_path, macro=None):
 
 
 def grid(tech, cell):
-    settings = getattr(tech, 'timing', None)
-    if not isinstance(settings, dict) or not {'slews_ps', 'loads_ff'} <= set(settings):
-        raise CharacteriseError('the template gives no timing grid (slews_ps, loads_ff)')
-    match = re.search(r'_(\d+)$', cell)
-    if not match:
-        raise CharacteriseError(f'{cell}: the name gives no drive strength')
-    drive = int(match.group(1))
-    return list(settings['slews_ps']), [load * drive for load in settings['loads_ff']]
-
-
-def subckt_ports(path):
-    if not os.path.isfile(path):
-        raise CharacteriseError(f'no extracted netlist at {path}')
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower() == '.subckt':
-                return words[1], words[2:]
-    raise CharacteriseError(f'{path} holds no subcircuit')
+    settings = bench.timing(tech)
+    return list(settings['slews_ps']), [load * cells.drive(cell) for load in settings['loads_ff']]
 
 
 def node(*parts):
@@ -218,7 +201,7 @@ def characterise(template_path, limits, corner_name, name, netlist, lef, folder)
         return data
 
     slews, loads = grid(tech, name)
-    subckt, ports = subckt_ports(netlist)
+    subckt, ports = bench.subckt_ports(netlist)
     if subckt != name:
         raise CharacteriseError(f'{netlist} holds {subckt}, not {name}')
     table = os.path.abspath(os.path.join(folder, f'{corner.name}.txt'))

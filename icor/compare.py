@@ -87,7 +87,7 @@ def extract(config, names, folder):
     for name, path in paths.items():
         if not os.path.isfile(path):
             raise CompareError(f'signoff extract wrote no netlist for {name} in {folder}')
-        if size.subckt_ports(path)[0] != name:
+        if bench.subckt_ports(path)[0] != name:
             raise CompareError(f'{path} does not hold the subcircuit {name}')
     return paths
 
@@ -115,7 +115,7 @@ def deck(corner, netlists, settings, step, table_path):
     events, names = {}, []
     for cell, path in netlists.items():
         inputs, functions = logic(cell)
-        subckt, ports = size.subckt_ports(path)
+        subckt, ports = bench.subckt_ports(path)
         events[cell] = cells.events(inputs, step, step / 3)
         start = events[cell][0][2]
         wired, others = cells.fanout(inputs, functions)
@@ -366,7 +366,7 @@ def report(data):
 
 def compare(template_path, limits, out, command):
     tech = templates.load(template_path)
-    settings = size.timing(tech)
+    settings = bench.timing(tech)
     corners = bench.corners(limits)
     icor_cells = [f'{tech.library}__{name}' for name in ICOR]
     names = icor_cells + list(KIT)

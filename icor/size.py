@@ -48,20 +48,6 @@ def candidate_name(tech, topology, point):
     return f'{tech.library}__{topology}__{point}'
 
 
-def drive(cell):
-    match = re.search(r'_(\d+)$', cell)
-    if not match:
-        raise SizeError(f'{cell}: the name gives no drive strength')
-    return int(match.group(1))
-
-
-def timing(tech):
-    settings = getattr(tech, 'timing', None)
-    if not isinstance(settings, dict) or not {'slews_ps', 'loads_ff', 'fanout', 'wire_ff'} <= set(settings):
-        raise SizeError('the template gives no timing settings (slews_ps, loads_ff, fanout, wire_ff)')
-    return settings
-
-
 # layout and extraction of one point
 
 def extraction_config(limits, folder, name):
@@ -238,16 +224,6 @@ def instance(label, ports, wiring, subckt):
     return f'x{label} ' + ' '.join(wiring[port] for port in ports) + f' {subckt}'
 
 
-def subckt_ports(path):
-    """Name and ports of the one subcircuit of an extracted netlist."""
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower() == '.subckt':
-                return words[1], words[2:]
-    raise SizeError(f'{path} holds no subcircuit')
-
-
 def supplies():
     return {'VPWR': 'vpwr', 'VPB': 'vpwr', 'VGND': '0', 'VNB': '0'}
 
@@ -268,7 +244,7 @@ def deck(cell, corner, netlists_by_label, inputs, functions, fanout, wire_ff, sl
     lines += ['vlow low 0 0', f'vhigh high 0 {corner.vdd:g}']
     probes = [f'v({node(name)})' for name in inputs]
     for label, path in netlists_by_label.items():
-        subckt, ports = subckt_ports(path)
+        subckt, ports = bench.subckt_ports(path)
         outputs = {name: f'{label}_{node(name)}' for name in functions}
         lines.append(instance(f'{label}_dut', ports, {**supplies(), **{name: node(name) for name in inputs}, **outputs},
                               subckt))
@@ -331,7 +307,7 @@ def describe(levels, group):
 def run_bench(template_path, limits, corner_name, cell, sweep, points, out_path, folder):
     """Simulate every routed candidate of the sweep at one corner in one ngspice session."""
     tech = templates.load(template_path)
-    settings = timing(tech)
+    settings = bench.timing(tech)
     corner = bench.corner(limits, corner_name)
     inputs, functions = cells.logic(cell)
     records = read_candidates(sweep, points)
@@ -343,7 +319,7 @@ def run_bench(template_path, limits, corner_name, cell, sweep, points, out_path,
     table = os.path.join(folder, f'{corner.name}.txt')
     if os.path.exists(table):
         os.remove(table)
-    fanout = settings['fanout'] * drive(cell)
+    fanout = settings['fanout'] * cells.drive(cell)
     slew = settings['slews_ps'][len(settings['slews_ps']) // 2]
     text, events = deck(cell, corner, {label: routed[point] for label, point in labels.items()}, inputs, functions,
                         fanout, settings['wire_ff'], slew, os.path.abspath(table))

@@ -142,3 +142,24 @@ def test_area_of_one_macro_of_a_library_lef():
     assert characterise.area(lef, 'sky130_fd_sc_hd__nand2_1') == pytest.approx(1.38 * 2.72)
     with pytest.raises(characterise.CharacteriseError, match='has no macro sky130_fd_sc_hd__nothere'):
         characterise.area(lef, 'sky130_fd_sc_hd__nothere')
+
+
+def test_extracted_netlist_must_be_there_and_hold_a_subcircuit(tmp_path):
+    print('ports of an absent netlist, then of one with no .subckt line')
+    with pytest.raises(bench.BenchError, match='no extracted netlist at'):
+        bench.subckt_ports(str(tmp_path / 'absent.spice'))
+    (tmp_path / 'bare.spice').write_text('* no subcircuit here\nr1 a b 1k\n')
+    with pytest.raises(bench.BenchError, match='holds no subcircuit'):
+        bench.subckt_ports(str(tmp_path / 'bare.spice'))
+
+
+@pytest.mark.parametrize('cell, drive', [('icor_hs__dvnand2_2', 2), ('inv_4', 4), ('icor_hs__tap_1', 1)])
+def test_drive_comes_from_the_name(cell, drive):
+    print(f'{cell} has drive {cells.drive(cell)}')
+    assert cells.drive(cell) == drive
+
+
+def test_name_without_a_drive_fails():
+    print('drive of a name with no _N')
+    with pytest.raises(cells.CellError, match='gives no drive strength'):
+        cells.drive('icor_hs__dvnand2')
