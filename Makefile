@@ -45,10 +45,15 @@ HS_GDS := $(HS_CELLS:%=$(HS)/gds/icor_hs__%.gds)
 HS_LEF := $(HS_CELLS:%=$(HS)/lef/icor_hs__%.lef) $(HS)/lef/icor_hs_site.lef
 RETARGET := build/reports/retarget.csv
 
-PLACE_SOURCES := icor/place.py icor/draw.py icor/netlist.py icor/template.py icor/sky130.py
-FINISH_SOURCES := icor/finish.py icor/template.py icor/sky130.py
-ABSTRACT_SOURCES := icor/abstract.py icor/magic/abstract.tcl
-RECOVER_SOURCES := icor/euler.py icor/netlist.py icor/magic/extract.tcl
+# Each step's modules, as far as its imports reach (tests/test_makefile.py)
+TEMPLATE_SOURCES := icor/template.py icor/sky130.py
+NETLIST_SOURCES := icor/netlist.py $(TEMPLATE_SOURCES)
+FINISH_SOURCES := icor/finish.py $(NETLIST_SOURCES)
+DRAW_SOURCES := icor/draw.py $(FINISH_SOURCES)
+ABSTRACT_SOURCES := icor/abstract.py icor/magic/abstract.tcl $(NETLIST_SOURCES)
+EULER_SOURCES := icor/euler.py icor/magic/extract.tcl $(NETLIST_SOURCES)
+RETARGET_SOURCES := icor/retarget.py $(EULER_SOURCES)
+PLACE_SOURCES := icor/place.py icor/route.py $(EULER_SOURCES) $(DRAW_SOURCES) $(FINISH_SOURCES)
 
 # finish and abstract of CELL in library LIBRARY on TEMPLATE, from the schematic SPICE
 FINISH = $(PYTHON) -m icor.finish --template $(TEMPLATE) --cell $(LIBRARY)__$* --schematic $(SPICE) $< $@
@@ -67,12 +72,14 @@ SWEEP := build/sizing
 LIMITS := signoff/icor_hs.limits.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
 POINTS := $(foreach tree,042 057 072,$(foreach fingers,1 2,$(foreach load,042 057 072 087 102,t$(fingers)x$(tree)_l$(load))))
-SIZE_SOURCES := icor/size.py icor/bench.py icor/cells.py icor/channel.py icor/euler.py $(PLACE_SOURCES) $(FINISH_SOURCES)
+SIZE_SOURCES := icor/size.py icor/bench.py icor/cells.py icor/channel.py $(PLACE_SOURCES)
 SIZING := $(SIZED:%=$(SWEEP)/%.json)
 
 # cells with Liberty and Verilog
 CHARACTERISED := dvnand2_1 dvnand2_2 tap_1
-CHARACTERISE_SOURCES := icor/characterise.py icor/liberty.py icor/bench.py icor/cells.py
+CHARACTERISE_SOURCES := icor/characterise.py icor/liberty.py icor/bench.py icor/cells.py $(TEMPLATE_SOURCES)
+VERILOG_SOURCES := icor/verilog.py icor/cells.py
+COMPARE_SOURCES := icor/compare.py $(CHARACTERISE_SOURCES) $(SIZE_SOURCES)
 HS_LIB := $(CORNERS:%=$(HS)/lib/icor_hs__%.lib)
 HS_VERILOG := $(CHARACTERISED:%=$(HS)/verilog/icor_hs__%.v)
 
@@ -91,11 +98,11 @@ $(STAMP): pyproject.toml constraints.txt
 
 # schematics and lclayout views of both libraries
 define NETLISTS
-build/$(1)/spice/$(1)__%.spice: cells/%.sch $(2) icor/netlist.py | $$(STAMP)
+build/$(1)/spice/$(1)__%.spice: cells/%.sch $(2) $$(NETLIST_SOURCES) | $$(STAMP)
 	@mkdir -p $$(@D) build/$(1)/$$*
 	$$(PYTHON) -m icor.netlist schematic --template $(2) --cell $$* $$< $$@
 
-build/$(1)/%/lclayout.sp: build/$(1)/spice/$(1)__%.spice icor/netlist.py
+build/$(1)/%/lclayout.sp: build/$(1)/spice/$(1)__%.spice $$(NETLIST_SOURCES)
 	@mkdir -p $$(@D)
 	$$(PYTHON) -m icor.netlist view $$< $$@
 endef
@@ -108,22 +115,22 @@ $(eval $(call NETLISTS,icor_hs,$(HS_TEMPLATE)))
 $(HD_ROUTED:%=$(HD)/%/raw.gds): $(HD)/%/raw.gds: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* --candidates 1 $< $(@D)
 
-$(HD)/%/paths.json: $(HD)/gds/icor_hd__%.gds $(HD)/spice/icor_hd__%.spice $(HD_TEMPLATE) $(RECOVER_SOURCES)
+$(HD)/%/paths.json: $(HD)/gds/icor_hd__%.gds $(HD)/spice/icor_hd__%.spice $(HD_TEMPLATE) $(EULER_SOURCES)
 	$(PYTHON) -m icor.euler recover --template $(HD_TEMPLATE) --cell icor_hd__$* \
 	  --netlist $(HD)/spice/icor_hd__$*.spice --gds $< $@
 
 # target drawings from the recovered rows, or from the schematic where no source exists
-$(KEPT:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HD)/%/paths.json $(HS_TEMPLATE) $(PLACE_SOURCES) icor/euler.py
+$(KEPT:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HD)/%/paths.json $(HS_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* \
 	  --paths $(HD)/$*/paths.json --source $(HD)/spice/icor_hd__$*.spice $< $(@D)
 
 # sized cells: the drive-1 circuit at the committed widths, from the path with their fingers
 define SIZED_CELL
-$(HS)/spice/icor_hs__$(1).spice: sizing/$(1).json cells/$(2).sch $(HS_TEMPLATE) icor/netlist.py icor/size.py | $$(STAMP)
+$(HS)/spice/icor_hs__$(1).spice: sizing/$(1).json cells/$(2).sch $(HS_TEMPLATE) $$(SIZE_SOURCES) | $$(STAMP)
 	@mkdir -p $$(@D) $(HS)/$(1)
-	$$(PYTHON) -m icor.netlist schematic --template $(HS_TEMPLATE) --cell $(1) --sizing $$< cells/$(2).sch $$@
+	$$(PYTHON) -m icor.size schematic --template $(HS_TEMPLATE) --cell $(1) --sizing $$< cells/$(2).sch $$@
 
-$(HS)/$(1)/raw.gds: $(HS)/$(1)/lclayout.sp $$(call PATH_FILES,$(3)) $(HS_TEMPLATE) $$(PLACE_SOURCES) icor/euler.py
+$(HS)/$(1)/raw.gds: $(HS)/$(1)/lclayout.sp $$(call PATH_FILES,$(3)) $(HS_TEMPLATE) $$(PLACE_SOURCES)
 	$$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $(1) $$(call PATHS_OF,$(3)) $$< $$(@D)
 endef
 $(eval $(call SIZED_CELL,dvnand2_1,dvnand2_1,$(DRIVES_dvnand2)))
@@ -134,11 +141,11 @@ $(HD_MISSING:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HS_TEMPL
 
 # cells without transistors
 DRAW = $(PYTHON) -m icor.draw --template $< --cell $(notdir $(@D)) $@
-$(NO_TRANSISTORS:%=$(HD)/%/raw.gds): $(HD_TEMPLATE) icor/draw.py | $(STAMP)
+$(NO_TRANSISTORS:%=$(HD)/%/raw.gds): $(HD_TEMPLATE) $(DRAW_SOURCES) | $(STAMP)
 	@mkdir -p $(@D)
 	$(DRAW)
 
-$(NO_TRANSISTORS:%=$(HS)/%/raw.gds): $(HS_TEMPLATE) icor/draw.py | $(STAMP)
+$(NO_TRANSISTORS:%=$(HS)/%/raw.gds): $(HS_TEMPLATE) $(DRAW_SOURCES) | $(STAMP)
 	@mkdir -p $(@D)
 	$(DRAW)
 
@@ -162,12 +169,12 @@ $(eval $(call VIEWS,$(HD),icor_hd,$(HD_TEMPLATE),$(HD)))
 $(eval $(call VIEWS,$(HS),icor_hs,$(HS_TEMPLATE),$(HS)))
 $(eval $(call VIEWS,$(DRAWN),icor_hs,$(HS_TEMPLATE),$(HS)))
 
-$(HS)/lef/icor_hs_site.lef: $(HS_TEMPLATE) icor/template.py | $(STAMP)
+$(HS)/lef/icor_hs_site.lef: $(HS_TEMPLATE) $(TEMPLATE_SOURCES) | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.template site-lef $(HS_TEMPLATE) -o $@
 
 # outcome of every target cell
-$(RETARGET): $(HS_LEF) $(HD_PATHS) icor/retarget.py
+$(RETARGET): $(HS_LEF) $(HD_PATHS) $(RETARGET_SOURCES)
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.retarget report --source $(HD) --target $(HS) $@ $(ROUTED) $(NO_TRANSISTORS)
 
@@ -178,7 +185,7 @@ check-paths: $(HD_PATHS)
 	done
 
 # the writer's drawings
-$(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(PLACE_SOURCES)
+$(DRAWN)/%/raw.gds: $(HS)/%/raw.gds $(HS_TEMPLATE) $(DRAW_SOURCES)
 	$(PYTHON) -m icor.draw --template $(HS_TEMPLATE) --cell $* --placement $(HS)/$*/placement.json \
 	  --netlist $(HS)/$*/lclayout.sp $(@D)
 
@@ -238,7 +245,7 @@ $(eval $(call SWEEP_POINTS,dvnand2,dvnand2_1,$(call PATHS_OF,$(DRIVES_dvnand2)),
 
 # dvmaj3_1 has no source cell, so its points take the order of its routed
 # target. CI never runs this; it measures the layouts of a three-high tree.
-$(SWEEP)/dvmaj3/order.json: $(HS)/dvmaj3_1/placement.json icor/size.py | $(STAMP)
+$(SWEEP)/dvmaj3/order.json: $(HS)/dvmaj3_1/placement.json $(SIZE_SOURCES) | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.size order $< $@
 $(eval $(call SWEEP_POINTS,dvmaj3,dvmaj3_1,--paths $(SWEEP)/dvmaj3/order.json --source $(HS)/spice/icor_hs__dvmaj3_1.spice,$(SWEEP)/dvmaj3/order.json $(HS)/spice/icor_hs__dvmaj3_1.spice))
@@ -260,12 +267,13 @@ mirror-probe: $(MIRROR_POINTS:%=$(SWEEP)/dvnand2-mirror/%/candidate.json) icor/s
 
 # one bench a cell and corner over the points of its topology, then the table
 define SWEEP_TABLE
-$(SWEEP)/$(1)/%.json: $$(POINTS:%=$(SWEEP)/$(2)/%/candidate.json) icor/size.py icor/bench.py icor/cells.py $(LIMITS)
+$(SWEEP)/$(1)/%.json: $$(POINTS:%=$(SWEEP)/$(2)/%/candidate.json) $$(SIZE_SOURCES) $(LIMITS)
 	@mkdir -p $$(@D)
 	$$(PYTHON) -m icor.size bench --template $(HS_TEMPLATE) --limits $(LIMITS) --corner $$* --cell $(1) $(SWEEP)/$(2) $$@
 
-$(SWEEP)/$(1).json: $(CORNERS:%=$(SWEEP)/$(1)/%.json)
-	$$(PYTHON) -m icor.size choose --template $(HS_TEMPLATE) --cell $(1) --circuit $(3) $(SWEEP)/$(2) $$^ -o $$@
+$(SWEEP)/$(1).json: $(CORNERS:%=$(SWEEP)/$(1)/%.json) $$(SIZE_SOURCES)
+	$$(PYTHON) -m icor.size choose --template $(HS_TEMPLATE) --cell $(1) --circuit $(3) $(SWEEP)/$(2) \
+	  $(CORNERS:%=$(SWEEP)/$(1)/%.json) -o $$@
 endef
 $(eval $(call SWEEP_TABLE,dvnand2_1,dvnand2,dvnand2_1))
 $(eval $(call SWEEP_TABLE,dvnand2_2,dvnand2,dvnand2_1))
@@ -289,13 +297,14 @@ $(NO_TRANSISTORS:%=$(HS)/lib/$(1)/icor_hs__%.json): $(HS)/lib/$(1)/icor_hs__%.js
 	$$(PYTHON) -m icor.characterise cell --template $(HS_TEMPLATE) --limits $(LIMITS) --corner $(1) \
 	  --cell icor_hs__$$* --lef $$< $$@
 
-$(HS)/lib/icor_hs__$(1).lib: $(CHARACTERISED:%=$(HS)/lib/$(1)/icor_hs__%.json)
-	$$(PYTHON) -m icor.characterise library --limits $(LIMITS) --corner $(1) --library icor_hs $$@ $$^
+$(HS)/lib/icor_hs__$(1).lib: $(CHARACTERISED:%=$(HS)/lib/$(1)/icor_hs__%.json) $$(CHARACTERISE_SOURCES)
+	$$(PYTHON) -m icor.characterise library --limits $(LIMITS) --corner $(1) --library icor_hs $$@ \
+	  $(CHARACTERISED:%=$(HS)/lib/$(1)/icor_hs__%.json)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call CHARACTERISE,$(corner))))
 
 # Verilog models, their delays from the typical corner
-$(HS)/verilog/icor_hs__%.v: $(HS)/lib/icor_hs__$(firstword $(CORNERS)).lib icor/verilog.py icor/cells.py
+$(HS)/verilog/icor_hs__%.v: $(HS)/lib/icor_hs__$(firstword $(CORNERS)).lib $(VERILOG_SOURCES)
 	$(PYTHON) -m icor.verilog --cell icor_hs__$* $< $(@D)
 
 # The DCVSL NAND cells beside the kit's nand2_1 and and2_1, and the sizing
@@ -303,11 +312,11 @@ $(HS)/verilog/icor_hs__%.v: $(HS)/lib/icor_hs__$(firstword $(CORNERS)).lib icor/
 COMPARE := build/compare
 COMPARED := $(foreach cell,dvnand2_1 dvnand2_2,$(HS)/gds/icor_hs__$(cell).gds $(HS)/spice/icor_hs__$(cell).spice $(HS)/lef/icor_hs__$(cell).lef)
 
-$(COMPARE)/comparison.json: $(COMPARED) icor/compare.py icor/size.py icor/bench.py icor/cells.py $(HS_TEMPLATE) $(LIMITS) | $(STAMP)
+$(COMPARE)/comparison.json: $(COMPARED) $(COMPARE_SOURCES) $(HS_TEMPLATE) $(LIMITS) | $(STAMP)
 	$(PYTHON) -m icor.compare run --template $(HS_TEMPLATE) --limits $(LIMITS) $(@D)
 
-build/reports/comparison.md: $(COMPARE)/comparison.json sizing/dvnand2_1.json
-	$(PYTHON) -m icor.compare check $^
+build/reports/comparison.md: $(COMPARE)/comparison.json sizing/dvnand2_1.json $(COMPARE_SOURCES)
+	$(PYTHON) -m icor.compare check $(COMPARE)/comparison.json sizing/dvnand2_1.json
 	@mkdir -p $(@D)
 	cp $(COMPARE)/comparison.md $@
 

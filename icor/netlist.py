@@ -257,7 +257,6 @@ def main(argv=None):
     step = commands.add_parser('schematic', help='netlist a schematic for LVS')
     step.add_argument('--template', required=True)
     step.add_argument('--cell', required=True)
-    step.add_argument('--sizing', help='sizing table whose chosen widths the DCVSL stage takes')
     step.add_argument('schematic')
     step.add_argument('output')
     step = commands.add_parser('view', help='write the lclayout view of a netlist')
@@ -265,19 +264,13 @@ def main(argv=None):
     step.add_argument('output')
     args = parser.parse_args(argv)
 
-    # icor.size reads this module, so it is loaded here
-    from icor import size
     try:
-        if args.command == 'schematic' and args.sizing:
-            table = size.read_table(args.sizing, args.cell)
-            circuit = schematic(args.template, args.cell, args.schematic, args.output,
-                                size.parse_point(table['choice']), table['circuit'], table['stage'])
-        elif args.command == 'schematic':
+        if args.command == 'schematic':
             circuit = schematic(args.template, args.cell, args.schematic, args.output)
         else:
             circuit = parse(args.netlist)
             write_lclayout_view(circuit, args.output)
-    except (NetlistError, templates.TemplateError, size.SizeError) as error:
+    except (NetlistError, templates.TemplateError) as error:
         print(f'icor.netlist: {error}', file=sys.stderr)
         return 1
     print(f'icor.netlist: {args.output}: {circuit.name}, {len(circuit.devices)} devices')

@@ -447,6 +447,12 @@ def main(argv=None):
     step.add_argument('--source', action='append', required=True, help='source netlist of each --paths')
     step.add_argument('schematic')
     step.add_argument('folder')
+    step = commands.add_parser('schematic', help='netlist a sized cell for LVS at the chosen widths of its table')
+    step.add_argument('--template', required=True)
+    step.add_argument('--cell', required=True)
+    step.add_argument('--sizing', required=True, help='sizing table of the cell')
+    step.add_argument('schematic')
+    step.add_argument('output')
     step = commands.add_parser('order', help='write the rows of a routed placement as a paths file')
     step.add_argument('placement')
     step.add_argument('output')
@@ -481,6 +487,12 @@ def main(argv=None):
                              args.source, args.folder)
             print(f'icor.size: {record["name"]}: {record["status"]}'
                   + (f', {record["sites"]} sites' if record['status'] == 'routed' else f' ({record["reason"]})'))
+            return 0
+        if args.command == 'schematic':
+            table = read_table(args.sizing, args.cell)
+            circuit = netlists.schematic(args.template, args.cell, args.schematic, args.output,
+                                         parse_point(table['choice']), table['circuit'], table['stage'])
+            print(f'icor.size: {args.output}: {circuit.name}, {len(circuit.devices)} devices')
             return 0
         if args.command == 'order':
             rows = order(args.placement, args.output)

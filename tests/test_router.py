@@ -4,7 +4,7 @@ from collections import defaultdict
 import klayout.db as db
 import networkx as nx
 
-from icor import place
+from icor import route
 
 
 def empty_shapes():
@@ -12,7 +12,7 @@ def empty_shapes():
 
 
 def test_poly_contact_footprint_matches_the_drawn_pads(target):
-    router = place.ExactRouter(target)
+    router = route.ExactRouter(target)
     prints = router.footprint(('poly_contact', (960, 1200)))
     sizes = {layer: (boxes[0].width(), boxes[0].height()) for layer, boxes in prints.items()}
     print(f'poly contact footprint: {sizes}')
@@ -20,7 +20,7 @@ def test_poly_contact_footprint_matches_the_drawn_pads(target):
 
 
 def test_neighbouring_poly_contacts_fit_but_close_ones_clash(target):
-    router = place.ExactRouter(target)
+    router = route.ExactRouter(target)
     first = router.footprint(('poly_contact', (960, 1200)))
     assert not router.clash(first, router.footprint(('poly_contact', (1440, 1200))))
     assert router.clash(first, router.footprint(('poly_contact', (1320, 1200))))
@@ -40,7 +40,7 @@ def test_two_nets_on_one_node_fail_instead_of_shorting(target):
     graph.add_edge(signals['A'][1], column[3], weight=1000)
     graph.add_edge(signals['B'][0], column[1], weight=1000)
     graph.add_edge(signals['B'][1], column[2], weight=1000)
-    router = place.ExactRouter(target, iterations=20)
+    router = route.ExactRouter(target, iterations=20)
     router.shapes = empty_shapes()
     print('routing two nets that cross on one wire')
     assert router.route(graph, signals, is_virtual_node_fn=lambda node: node[0].startswith('virtual')) is None

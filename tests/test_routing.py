@@ -7,7 +7,7 @@ import networkx as nx
 import pytest
 
 from conftest import ROOT, TRANSISTOR_CELLS, built
-from icor import place
+from icor import place, route
 
 
 
@@ -20,7 +20,7 @@ def test_buf_2_routes(tmp_path):
 
 
 def router_with(target, drawn=None):
-    router = place.ExactRouter(target)
+    router = route.ExactRouter(target)
     router.drawn = defaultdict(lambda: defaultdict(db.Region))
     for layer, net, box in drawn or ():
         router.drawn[layer][net].insert(box)
@@ -203,7 +203,7 @@ def history_cost(weight):
 
 
 def test_history_weight_grows_each_iteration():
-    detail = place.GrowingHistory(growth=0.25)
+    detail = route.GrowingHistory(growth=0.25)
     detail.start(2)
     graph = nx.Graph()
     graph.add_edge('a', 'b', weight=1)
@@ -219,9 +219,9 @@ def test_history_weight_grows_each_iteration():
 def test_pathfinder_without_a_history_weight_stops_the_run():
     graph = nx.Graph()
     graph.add_edge('a', 'b', weight=1)
-    detail = place.GrowingHistory()
+    detail = route.GrowingHistory()
     detail.start(1)
-    with pytest.raises(place.PlaceError, match='no history_cost_weight'):
+    with pytest.raises(route.RouterError, match='no history_cost_weight'):
         detail.route(graph, ['a', 'b'], lambda node: 1, lambda edge: 1)
 
 
@@ -252,16 +252,16 @@ def test_mcon_pad_on_the_neighbouring_track_crowds_a_landing(template, dx, crowd
     tech = templates.load(os.path.join(ROOT, 'templates', template))
     router = router_with(tech)
     pitch = tech.met1_track[0]
-    landing = (place.l_metal1_pin, (1000, 1190))
-    mcon = (place.l_via1, (1000 + dx, 1190 + pitch))
+    landing = (route.l_metal1_pin, (1000, 1190))
+    mcon = (route.l_via1, (1000 + dx, 1190 + pitch))
     print(f'{template}: mcon {dx} nm along and one {pitch} nm track up from a landing')
     assert router.crowds_landing(landing, mcon) == crowds
-    assert router.crowds_landing(landing, (place.l_via1, (1000 - dx, 1190 - pitch))) == crowds
+    assert router.crowds_landing(landing, (route.l_via1, (1000 - dx, 1190 - pitch))) == crowds
 
 
 def test_other_met1_on_the_pin_track_crowds_a_landing(target):
     router = router_with(target)
-    landing = (place.l_metal1_pin, (1000, 1295))
+    landing = (route.l_metal1_pin, (1000, 1295))
     print('met1 of another net on the pin track, 0.40 and 0.41 um from the pin')
-    assert router.crowds_landing(landing, (place.l_metal2, (1400, 1295)))
-    assert not router.crowds_landing(landing, (place.l_metal2, (1410, 1295)))
+    assert router.crowds_landing(landing, (route.l_metal2, (1400, 1295)))
+    assert not router.crowds_landing(landing, (route.l_metal2, (1410, 1295)))

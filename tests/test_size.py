@@ -107,12 +107,14 @@ def test_missing_or_garbled_sizing_table_fails(case, words):
         size.read_table(os.path.join(CASES, case), 'dvnand2_1')
 
 
-def test_netlist_of_a_sizing_table_without_its_stage_fails(tmp_path):
-    print('icor.netlist with a sizing table that names no stage')
-    status = netlist.main(['schematic', '--template', os.path.join(ROOT, 'templates', 'hs333.py'), '--cell',
-                           'dvnand2_1', '--sizing', os.path.join(CASES, 'sizing_no_stage.json'),
-                           os.path.join(ROOT, 'cells', 'dvnand2_1.sch'), str(tmp_path / 'out.spice')])
-    assert status == 1
+def test_netlist_of_a_sizing_table_without_its_stage_fails(tmp_path, capsys):
+    print('icor.size schematic with a sizing table that names no stage')
+    status = size.main(['schematic', '--template', os.path.join(ROOT, 'templates', 'hs333.py'), '--cell',
+                        'dvnand2_1', '--sizing', os.path.join(CASES, 'sizing_no_stage.json'),
+                        os.path.join(ROOT, 'cells', 'dvnand2_1.sch'), str(tmp_path / 'out.spice')])
+    said = capsys.readouterr().err
+    print(said)
+    assert status == 1 and 'does not name the tree and load devices of its stage' in said
     assert not (tmp_path / 'out.spice').exists()
 
 

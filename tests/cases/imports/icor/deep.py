@@ -1,0 +1,2 @@
+# Deepest module of the import case
+DEPTH = 2

@@ -1,0 +1,3 @@
+# A Makefile that runs no icor module
+all:
+	echo nothing to build
