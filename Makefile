@@ -72,7 +72,7 @@ SWEEP := build/sizing
 LIMITS := signoff/icor_hs.limits.toml
 CORNERS := tt_025C_1v80 ss_100C_1v60
 POINTS := $(foreach tree,042 057 072,$(foreach fingers,1 2,$(foreach load,042 057 072 087 102,t$(fingers)x$(tree)_l$(load))))
-SIZE_SOURCES := icor/size.py icor/bench.py icor/cells.py icor/channel.py $(PLACE_SOURCES)
+SIZE_SOURCES := icor/size.py icor/bench.py icor/cells.py icor/channel.py icor/record.py $(PLACE_SOURCES)
 SIZING := $(SIZED:%=$(SWEEP)/%.json)
 
 # cells with Liberty and Verilog
@@ -83,7 +83,7 @@ COMPARE_SOURCES := icor/compare.py $(CHARACTERISE_SOURCES) $(SIZE_SOURCES)
 HS_LIB := $(CORNERS:%=$(HS)/lib/icor_hs__%.lib)
 HS_VERILOG := $(CHARACTERISED:%=$(HS)/verilog/icor_hs__%.v)
 
-.PHONY: all library drawn venv views refinish check-paths channel candidates source-probe size size-probe mirror-probe compare test clean
+.PHONY: all library drawn venv views refinish check-paths channel candidates source-probe place-times size size-probe mirror-probe compare test clean
 
 all: library
 
@@ -208,7 +208,8 @@ refinish: | $(STAMP)
 JOBS ?= 2
 channel: $(HS)/dvnand2_1/lclayout.sp | $(STAMP)
 	@mkdir -p build/reports
-	$(PYTHON) -m icor.channel --template $(HS_TEMPLATE) --cell dvnand2_1 --jobs $(JOBS) $< build/channel build/reports/channel.csv
+	$(PYTHON) -m icor.channel --template $(HS_TEMPLATE) --cell dvnand2_1 --jobs $(JOBS) --run 'make channel JOBS=$(JOBS)' \
+	  $< build/channel build/reports/channel.csv
 
 # Route every placement candidate of the DCVSL cells and record each. It took
 # 21 minutes on six cores at d1bd570, so CI never runs it. Run it after a
@@ -220,7 +221,7 @@ build/candidates/%/place.json: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCE
 
 candidates: $(DCVSL:%=build/candidates/%/place.json) icor/record.py
 	@mkdir -p build/reports
-	$(PYTHON) -m icor.record build/candidates build/reports/candidates.csv $(DCVSL)
+	$(PYTHON) -m icor.record --run 'make candidates' build/candidates build/reports/candidates.csv $(DCVSL)
 
 # Try the source cells that are listed as not drawable on the source template
 # again, every candidate of each, with the writer after. It took minutes a
@@ -233,7 +234,33 @@ build/source-probe/%/place.json: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOUR
 
 source-probe: $(HD_MISSING:%=build/source-probe/%/place.json) icor/record.py
 	@mkdir -p build/reports
-	$(PYTHON) -m icor.record build/source-probe build/reports/source_probe.csv $(HD_MISSING)
+	$(PYTHON) -m icor.record --run 'make source-probe' build/source-probe build/reports/source_probe.csv $(HD_MISSING)
+
+# Time icor.place on each target cell as make places it, one cell after
+# another on one core (CORE), with the icor package of PLACE_TREE (this tree
+# unless given), so that two commits can be timed on the same inputs. CI
+# never runs it.
+CORE ?= 1
+PLACE_TREE ?= $(CURDIR)
+PLACE_REPORT ?= build/reports/place_times.csv
+TOPOLOGY_dvnand2_1 := dvnand2
+TOPOLOGY_dvnand2_2 := dvnand2
+PATHS_AT = $(foreach cell,$(1),--paths $(CURDIR)/$(HD)/$(cell)/paths.json --source $(CURDIR)/$(HD)/spice/icor_hd__$(cell).spice)
+PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(call PATHS_AT,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1))))
+CLOSE := )
+place-times: $(HD_PATHS) $(ROUTED:%=$(HS)/%/lclayout.sp) | $(STAMP)
+	@mkdir -p $(dir $(PLACE_REPORT)) build/place-times
+	( echo "# icor.place on each target cell in seconds of wall time, written by make place-times CORE=$(CORE) on one core, icor of commit $$(git -C $(PLACE_TREE) rev-parse --short HEAD)"; \
+	  echo "cell,seconds,outcome"; \
+	  for cell in $(ROUTED); do \
+	    case $$cell in $(foreach cell,$(ROUTED),$(cell)$(CLOSE) args="$(call PLACE_ARGS,$(cell))";;) esac; \
+	    start=$$(date +%s.%N); \
+	    (cd $(PLACE_TREE) && PYTHONPATH=$(PLACE_TREE) taskset -c $(CORE) $(CURDIR)/$(PYTHON) -m icor.place \
+	      --template $(CURDIR)/$(HS_TEMPLATE) --cell $$cell $$args $(CURDIR)/$(HS)/$$cell/lclayout.sp \
+	      $(CURDIR)/build/place-times/$$cell > $(CURDIR)/build/place-times/$$cell.out 2>&1) || exit 1; \
+	    echo "$$cell,$$(echo "$$(date +%s.%N) - $$start" | bc | xargs printf '%.1f'),$$(sed -n 's/.*"outcome": "\([a-z-]*\)".*/\1/p' build/place-times/$$cell/place.json)"; \
+	  done ) > $(PLACE_REPORT)
+	cat $(PLACE_REPORT)
 
 # every point of a topology's grid
 define SWEEP_POINTS

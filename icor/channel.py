@@ -10,6 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 
 from icor import template as templates
+from icor.record import provenance
 
 
 class ChannelError(Exception):
@@ -88,6 +89,7 @@ def main(argv=None):
     parser.add_argument('view', help='lclayout view of the cell')
     parser.add_argument('out_dir')
     parser.add_argument('report')
+    parser.add_argument('--run', required=True, help='the make command that measured the channel, for the head line')
     args = parser.parse_args(argv)
     try:
         rows = measure(args.template, args.cell, args.view, args.out_dir, args.jobs)
@@ -96,7 +98,8 @@ def main(argv=None):
         return 1
 
     with open(args.report, 'w', newline='') as handle:
-        handle.write(f'# {args.cell} over the width grid of {args.template}, written by icor.channel\n')
+        handle.write(f'# {args.cell} over the width grid of {args.template}, written by icor.channel '
+                     f'for {provenance(args.run)}\n')
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)

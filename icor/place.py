@@ -5,6 +5,7 @@ import glob
 import itertools
 import json
 import logging
+import math
 import os
 import shutil
 import sys
@@ -14,6 +15,8 @@ from collections import Counter
 import klayout.db as db
 from lclayout.layout.layers import (
     l_abutment_box, l_metal1, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly, l_poly_contact)
+from lclayout import router as lclayout_router
+from lclayout import routing_graph
 from lclayout.layout.transistor import DefaultTransistorLayout
 from lclayout.lvs import lvs
 from lclayout.data_types import Transistor
@@ -27,12 +30,21 @@ from icor import netlist as netlists
 from icor import template as templates
 from icor import draw
 from icor.draw import contact_column, same_circuit
+from icor import route as routes
 from icor.route import ROUTE_ITERATIONS, ExactRouter, RouterError, _box
 
 CANDIDATES = 3
 TOURS = 200
+PAIRS = 10000
 SUPPLIES = ('VGND', 'VPWR')
 logger = logging.getLogger('icor.place')
+
+# lclayout checks its routing graph against the drawn shapes one point at a
+# time; these do the same checks with every point at once
+lclayout_router.remove_illegal_routing_edges = routes.remove_illegal_routing_edges
+routing_graph.edges_inside = routes.edges_inside
+routing_graph.interacting = routes.points_interacting
+routing_graph.inside = routes.points_inside
 
 
 class PlaceError(Exception):
@@ -203,20 +215,6 @@ def transistor_rows(cell_layout):
     return rows
 
 
-class IterationCount(logging.Handler):
-    """PathFinder iterations of each routing round, as lclayout logs them."""
-
-    def __init__(self):
-        super().__init__(logging.INFO)
-        self.rounds = []
-
-    def emit(self, record):
-        if record.msg.startswith('Start global routing'):
-            self.rounds.append(0)
-        elif record.msg.startswith('Routing iteration') and self.rounds:
-            self.rounds[-1] += 1
-
-
 def check_view(netlist, name):
     """lclayout asserts on a file that holds other subcircuits, so refuse it first."""
     try:
@@ -268,57 +266,121 @@ def cell_key(cell):
     return row_key(euler_placer._trim_none(list(cell.lower))), row_key(euler_placer._trim_none(list(cell.upper)))
 
 
+def channel_rows(transistors):
+    """The n and p devices of a cell, each in its netlist order."""
+    nmos = [device for device in transistors if device.channel_type.name == 'NMOS']
+    pmos = [device for device in transistors if device.channel_type.name == 'PMOS']
+    return nmos, pmos
+
+
+def row_wiring(row):
+    """lclayout's wire length measure over one row alone."""
+    spots = [(net, spot) for spot, net in
+             enumerate(itertools.chain(*[device.terminals() for device in row if device is not None]))]
+    return euler_placer._wiring_length_bbox1(spots)
+
+
+def gate_order(row):
+    return tuple(None if device is None else device.gate_net for device in row)
+
+
+def row_pairs(lower, upper, inputs, limit=PAIRS):
+    """Pairs of n and p rows to rank, at most limit plus one partner for each row kept.
+
+    Up to the limit every pair is ranked. Beyond it each side keeps its best
+    rows by their own wire length and input order, as many as the limit
+    allows, and every row kept also meets the first row of the other side
+    with the same gates in the same order, the pair that a static cell's
+    gates line up in.
+    """
+    if len(lower) * len(upper) <= limit:
+        return [(n_row, p_row) for n_row in lower for p_row in upper]
+
+    def best(rows, count):
+        return sorted(rows, key=lambda row: (row_wiring(row), euler_placer._row_io_ordering_cost(row, inputs, {})))[:count]
+
+    side = math.isqrt(limit)
+    if len(lower) < side:
+        kept_lower, kept_upper = lower, best(upper, limit // len(lower))
+    elif len(upper) < side:
+        kept_lower, kept_upper = best(lower, limit // len(upper)), upper
+    else:
+        kept_lower, kept_upper = best(lower, side), best(upper, side)
+    pairs = [(n_row, p_row) for n_row in kept_lower for p_row in kept_upper]
+    seen = {(row_key(n_row), row_key(p_row)) for n_row, p_row in pairs}
+    partners = [(kept_lower, upper, False), (kept_upper, lower, True)]
+    for rows, others, flipped in partners:
+        firsts = {}
+        for other in others:
+            firsts.setdefault(gate_order(other), other)
+        for row in rows:
+            other = firsts.get(gate_order(row))
+            if other is None:
+                continue
+            pair = (other, row) if flipped else (row, other)
+            key = (row_key(pair[0]), row_key(pair[1]))
+            if key not in seen:
+                seen.add(key)
+                pairs.append(pair)
+    return pairs
+
+
 class BoundedEulerPlacer:
-    """lclayout's Euler placer, ranking only the first TOURS Euler tours of each row.
+    """lclayout's Euler placer over rows found once and pairs bounded by a count.
 
     lclayout's meta placer counts tours only up to a limit and then lets its
     Euler placer list them all, which did not end within 15 minutes on the 18
     devices of dvmaj3_2. Its hierarchical placer did not end within 2 minutes.
     """
 
+    def __init__(self, orders, inputs):
+        self.orders = orders
+        self.inputs = inputs
+        self.ranked = 0
+
     def place(self, transistors):
-        nmos = [device for device in transistors if device.channel_type.name == 'NMOS']
-        pmos = [device for device in transistors if device.channel_type.name == 'PMOS']
-        cells = [euler_placer._assemble_cell(lower, upper) for lower in row_orders(nmos) for upper in row_orders(pmos)]
-        inputs = net_util.get_cell_inputs(transistors)
+        pairs = row_pairs(*self.orders, self.inputs)
+        self.ranked = len(pairs)
+        cells = [euler_placer._assemble_cell(lower, upper) for lower, upper in pairs]
 
         def rank(cell):
-            order = (euler_placer._row_io_ordering_cost(cell.lower, inputs, {}) +
-                     euler_placer._row_io_ordering_cost(cell.upper, inputs, {}))
+            order = (euler_placer._row_io_ordering_cost(cell.lower, self.inputs, {}) +
+                     euler_placer._row_io_ordering_cost(cell.upper, self.inputs, {}))
             return -euler_placer._num_gate_matches(cell), euler_placer.wiring_length_bbox(cell), order
 
-        yield from sorted(cells, key=rank)
+        return iter(sorted(cells, key=rank))
 
 
-def lclayout_placer(transistors):
-    """lclayout's meta placer, or the bounded Euler placer for a row with more than TOURS tours."""
-    for channel in ('NMOS', 'PMOS'):
-        row = [device for device in transistors if device.channel_type.name == channel]
+def lclayout_placer(transistors, orders):
+    """lclayout's meta placer, or the bounded Euler placer for a row with more than TOURS tours or more than PAIRS pairs."""
+    inputs = net_util.get_cell_inputs(transistors)
+    if len(orders[0]) * len(orders[1]) > PAIRS:
+        return BoundedEulerPlacer(orders, inputs)
+    for row in channel_rows(transistors):
         if not row:
             continue
         graph = euler_placer._transistors2graph(row)
         tours = sum(len(eulertours.find_all_euler_tours(even, limit=TOURS + 1))
                     for even in eulertours.construct_even_degree_graphs(graph))
         if tours > TOURS:
-            return BoundedEulerPlacer()
+            return BoundedEulerPlacer(orders, inputs)
     return meta_placer.MetaTransistorPlacer()
 
 
-def paired_placement(transistors, inputs):
-    """The placement with the most inputs beside their complements in the n row."""
+def paired_placement(orders, inputs):
+    """The placement with the most inputs beside their complements in the n row, and the count of pairs ranked."""
     pairs = complement_pairs(inputs)
 
     def pairing(row):
         return sum(1 for left, right in zip(row, row[1:])
                    if left is not None and right is not None and frozenset((left.gate_net, right.gate_net)) in pairs)
 
-    nmos = [device for device in transistors if device.channel_type.name == 'NMOS']
-    pmos = [device for device in transistors if device.channel_type.name == 'PMOS']
-    lower = row_orders(nmos)
+    lower, upper = orders
     most = max(pairing(row) for row in lower)
     lower = [row for row in lower if pairing(row) == most]
-    cells = [euler_placer._assemble_cell(n_row, p_row) for n_row in lower for p_row in row_orders(pmos)]
-    return max(cells, key=lambda cell: (euler_placer._num_gate_matches(cell), -euler_placer.wiring_length_bbox(cell)))
+    cells = [euler_placer._assemble_cell(n_row, p_row) for n_row, p_row in row_pairs(lower, upper, inputs)]
+    best = max(cells, key=lambda cell: (euler_placer._num_gate_matches(cell), -euler_placer.wiring_length_bbox(cell)))
+    return best, len(cells)
 
 
 def aligned(cell):
@@ -495,9 +557,12 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None, k
         yield found[cell_key(kept)]
         if kept_only:
             return
+    # each row's orders once, for both placers
+    orders = tuple(row_orders(row) for row in channel_rows(transistors))
+    placer = lclayout_placer(transistors, orders)
     number = 0
     first = None
-    for cell in itertools.islice(lclayout_placer(transistors).place(transistors), count):
+    for cell in itertools.islice(placer.place(transistors), count):
         if first is None:
             first = cell
         cell = aligned(widened(cell, columns))
@@ -514,7 +579,12 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None, k
             found[cell_key(cell)] = (f'split-{length}', cell)
             yield found[cell_key(cell)]
     inputs = set(loader.io_pins) & {device.gate_net for device in transistors}
-    paired = aligned(widened(paired_placement(transistors, inputs), columns))
+    if isinstance(placer, BoundedEulerPlacer):
+        print(f'icor.place: {name}: {len(orders[0])} n-row and {len(orders[1])} p-row orders, '
+              f'{placer.ranked} pairs ranked')
+    paired, ranked = paired_placement(orders, inputs)
+    print(f'icor.place: {name}: paired candidate from {ranked} pairs')
+    paired = aligned(widened(paired, columns))
     if cell_key(paired) not in found:
         found[cell_key(paired)] = ('paired', paired)
         yield found[cell_key(paired)]
@@ -554,14 +624,10 @@ def route(template_path, name, netlist, placement_path, iterations):
     """Route one placement; the layout, or None with the router's reason."""
     tech = templates.fresh(templates.load(template_path))
     started = time.monotonic()
-    counter = IterationCount()
-    pathfinder = logging.getLogger('lclayout.graphrouter.pathfinder')
-    pathfinder.setLevel(logging.INFO)
-    pathfinder.addHandler(counter)
     layout = db.Layout()
     router = ExactRouter(tech, iterations)
     cell_layout = CellLayout(tech=tech, layout=layout, placer=meta_placer.MetaTransistorPlacer(), router=router)
-    result = {'iterations': counter.rounds, 'rows': None, 'routed': False, 'reason': ''}
+    result = {'iterations': router.iteration_counts, 'rows': None, 'routed': False, 'reason': ''}
     try:
         top, _, _ = cell_layout.create_cell_layout(name, netlist, placement_path)
     except (PlaceError, RouterError):
@@ -570,7 +636,7 @@ def route(template_path, name, netlist, placement_path, iterations):
         result['reason'] = router.failure or str(error)
         top = None
     finally:
-        pathfinder.removeHandler(counter)
+        result['iterations'] = router.iteration_counts
         result['seconds'] = round(time.monotonic() - started, 1)
     if cell_layout._abstract_cell is not None:
         result['rows'] = transistor_rows(cell_layout)

@@ -3,6 +3,8 @@ import argparse
 import csv
 import json
 import os
+import re
+import subprocess
 import sys
 
 FIELDS = ['cell', 'candidate', 'n_row', 'p_row', 'routed', 'iterations', 'seconds', 'reason', 'outcome']
@@ -10,6 +12,20 @@ FIELDS = ['cell', 'candidate', 'n_row', 'p_row', 'routed', 'iterations', 'second
 
 class RecordError(Exception):
     pass
+
+
+def provenance(command):
+    """The command, its jobs and cores, and the commit of the tree, for the head of a committed report."""
+    jobs = re.search(r'(?:^|\s)-j\s*(\d+)', os.environ.get('MAKEFLAGS', ''))
+    cores = len(os.sched_getaffinity(0))
+    try:
+        head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', 'icor', 'templates',
+                                  'cells', 'sizing', 'Makefile'], capture_output=True, text=True).stdout.strip()
+    except OSError:
+        head, changed = '', ''
+    where = f'commit {head}' + ' with uncommitted changes' * bool(changed) if head else 'no commit'
+    return f'`{command}` ({jobs.group(1) if jobs else 1} jobs on {cores} cores) at {where}'
 
 
 def rows_of(folder, cell):
@@ -39,6 +55,7 @@ def main(argv=None):
     parser.add_argument('folder', help='library build folder that holds CELL/place.json')
     parser.add_argument('report')
     parser.add_argument('cells', nargs='+')
+    parser.add_argument('--run', required=True, help='the make command that routed the candidates, for the head line')
     args = parser.parse_args(argv)
     try:
         rows = [row for cell in args.cells for row in rows_of(args.folder, cell)]
@@ -46,7 +63,8 @@ def main(argv=None):
         print(f'icor.record: {error}', file=sys.stderr)
         return 1
     with open(args.report, 'w', newline='') as handle:
-        handle.write('# placement candidates of each transistor cell, written by icor.record from place.json\n')
+        handle.write(f'# placement candidates of each transistor cell, written by icor.record from place.json '
+                     f'for {provenance(args.run)}\n')
         writer = csv.DictWriter(handle, fieldnames=FIELDS)
         writer.writeheader()
         writer.writerows(rows)

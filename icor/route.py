@@ -5,12 +5,13 @@ from collections import Counter, defaultdict
 
 import klayout.db as db
 import networkx as nx
+import numpy as np
 from lclayout.graphrouter.graphrouter import GraphRouter
-from lclayout.graphrouter.hv_router import HVGraphRouter
-from lclayout.graphrouter.pathfinder import PathFinderGraphRouter
-from lclayout.graphrouter.signal_router import DijkstraRouter
+from scipy import sparse
+from scipy.sparse import csgraph
+from lclayout import routing_graph, tech_util
 from lclayout.layout.layers import (
-    l_metal1, l_metal1_pin, l_metal2, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly,
+    l_abutment_box, l_metal1, l_metal1_pin, l_metal2, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly,
     l_poly_contact, l_via1)
 
 from icor import finish
@@ -20,6 +21,8 @@ ROUTE_ITERATIONS = 100
 HISTORY_GROWTH = 0.25
 REPAIR_ROUNDS = 6
 PIN_WEIGHT = 10 ** 13
+SPOT_BIAS = 1 << 20
+SPOT_SCALE = 1 << 22
 logger = logging.getLogger('icor.route')
 
 
@@ -41,35 +44,309 @@ def _gap(a, b):
     return (dx * dx + dy * dy) ** 0.5
 
 
-class GrowingHistory(DijkstraRouter):
-    """lclayout's detail router, with PathFinder's history weight raised every iteration.
+class Unreachable(Exception):
+    """A terminal that no path reaches."""
 
-    lclayout holds the weight of a node's congestion history at 1, and on the
-    dual-rail trees the negotiation circles without settling. Here the weight
-    grows by HISTORY_GROWTH each iteration. The weight lives in the closure of
-    the cost function that PathFinder hands over, so a PathFinder without it
-    stops the run.
+
+class Search:
+    """A routing graph held as arrays, and the tree of one net grown on it.
+
+    Each arc of the matrix runs in one direction, so the cost of entering a
+    node is added to every arc that ends there.
     """
 
-    def __init__(self, growth=HISTORY_GROWTH):
-        super().__init__()
+    def __init__(self, nodes, links, virtual):
+        """Nodes, their links as {(first, second): weight} over indices, and which nodes are virtual."""
+        self.nodes = nodes
+        self.index = {node: number for number, node in enumerate(nodes)}
+        size = len(nodes)
+        pairs = np.array(list(links), dtype=np.int64).reshape(-1, 2)
+        weights = np.array(list(links.values()), dtype=float)
+        starts = np.concatenate((pairs[:, 0], pairs[:, 1]))
+        ends = np.concatenate((pairs[:, 1], pairs[:, 0]))
+        order = np.lexsort((ends, starts))
+        self.starts = starts[order]
+        self.ends = ends[order]
+        self.weights = np.concatenate((weights, weights))[order]
+        self.virtual = np.asarray(virtual, dtype=bool)
+        self.virtual_arcs = self.virtual[self.starts] | self.virtual[self.ends]
+        self.size = size
+        self.every = np.ones(len(self.starts), dtype=bool)
+        self.arc_at = dict(zip(zip(self.starts.tolist(), self.ends.tolist()), range(len(self.starts))))
+
+    @classmethod
+    def of_graph(cls, graph, is_virtual=_virtual):
+        nodes = list(graph)
+        index = {node: number for number, node in enumerate(nodes)}
+        links = {}
+        for first, second, data in graph.edges(data=True):
+            if 'weight' not in data:
+                raise RouterError(f'the arc from {first} to {second} has no weight')
+            links[(index[first], index[second])] = data['weight']
+        return cls(nodes, links, [is_virtual(node) for node in nodes])
+
+    def arcs(self, allowed):
+        """Arcs whose both ends are allowed nodes."""
+        return allowed[self.starts] & allowed[self.ends]
+
+    def tree(self, terminals, node_cost, arc_cost, kept=None, net=None):
+        """Grow a tree from the first terminal, adding the nearest of the others one at a time.
+
+        Every node of the tree starts the search at its own node cost, as in
+        lclayout's search, and one Dijkstra run from a root joined to them all
+        finds the nearest terminal. Returns the tree's nodes and arcs as indices.
+        """
+        kept = self.every if kept is None else kept
+        ends = self.ends[kept]
+        rows = np.bincount(self.starts[kept], minlength=self.size)
+        pointers = np.concatenate(([0], np.cumsum(rows)))
+        weights = arc_cost[kept] + node_cost[ends]
+        tree = [terminals[0]]
+        inside = np.zeros(self.size, dtype=bool)
+        inside[terminals[0]] = True
+        arcs = []
+        sinks = sorted(set(terminals) - {terminals[0]})
+        while sinks:
+            tree_nodes = np.asarray(tree, dtype=np.int64)
+            matrix = sparse.csr_matrix(
+                (np.concatenate((weights, node_cost[tree_nodes])), np.concatenate((ends, tree_nodes)),
+                 np.concatenate((pointers, [pointers[-1] + len(tree_nodes)]))),
+                shape=(self.size + 1, self.size + 1))
+            distance, previous = csgraph.dijkstra(matrix, directed=True, indices=self.size,
+                                                  return_predecessors=True)
+            reach = distance[sinks]
+            nearest = int(np.argmin(reach))
+            if not np.isfinite(reach[nearest]):
+                lost = [self.nodes[sink] for sink in sinks if not np.isfinite(distance[sink])]
+                raise Unreachable(f'no path from the tree of {net} reaches its terminal {lost[0]}')
+            node = sinks.pop(nearest)
+            while not inside[node]:
+                inside[node] = True
+                tree.append(node)
+                arcs.append((int(previous[node]), node))
+                node = int(previous[node])
+        return tree, arcs
+
+
+def corner_graph(graph, penalty):
+    """lclayout's split graph for corner costs (hv_router), as a node list and {(first, second): weight}.
+
+    A node with arcs of more than one orientation becomes one node per
+    orientation and one without, (orientation, node), all joined by arcs of
+    the penalty; an arc whose orientation both ends have joins those two,
+    and any other joins every pair. The nodes come in lclayout's order.
+    """
+    split = {}
+    nodes = []
+    index = {}
+    links = {}
+
+    def add(node):
+        if node not in index:
+            index[node] = len(nodes)
+            nodes.append(node)
+        return index[node]
+
+    def link(first, second, weight):
+        one, other = add(first), add(second)
+        links.pop((other, one), None)
+        links[(one, other)] = weight
+
+    for node in graph:
+        orientations = set(data.get('orientation', None) for _, _, data in graph.edges(node, data=True))
+        orientations.add(None)
+        split[node] = {orientation: (orientation, node) for orientation in orientations}
+        if len(orientations) > 1:
+            for first, second in itertools.combinations(split[node].values(), 2):
+                link(first, second, penalty)
+        else:
+            add((None, node))
+    for first, second, data in graph.edges(data=True):
+        if 'weight' not in data:
+            raise RouterError(f'the arc from {first} to {second} has no weight')
+        orientation = data.get('orientation', None)
+        if orientation in split[first] and orientation in split[second]:
+            link(split[first][orientation], split[second][orientation], data['weight'])
+        else:
+            for one, other in itertools.product(split[first].values(), split[second].values()):
+                link(one, other, data['weight'])
+    return nodes, links, split
+
+
+class PathFinder(GraphRouter):
+    """PathFinder's negotiation over a compiled search.
+
+    It follows lclayout's PathFinderGraphRouter: node cost (1 + h w)(10 p + 1)(1 - s)
+    and arc cost b s, with h the node's congestion history, p the nets that
+    use it in this iteration, b the arc's base cost over the mean and s the
+    net's slack ratio. The history weight w grows by HISTORY_GROWTH every
+    iteration, where lclayout holds it at 1, because at 1 the negotiation on
+    the dual-rail trees circles without settling.
+    """
+
+    def __init__(self, iterations=ROUTE_ITERATIONS, growth=HISTORY_GROWTH):
+        self.max_iterations = iterations
         self.growth = growth
-        self.signals = 1
-        self.calls = 0
+        self.iterations = 0
 
-    def start(self, signals):
-        self.signals = max(1, signals)
-        self.calls = 0
+    def route(self, graph, signals, reserved_nodes=None, node_conflict=None, equivalent_nodes=None,
+              is_virtual_node_fn=None):
+        """Route on a networkx graph, as lclayout's PathFinderGraphRouter does."""
+        self.iterations = 0
+        search = Search.of_graph(graph, is_virtual_node_fn or (lambda node: False))
+        conflicts = self._sets(node_conflict, search.index, search.size)
+        equivalents = self._sets(equivalent_nodes, search.index, search.size)
+        trees = self.negotiate(search, signals, reserved_nodes, conflicts, equivalents)
+        if trees is None:
+            return None
+        routed = {}
+        for net, (nodes, arcs) in trees.items():
+            tree = nx.Graph()
+            tree.add_nodes_from(search.nodes[node] for node in nodes)
+            tree.add_edges_from((search.nodes[first], search.nodes[second]) for first, second in arcs)
+            routed[net] = tree
+        return routed
 
-    def route(self, graph, terminals, node_cost_fn, edge_cost_fn):
-        names = node_cost_fn.__code__.co_freevars
-        if 'history_cost_weight' in names:
-            weight = node_cost_fn.__closure__[names.index('history_cost_weight')]
-            weight.cell_contents = 1 + self.growth * (self.calls // self.signals)
-        elif self.calls == 0:
-            raise RouterError("lclayout's PathFinder has no history_cost_weight to raise")
-        self.calls += 1
-        return super().route(graph, terminals, node_cost_fn, edge_cost_fn)
+    def route_corners(self, graph, signals, reserved_nodes, conflicts, is_virtual, penalty):
+        """Route with a penalty at every change between horizontal and vertical, as lclayout's HVGraphRouter does.
+
+        Each node with arcs of more than one orientation is split into one
+        node per orientation, joined by arcs of the penalty. The split graph
+        is built as lclayout builds it, node for node in the same order, but
+        as arrays, and the trees are returned on the nodes of the graph.
+        conflicts is a boolean matrix over the nodes of the graph in their
+        order, each row holding its own node.
+        """
+        self.iterations = 0
+        nodes, links, split = corner_graph(graph, penalty)
+
+        # each split node belongs to one node of the graph
+        owners = list(graph)
+        owner_index = {node: number for number, node in enumerate(owners)}
+        owner = np.array([owner_index[node[1]] for node in nodes], dtype=np.int64)
+        search = Search(nodes, links, [is_virtual(node[1]) for node in nodes])
+        members = sparse.csr_matrix((np.ones(len(nodes), dtype=bool), (np.arange(len(nodes)), owner)),
+                                    shape=(len(nodes), len(owners)))
+        conflicts = (members @ conflicts @ members.T).tocsr()
+        conflicts.sum_duplicates()
+        equivalents = (members @ members.T).tocsr()
+        equivalents.sum_duplicates()
+        reserved = {net: [split_node for node in members_of for split_node in split[node].values()]
+                    for net, members_of in (reserved_nodes or {}).items()}
+        terminals = {net: [split[node][None] for node in nodes_of] for net, nodes_of in signals.items()}
+        trees = self.negotiate(search, terminals, reserved, conflicts, equivalents)
+        if trees is None:
+            return None
+        routed = {}
+        for net, (tree_nodes, arcs) in trees.items():
+            tree = nx.Graph()
+            tree.add_nodes_from(nodes[node][1] for node in tree_nodes)
+            tree.add_edges_from((nodes[first][1], nodes[second][1]) for first, second in arcs
+                                if nodes[first][1] != nodes[second][1])
+            routed[net] = tree
+        return routed
+
+    def negotiate(self, search, signals, reserved_nodes, conflicts, equivalents):
+        """PathFinder's iterations, then one more route of each net around the others.
+
+        Returns each net's tree as node and arc indices, or None past the iteration bound.
+        """
+        index = search.index
+        size = search.size
+
+        # base costs over the mean of the real arcs
+        real = ~search.virtual_arcs
+        mean = search.weights[real].mean() if real.any() else 1.0
+        base = search.weights / mean
+
+        # nodes that each net may not use, and the arcs left to it
+        reserved = {net: {index[node] for node in nodes if node in index}
+                    for net, nodes in (reserved_nodes or {}).items()}
+        taken = set().union(*reserved.values()) if reserved else set()
+        kept = {}
+        terminals = {}
+        for net, nodes in signals.items():
+            terminals[net] = [index[node] for node in nodes]
+            allowed = np.ones(size, dtype=bool)
+            allowed[list(taken - reserved.get(net, set()))] = False
+            kept[net] = search.arcs(allowed)
+            if not allowed[terminals[net]].all():
+                raise Unreachable(f'a terminal of {net} is reserved for another net')
+        blocks = np.split(conflicts.indices, conflicts.indptr[1:-1])
+
+        history = np.zeros(size)
+        slack = {net: 1.0 for net in signals}
+        trees = {}
+        for iteration in itertools.count():
+            if iteration >= self.max_iterations:
+                logger.info('no route after %d PathFinder iterations', iteration)
+                return None
+            self.iterations = iteration + 1
+            weight = self.history_weight(iteration)
+            present = np.zeros(size)
+            for net in sorted(signals, key=lambda name: (slack[name], name), reverse=True):
+                node_cost = (1 + history * weight) * (present * 10 + 1) * (1 - slack[net])
+                trees[net] = search.tree(terminals[net], node_cost, base * slack[net], kept[net], net)
+                present += self._covered(trees[net][0], blocks, size)
+
+            # nodes that two nets use, or that one uses and another blocks
+            used = np.zeros(size, dtype=bool)
+            shared = np.zeros(size)
+            for nodes, _ in trees.values():
+                used[nodes] = True
+                shared += self._covered(nodes, blocks, size)
+            colliding = np.flatnonzero((shared > 1) & used)
+            if len(colliding) == 0:
+                logger.info('routed after %d PathFinder iterations', iteration + 1)
+                break
+            colliding = np.unique(equivalents[colliding].indices)
+            history[colliding] += 1
+
+            weights = {}
+            for net, (_, arcs) in trees.items():
+                found = np.array([search.arc_at[arc] for arc in arcs], dtype=np.int64)
+                # one arc at a time in float64, as lclayout sums a tree; the outcome of
+                # dvmaj3_2 moved with the rounding of a pairwise or compensated sum
+                weights[net] = sum(base[found[~search.virtual_arcs[found]]])
+            heaviest = max(weights.values()) or 1.0
+            slack = {net: (value / heaviest - 0.5) * 0.1 + 0.5 for net, value in weights.items()}
+
+        # route each net again on its base costs, around the others
+        for net in signals:
+            blocked = np.zeros(size, dtype=bool)
+            for other, (nodes, _) in trees.items():
+                if other != net:
+                    blocked |= self._covered(nodes, blocks, size).astype(bool)
+            if blocked[terminals[net]].any():
+                raise Unreachable(f'another net blocks a terminal of {net}')
+            trees[net] = search.tree(terminals[net], np.zeros(size), base, kept[net] & search.arcs(~blocked), net)
+        return trees
+
+    def history_weight(self, iteration):
+        return 1 + self.growth * iteration
+
+    @staticmethod
+    def _sets(sets, index, size):
+        """A node-to-nodes mapping as a boolean matrix, each node holding itself."""
+        rows = list(range(size))
+        columns = list(range(size))
+        for node, members in (sets or {}).items():
+            if node not in index:
+                continue
+            for member in members:
+                if member in index:
+                    rows.append(index[node])
+                    columns.append(index[member])
+        matrix = sparse.csr_matrix((np.ones(len(rows), dtype=bool), (rows, columns)), shape=(size, size))
+        matrix.sum_duplicates()
+        return matrix
+
+    @staticmethod
+    def _covered(nodes, blocks, size):
+        """1 at each node of a tree and at each node that one of them blocks."""
+        mark = np.zeros(size)
+        mark[np.concatenate([blocks[node] for node in nodes])] = 1
+        return mark
 
 
 class ExactRouter(GraphRouter):
@@ -86,18 +363,18 @@ class ExactRouter(GraphRouter):
     def __init__(self, tech, iterations=ROUTE_ITERATIONS, repairs=REPAIR_ROUNDS):
         self.tech = tech
         self.shapes = None
-        self.detail = GrowingHistory()
-        self.inner = HVGraphRouter(PathFinderGraphRouter(self.detail, max_iterations=iterations),
-                                   orientation_change_penalty=tech.orientation_change_penalty)
+        self.pathfinder = PathFinder(iterations)
         self.iterations = iterations
         self.repairs = repairs
         self.pin_pitch, self.pin_offset = tech.pin_track[0], 0
         self.tracks = set(templates.met1_tracks(tech))
         self.failure = None
         self.rounds = 0
+        self.iteration_counts = []
         self.banned = set()
         self.clashes = {}
         self.fills = []
+        self.licon_cache = None
 
     def footprint(self, node):
         layer, (x, y) = node
@@ -121,6 +398,7 @@ class ExactRouter(GraphRouter):
               equivalent_nodes=None, is_virtual_node_fn=None):
         self.failure = None
         self.banned = set()
+        self.iteration_counts = []
         for self.rounds in range(1, self.repairs + 2):
             trees = self._route_once(graph, signals, reserved_nodes, node_conflict,
                                      equivalent_nodes, is_virtual_node_fn)
@@ -176,17 +454,7 @@ class ExactRouter(GraphRouter):
             for shape in self.shapes[layer].each():
                 if not shape.is_text():
                     self.drawn[layer][shape.property('net')].insert(shape.polygon)
-        owners = defaultdict(set)
-        for node, prints_of_node in prints.items():
-            for layer, boxes in prints_of_node.items():
-                for drawn_layer, by_net in self.drawn.items():
-                    rule = self.spacing(layer, drawn_layer)
-                    if rule is None:
-                        continue
-                    for net, region in by_net.items():
-                        near = region.sized(rule - 1)
-                        if any(near.interacting(db.Region(box)).count() for box in boxes):
-                            owners[node].add(net)
+        owners = self.owners(prints)
 
         # drop every node that two nets claim, unless it is a net's own terminal
         reserved = defaultdict(set)
@@ -210,49 +478,136 @@ class ExactRouter(GraphRouter):
             return None
         graph.remove_nodes_from([node for node in list(graph) if node not in kept])
 
-        # conflicts between footprints, each set holding its own node
-        conflicts = {node: {node} for node in graph if not _virtual(node)}
-        for node, members in (node_conflict or {}).items():
-            if node in conflicts:
-                conflicts[node].update(member for member in members if member in graph)
+        # conflicts between footprints, lclayout's and those of the shapes really drawn
+        nodes = list(graph)
+        number = {node: index for index, node in enumerate(nodes)}
+        real = [index for index, node in enumerate(nodes) if not _virtual(node)]
+        starts, ends = [np.array(real, dtype=np.int64)], [np.array(real, dtype=np.int64)]
+        pairs = [(number[node], number[member]) for node, members in (node_conflict or {}).items()
+                 if node in number and not _virtual(node) for member in members if member in number]
         reach = 800
-        buckets = defaultdict(list)
-        for node in conflicts:
-            buckets[(node[1][0] // reach, node[1][1] // reach)].append(node)
-        for node in conflicts:
-            column, row = node[1][0] // reach, node[1][1] // reach
-            for dx, dy in itertools.product((-1, 0, 1), repeat=2):
-                for other in buckets.get((column + dx, row + dy), ()):
-                    if other != node and self.conflicting(node, other):
-                        conflicts[node].add(other)
-                        conflicts[other].add(node)
+        found = self.clashing_pairs([nodes[index] for index in real], reach)
+        starts += [np.array(real, dtype=np.int64)[found[0]]]
+        ends += [np.array(real, dtype=np.int64)[found[1]]]
 
         # other nets' met1 near each pin landing
-        for landing in conflicts:
-            if landing[0] != l_metal1_pin:
-                continue
-            for other in buckets_near(buckets, landing, reach):
-                if self.crowds_landing(landing, other):
-                    conflicts[landing].add(other)
-        for node, members in conflicts.items():
-            for member in members:
-                conflicts[member].add(node)
+        buckets = defaultdict(list)
+        for index in real:
+            node = nodes[index]
+            buckets[(node[1][0] // reach, node[1][1] // reach)].append(node)
+        for index in real:
+            landing = nodes[index]
+            if landing[0] == l_metal1_pin:
+                pairs += [(index, number[other]) for other in buckets_near(buckets, landing, reach)
+                          if self.crowds_landing(landing, other)]
+        pairs = np.array(pairs, dtype=np.int64).reshape(-1, 2)
+        starts.append(pairs[:, 0])
+        ends.append(pairs[:, 1])
+        starts, ends = np.concatenate(starts), np.concatenate(ends)
+        conflicts = sparse.csr_matrix((np.ones(2 * len(starts), dtype=bool),
+                                       (np.concatenate((starts, ends)), np.concatenate((ends, starts)))),
+                                      shape=(len(nodes), len(nodes)))
+        conflicts.sum_duplicates()
         reserved = {net: {node for node in members if node in graph} for net, members in reserved.items()}
 
-        self.detail.start(len(signals))
+        self.pathfinder.iterations = 0
         try:
-            trees = self.inner.route(graph, signals=signals, reserved_nodes=reserved,
-                                     node_conflict=conflicts, equivalent_nodes=equivalent_nodes,
-                                     is_virtual_node_fn=is_virtual_node_fn)
+            trees = self.pathfinder.route_corners(graph, signals, reserved, conflicts,
+                                                  is_virtual_node_fn or _virtual, tech.orientation_change_penalty)
         except RouterError:
             raise
         except Exception as error:
             self.failure = str(error)
             return None
+        finally:
+            self.iteration_counts.append(self.pathfinder.iterations)
         if trees is None:
             self.failure = f'no route within {self.iterations} PathFinder iterations'
         self.terminal_nodes = terminal_nodes
         return trees
+
+    def owners(self, prints):
+        """Nets of the drawn shapes that each node's footprint comes too close to."""
+        owners = defaultdict(set)
+        layers = {layer for prints_of_node in prints.values() for layer in prints_of_node}
+        for layer in layers:
+            # every node's box on this layer, kept apart
+            boxes = db.Region()
+            boxes.merged_semantics = False
+            nodes_at = defaultdict(list)
+            for node, prints_of_node in prints.items():
+                for box in prints_of_node.get(layer, ()):
+                    boxes.insert(box)
+                    nodes_at[box].append(node)
+            for drawn_layer, by_net in self.drawn.items():
+                rule = self.spacing(layer, drawn_layer)
+                if rule is None:
+                    continue
+                for net, region in by_net.items():
+                    for polygon in boxes.interacting(region.sized(rule - 1)).each():
+                        for node in nodes_at[polygon.bbox()]:
+                            owners[node].add(net)
+        return owners
+
+    def clashing_pairs(self, nodes, reach):
+        """Positions in nodes of the pairs whose footprints clash, or whose npc only a licon could bridge, each pair once.
+
+        A clash depends only on the two layers and the offset, so each offset
+        of the grid within reach is tried once, and then looked up at every
+        node of the first layer at once.
+        """
+        by_layer = defaultdict(list)
+        for index, node in enumerate(nodes):
+            by_layer[node[0]].append(index)
+        layers = sorted(by_layer, key=str)
+        at = {layer: np.array(by_layer[layer], dtype=np.int64) for layer in layers}
+        spots = {layer: np.array([nodes[index][1] for index in by_layer[layer]], dtype=np.int64).reshape(-1, 2)
+                 for layer in layers}
+
+        def key(x, y):
+            return (x + SPOT_BIAS) * SPOT_SCALE + (y + SPOT_BIAS)
+
+        def offsets(first, second):
+            """Offsets within reach from a node of the first layer to one of the second, each pair once."""
+            found = []
+            xs_first, xs_second = np.unique(spots[first][:, 0]), np.unique(spots[second][:, 0])
+            ys_first, ys_second = np.unique(spots[first][:, 1]), np.unique(spots[second][:, 1])
+            for dx in np.unique(xs_second[None, :] - xs_first[:, None]).tolist():
+                if abs(dx) >= reach:
+                    continue
+                for dy in np.unique(ys_second[None, :] - ys_first[:, None]).tolist():
+                    if abs(dy) < reach and (first != second or (dx, dy) > (0, 0)):
+                        found.append((dx, dy))
+            return found
+
+        def pairs_at(first, second, wanted):
+            keys = key(spots[second][:, 0], spots[second][:, 1])
+            order = np.argsort(keys)
+            ordered = keys[order]
+            starts = key(spots[first][:, 0], spots[first][:, 1])
+            for dx, dy in wanted:
+                targets = starts + dx * SPOT_SCALE + dy
+                found = np.minimum(np.searchsorted(ordered, targets), len(ordered) - 1)
+                hits = np.flatnonzero(ordered[found] == targets)
+                yield at[first][hits], at[second][order[found[hits]]]
+
+        firsts, seconds = [np.zeros(0, dtype=np.int64)], [np.zeros(0, dtype=np.int64)]
+        for number, first in enumerate(layers):
+            for second in layers[number:]:
+                wanted = [offset for offset in offsets(first, second) if self.offset_clash(first, second, *offset)]
+                for one, other in pairs_at(first, second, wanted):
+                    firsts.append(one)
+                    seconds.append(other)
+
+        # gate contacts whose npc squares meet awkwardly
+        if l_poly_contact in by_layer:
+            wanted = [offset for offset in offsets(l_poly_contact, l_poly_contact)
+                      if finish.npc_awkward(self.tech, *offset)]
+            for one, other in pairs_at(l_poly_contact, l_poly_contact, wanted):
+                keep = [self.npc_corner(nodes[first], nodes[second]) for first, second in zip(one.tolist(), other.tolist())]
+                firsts.append(one[np.array(keep, dtype=bool)])
+                seconds.append(other[np.array(keep, dtype=bool)])
+        return np.concatenate(firsts), np.concatenate(seconds)
 
     def pieces(self, tree):
         """Footprints of a routed tree by layer, each with a node that made it."""
@@ -379,11 +734,16 @@ class ExactRouter(GraphRouter):
         return False
 
     def conflicting(self, first, second):
-        """clash() of two nodes, which depends only on their layers and offset."""
-        key = (first[0], second[0], second[1][0] - first[1][0], second[1][1] - first[1][1])
+        """clash() of two nodes, or their npc corner."""
+        offset_clash = self.offset_clash(first[0], second[0], second[1][0] - first[1][0], second[1][1] - first[1][1])
+        return offset_clash or self.npc_corner(first, second)
+
+    def offset_clash(self, first, second, dx, dy):
+        """clash() of two footprints, which depends only on their layers and offset."""
+        key = (first, second, dx, dy)
         if key not in self.clashes:
-            self.clashes[key] = self.clash(self.footprint(first), self.footprint(second))
-        return self.clashes[key] or self.npc_corner(first, second)
+            self.clashes[key] = self.clash(self.footprint((first, (0, 0))), self.footprint((second, (dx, dy))))
+        return self.clashes[key]
 
     def npc_corner(self, first, second):
         """Two gate contacts whose npc finish can only bridge over a diffusion licon."""
@@ -393,8 +753,17 @@ class ExactRouter(GraphRouter):
         if not finish.npc_awkward(self.tech, x2 - x1, y2 - y1):
             return False
         bridge = db.Region(finish.npc_bridge(self.tech, (x1, y1), (x2, y2)))
-        return any(not bridge.interacting(region).is_empty()
-                   for layer in (l_ndiff_contact, l_pdiff_contact) for region in self.drawn[layer].values())
+        return not bridge.interacting(self.licons()).is_empty()
+
+    def licons(self):
+        """The diffusion licons drawn, as one region, kept while self.drawn stays the same."""
+        if self.licon_cache is None or self.licon_cache[0] is not self.drawn:
+            region = db.Region()
+            for layer in (l_ndiff_contact, l_pdiff_contact):
+                for shapes in self.drawn[layer].values():
+                    region += shapes
+            self.licon_cache = (self.drawn, region)
+        return self.licon_cache[1]
 
     def clash(self, first, second):
         for layer, boxes in first.items():
@@ -419,3 +788,108 @@ def buckets_near(buckets, node, reach):
     column, row = node[1][0] // reach, node[1][1] // reach
     for dx, dy in itertools.product((-1, 0, 1), repeat=2):
         yield from buckets.get((column + dx, row + dy), ())
+
+
+# lclayout's routing graph checks, every point at once
+
+def _boxes(points, margin):
+    """One box of half-size margin around each point, kept apart, and the points of each box."""
+    boxes = db.Region()
+    boxes.merged_semantics = False
+    at = defaultdict(list)
+    for point in points:
+        box = db.Box(point[0] - margin, point[1] - margin, point[0] + margin, point[1] + margin)
+        boxes.insert(box)
+        at[box].append(point)
+    return boxes, at
+
+
+def _selected(points, margin, select):
+    """The points whose box select() keeps, in the order given."""
+    points = list(points)
+    boxes, at = _boxes(points, margin)
+    chosen = {point for polygon in select(boxes).each() for point in at[polygon.bbox()]}
+    return [point for point in points if point in chosen]
+
+
+def points_interacting(points, region, margin):
+    """lclayout's interacting(): the points within margin of the region, touching included."""
+    return _selected(points, margin, lambda boxes: boxes.interacting(region))
+
+
+def points_inside(points, region, margin):
+    """lclayout's inside(): the points whose box of half-size margin lies inside the region."""
+    return _selected(points, margin, lambda boxes: boxes.inside(region))
+
+
+def points_closer(points, region, margin):
+    """The points for which lclayout's is_closer_than() holds: their box overlaps the region."""
+    return set(_selected(points, margin, lambda boxes: boxes.overlapping(region)))
+
+
+def edges_inside(graph, region, margin):
+    """lclayout's edges_inside(): the graph edges whose path of half-width margin lies inside the region."""
+    paths = db.Region()
+    paths.merged_semantics = False
+    at = defaultdict(list)
+    edges = list(graph.edges)
+    for edge in edges:
+        (_, (x1, y1)), (_, (x2, y2)) = edge
+        polygon = db.Path([db.Point(x1, y1), db.Point(x2, y2)], margin, margin, margin).polygon()
+        paths.insert(polygon)
+        at[polygon.bbox()].append(edge)
+    # a path's box names its segment, and every edge of one segment has the same path
+    chosen = {edge for polygon in paths.inside(region).each() for edge in at[polygon.bbox()]}
+    return [edge for edge in edges if edge in chosen]
+
+
+def remove_illegal_routing_edges(graph, shapes, tech):
+    """lclayout's remove_illegal_routing_edges(), with each layer's points checked at once."""
+    spacing = tech_util.spacing_graph(tech.min_spacing)
+    regions = {layer: db.Region(layer_shapes) for layer, layer_shapes in shapes.items()}
+
+    # fill around the cell, so that routes keep half of each spacing to the outline
+    for via_layer, region in regions.items():
+        if via_layer in spacing:
+            half = max(spacing[via_layer][other]['min_spacing'] for other in spacing[via_layer]) // 2
+            cell = db.Region()
+            cell.insert(shapes[l_abutment_box])
+            cell += region
+            around = db.Region()
+            around.insert(cell.bbox())
+            around.size(10 + half)
+            around -= cell.sized(half)
+            region.insert(around)
+
+    # points of wires and of vias on each layer, and the margin each other layer asks
+    wires = defaultdict(set)
+    vias = defaultdict(set)
+    for (first, start), (second, end) in graph.edges:
+        if first != second:
+            vias[routing_graph.via_layers[first][second]['layer']].add(start)
+        else:
+            wires[first].update((start, end))
+    close = defaultdict(set)
+    for layer, points in wires.items():
+        for other in spacing[layer]:
+            if other != layer:
+                margin = (tech.wire_width.get(layer, 0) + 1) // 2 + spacing[layer][other]['min_spacing']
+                close[('wire', layer)] |= points_closer(points, regions[other], margin)
+    for layer, points in vias.items():
+        if layer not in spacing:
+            continue
+        for other in spacing[layer]:
+            if other != layer and other in spacing:
+                margin = (tech.via_size[layer] + 1) // 2 + spacing[layer][other]['min_spacing']
+                close[('via', layer)] |= points_closer(points, regions[other], margin)
+
+    illegal = []
+    for edge in graph.edges:
+        (first, start), (second, end) = edge
+        if first != second:
+            if start in close[('via', routing_graph.via_layers[first][second]['layer'])]:
+                illegal.append(edge)
+        elif start in close[('wire', first)] or end in close[('wire', first)]:
+            illegal.append(edge)
+    graph.remove_edges_from(illegal)
+    graph.remove_nodes_from([node for node in graph if graph.degree(node) < 1])

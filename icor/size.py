@@ -19,6 +19,7 @@ from icor import netlist as netlists
 from icor import place
 from icor import template as templates
 from icor.channel import point_name
+from icor.record import provenance
 
 POINT = re.compile(r't(\d)x(\d{3})_l(\d{3})')
 STEP_NS = 3.0
@@ -151,20 +152,6 @@ def order(placement_path, out_path):
         json.dump({'cell': data.get('cell_name'), 'rows': rows,
                    'comment': f'rows of {placement_path}, written by icor.size order'}, handle, indent=1)
     return rows
-
-
-def provenance(command):
-    """The command, its jobs and cores, and the commit of the tree, for the head of a committed report."""
-    jobs = re.search(r'(?:^|\s)-j\s*(\d+)', os.environ.get('MAKEFLAGS', ''))
-    cores = len(os.sched_getaffinity(0))
-    try:
-        head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', 'icor', 'templates',
-                                  'cells', 'sizing', 'Makefile'], capture_output=True, text=True).stdout.strip()
-    except OSError:
-        head, changed = '', ''
-    where = f'commit {head}' + ' with uncommitted changes' * bool(changed) if head else 'no commit'
-    return f'`{command}` ({jobs.group(1) if jobs else 1} jobs on {cores} cores) at {where}'
 
 
 def write_layouts(sweep, records, out_path, command):

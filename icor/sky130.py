@@ -90,8 +90,10 @@ min_area = {l_metal1: 56100}
 connectable_layers = {l_nwell, l_pwell}
 
 # Router costs. met1 costs twice li1 and an mcon two li1 grid steps, so short
-# hops stay on li1 and the block router keeps most met1 tracks.
-orientation_change_penalty = 100
+# hops stay on li1 and the block router keeps most met1 tracks. Every cell was
+# routed with a corner cost of 1, because lclayout's HVGraphRouter never hands
+# its own penalty on, so icor.route keeps 1.
+orientation_change_penalty = 1
 weights_horizontal = {l_poly: 5000, l_metal1: 100, l_metal2: 200}
 weights_vertical = {l_poly: 5000, l_metal1: 100}
 via_weights = {

@@ -59,6 +59,7 @@ def test_grid_view_refuses_a_garbled_device(line, words):
 def test_channel_command_without_a_view_fails(tmp_path):
     print('measuring from a view that does not exist')
     status = channel.main(['--template', os.path.join(ROOT, 'templates', 'hs333.py'), '--cell', 'dvnand2_1',
-                           str(tmp_path / 'absent.sp'), str(tmp_path / 'out'), str(tmp_path / 'channel.csv')])
+                           '--run', 'make channel', str(tmp_path / 'absent.sp'), str(tmp_path / 'out'),
+                           str(tmp_path / 'channel.csv')])
     assert status == 1
     assert not (tmp_path / 'channel.csv').exists()

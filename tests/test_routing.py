@@ -1,5 +1,7 @@
 # Routing with met1, same-net spacing, width steps and diffusion breaks
+import math
 import os
+import re
 from collections import defaultdict
 
 import klayout.db as db
@@ -265,3 +267,67 @@ def test_other_met1_on_the_pin_track_crowds_a_landing(target):
     print('met1 of another net on the pin track, 0.40 and 0.41 um from the pin')
     assert router.crowds_landing(landing, (route.l_metal2, (1400, 1295)))
     assert not router.crowds_landing(landing, (route.l_metal2, (1410, 1295)))
+
+
+def looped_row(channel, devices, gate):
+    """A row of devices that all start and end on net a, so that its wire length grows with its size."""
+    from lclayout.data_types import ChannelType, Transistor
+    kind = ChannelType.NMOS if channel == 'n' else ChannelType.PMOS
+    return [Transistor(kind, 'a', f'{gate}{index}', 'a', 420, 150, f'{channel}{gate}{devices}_{index}')
+            for index in range(devices)]
+
+
+def pair_sizes(pairs):
+    return {(len(lower), len(upper)) for lower, upper in pairs}
+
+
+@pytest.mark.parametrize('reverse', [False, True])
+def test_row_pairs_keep_the_shortest_rows_past_the_limit(reverse):
+    lower = [looped_row('n', size, 'G') for size in (1, 2, 3, 4)]
+    upper = [looped_row('p', size, 'H') for size in (1, 2, 3, 4)]
+    if reverse:
+        lower, upper = lower[::-1], upper[::-1]
+    pairs = place.row_pairs(lower, upper, set(), limit=4)
+    print(f'rows given {"longest" if reverse else "shortest"} first: pairs of sizes {sorted(pair_sizes(pairs))}')
+    assert pair_sizes(pairs) == {(1, 1), (1, 2), (2, 1), (2, 2)}
+    assert len(pairs) == 4
+
+
+def test_row_pairs_rank_every_pair_up_to_the_limit():
+    lower = [looped_row('n', size, 'G') for size in (1, 2)]
+    upper = [looped_row('p', size, 'H') for size in (1, 2)]
+    assert len(place.row_pairs(lower, upper, set(), limit=4)) == 4
+    assert len(place.row_pairs(lower, upper, set(), limit=3)) == 1
+
+
+def test_row_pairs_add_the_row_with_the_same_gates():
+    # the p row with the gates of an n row is no shorter than the kept ones
+    lower = [looped_row('n', size, 'G') for size in (1, 2, 3)]
+    matched = looped_row('p', 2, 'G')
+    upper = [looped_row('p', size, 'H') for size in (1, 2, 3)] + [matched]
+    pairs = place.row_pairs(lower, upper, set(), limit=4)
+    print(f'{len(pairs)} pairs, n gates {place.gate_order(lower[1])} beside p gates {place.gate_order(matched)}')
+    assert len(pairs) == 5
+    assert any(n_row is lower[1] and p_row is matched for n_row, p_row in pairs)
+
+
+def test_a_static_adder_of_28_devices_reaches_the_router(tmp_path, capsys):
+    template = os.path.join(ROOT, 'templates', 'hs333.py')
+    view = os.path.join(ROOT, 'tests', 'cases', 'mirror_adder_view.sp')
+    name = 'icor_hs__mirror_adder'
+    found = place.candidates(template, name, view, count=1)
+    label, cell = next(found)
+    devices = [device for device in cell.lower + cell.upper if device is not None]
+    kinds = sorted(device.channel_type.name for device in devices)
+    assert kinds.count('NMOS') == 14 and kinds.count('PMOS') == 14
+    placement = tmp_path / 'placement.json'
+    place.write_placement(str(placement), name, cell)
+    result, _ = place.route(template, name, view, str(placement), 1)
+    list(found)
+    said = capsys.readouterr().out
+    with capsys.disabled():
+        print(f'\n{said.strip()}\nfirst candidate {label}: {result["reason"] or "routed"}, '
+              f'PathFinder iterations {result["iterations"]}')
+    assert result['iterations'] == [1]
+    ranked = [int(count) for count in re.findall(r'(\d+) pairs ranked', said)]
+    assert ranked and ranked[0] <= place.PAIRS + 2 * math.isqrt(place.PAIRS)

@@ -131,9 +131,9 @@ Each cell is built in its own folder, build/LIBRARY/CELL/, and the finished view
 
 | step | program | writes |
 |---|---|---|
-| schematic | `icor.netlist schematic` (xschem, the kit's xschemrc, `top_is_subckt 1`) | spice/icor_hs__CELL.spice, the LVS schematic |
+| schematic | `icor.netlist schematic` (xschem, the kit's xschemrc, `top_is_subckt 1`), or `icor.size schematic` for a sized cell | spice/icor_hs__CELL.spice, the LVS schematic |
 | lclayout view | `icor.netlist view` | CELL/lclayout.sp, with NMOS and PMOS models, sizes in um and no body ports |
-| place and route | `icor.place` (lclayout through its Python API), on the target with `--paths` from the source | CELL/raw.gds, placement-CANDIDATE.json, placement.json, place.json |
+| place and route | `icor.place` (lclayout through its Python API, with the router of `icor.route`), on the target with `--paths` from the source | CELL/raw.gds, placement-CANDIDATE.json, placement.json, place.json |
 | draw | `icor.draw`: gdstk for cells without transistors, and the fallback writer for a transistor cell that no candidate routes | CELL/raw.gds, draw.json |
 | finish | `icor.finish` (KLayout) | gds/icor_hs__CELL.gds |
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
@@ -141,7 +141,7 @@ Each cell is built in its own folder, build/LIBRARY/CELL/, and the finished view
 
 icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions (see Source library) and the paired one, and on the target a cell's recovered order comes first (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit d1bd570 (`taskset -c 2-7 make -j6 candidates`, 21 min), 14 of the 21 candidates routed, the first candidate of every cell among them. dvmaj3_1 routed on its first candidate only. The paired candidate routed in dvnand2_2 and failed in dvmaj3_1, dvxor2_2 and dvmaj3_2, and in dvxor2_1 and dvnand2_1 it repeats one of lclayout's.
 
-icor.place changes lclayout in nine ways at run time:
+icor.place changes lclayout in ten ways at run time:
 
 1. Both well-tap steps do nothing, because lclayout would otherwise tie the bare nwell to VPWR inside a tapless cell.
 2. The router stops after 100 PathFinder iterations, and it reroutes at most six times (see 5).
@@ -150,10 +150,19 @@ icor.place changes lclayout in nine ways at run time:
 5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again.
 6. Each poly contact and mcon gets its directional pads after routing, the footprints that the wrapper assumed.
 7. The view must hold exactly the cell's subcircuit, because lclayout only asserts on any other.
-8. PathFinder's weight of each node's congestion history grows by 0.25 every iteration, where lclayout holds it at 1. At 1 the negotiation on dvxor2_1 circled for 100 iterations (42, 30, 132 and 89 colliding nodes after iterations 25, 50, 75 and 100). The weight is set through the cost function that PathFinder hands to the detail router, and a PathFinder without it stops the run.
-9. A row with more than 200 Euler tours is placed by a bounded form of lclayout's Euler placer, which ranks the first 200 tours of each row by lclayout's own measures. lclayout's meta placer counts only 200 tours and then lets the Euler placer list all of them, which did not end within 15 minutes on the 16 nfets of dvmaj3_2, and its hierarchical placer did not end within 2 minutes.
+8. lclayout's PathFinder and corner-cost wrapper are replaced by Icor's own in icor.route (see Router). The weight of each node's congestion history grows by 0.25 every iteration, where lclayout holds it at 1. At 1 the negotiation on dvxor2_1 circled for 100 iterations (42, 30, 132 and 89 colliding nodes after iterations 25, 50, 75 and 100).
+9. A row with more than 200 Euler tours, or a cell whose rows give more than 10,000 pairs, is placed by a bounded form of lclayout's Euler placer. Each row's orders come from its first 200 tours, found once. Up to 10,000 pairs of n and p rows are ranked by lclayout's own measures. Past that, each side keeps its best rows by their own wire length and input order, as many as the bound allows, and each row kept also meets the first row of the other side with the same gates in the same order, which is where a static cell's gates line up. lclayout's meta placer counts only 200 tours and then lets the Euler placer list all of them, which did not end within 15 minutes on the 16 nfets of dvmaj3_2, and its hierarchical placer did not end within 2 minutes. A static mirror adder of 14 nfets and 14 pfets (tests/cases/mirror_adder_view.sp) has 1,200 orders in each row, 10,004 pairs are ranked, and it reaches the router in about 15 s.
+10. lclayout checks its routing graph against the drawn shapes one point or edge at a time (`remove_illegal_routing_edges`, `interacting`, `inside`, `edges_inside`). icor.route makes the same checks on all points of a layer at once, with the same KLayout region operations, and tests compare them with lclayout's on points just inside and just past each margin.
 
 After routing, the drawing is compared with the netlist as lclayout's own LVS does, but without its removal of extracted pins that the netlist lacks, because KLayout 0.29.12 crashed in the comparison that followed on dvxor2_1. icor.place stops on a mismatch. It prints each candidate's PathFinder iterations and time.
+
+### Router
+
+icor.route routes a placed cell. Its PathFinder follows lclayout's PathFinderGraphRouter cost for cost: a node costs (1 + h w)(10 p + 1)(1 - s) and an arc b s, where h counts the iterations in which the node collided, w is the history weight, p counts the nets that use or block the node in this iteration, b is the arc's weight over the mean of the real arcs and s is the net's slack ratio. Every net is routed again on the base costs around the others once the nets stop colliding. Corners cost as lclayout's HVGraphRouter makes them cost: each node with arcs of two orientations is split into one node per orientation and one without, joined by arcs of the corner cost. lclayout's wrapper never hands its penalty on, so every cell so far was routed with a corner cost of 1, and the template keeps 1. A test compares the split graph with lclayout's, node for node.
+
+The search runs in compiled code. The split graph is built once per routing round as arrays, and each net's node and arc costs are evaluated as arrays on every search. A net's tree grows from its first terminal, one nearest terminal at a time, as lclayout grows it. Each step is one run of `scipy.sparse.csgraph.dijkstra` from a root joined to every node of the tree, each at the node's own cost, which is where lclayout starts its search from a tree node. The path is traced back along the predecessors that Dijkstra found. lclayout instead walks to the neighbour nearest the tree, which can be a dearer path, and its heap breaks ties in its own order, so paths can differ between the two. A test routes two paths of equal length and unequal cost, given in both orders, and finds lclayout's cost. The tree weights that set the slack ratios are summed one arc at a time in float64, as lclayout sums them. With a pairwise sum instead, which differs in the last bits, dvmaj3_2 lost its route, because a route that settles after 85 of 100 iterations is that close to the bound.
+
+The conflict sets are built once per round as a sparse matrix. A clash between two footprints depends only on their layers and offset, so each offset within 0.8 um is tried once and then looked up at every node of the layer at once. The iteration bound stays 100 PathFinder iterations a round.
 
 ### Fallback writer
 
