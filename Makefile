@@ -21,11 +21,10 @@ HS_TEMPLATE := templates/hs333.py
 ROUTED := dvxor2_2 dvmaj3_2 dvmaj3_1 dvxor2_1 dvnand2_2 d2s_2 s2d_1 dvnand2_1 buf_2 inv_4 inv_1 conb_1
 NO_TRANSISTORS := tap_1
 
-# Source cells that make does not draw (README, Source library): dvmaj3_1
-# routes on the source template only with one device per diffusion, and
-# dvmaj3_2 only after candidates that take tens of minutes. Their target cells
-# are placed from the schematic, and the retarget count takes each as a miss.
-HD_MISSING := dvmaj3_2 dvmaj3_1
+# Source cells that make does not draw (README, Source library). Their target
+# cells are placed from the schematic, and the retarget count takes each as a
+# miss. Every source cell routes at present.
+HD_MISSING :=
 HD_ROUTED := $(filter-out $(HD_MISSING),$(ROUTED))
 HD_CELLS := $(HD_ROUTED) $(NO_TRANSISTORS)
 HD_GDS := $(HD_CELLS:%=$(HD)/gds/icor_hd__%.gds)
@@ -136,8 +135,10 @@ endef
 $(eval $(call SIZED_CELL,dvnand2_1,dvnand2_1,$(DRIVES_dvnand2)))
 $(eval $(call SIZED_CELL,dvnand2_2,dvnand2_1,$(DRIVES_dvnand2)))
 
+ifneq ($(HD_MISSING),)
 $(HD_MISSING:%=$(HS)/%/raw.gds): $(HS)/%/raw.gds: $(HS)/%/lclayout.sp $(HS_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $* $< $(@D)
+endif
 
 # cells without transistors
 DRAW = $(PYTHON) -m icor.draw --template $< --cell $(notdir $(@D)) $@
@@ -233,8 +234,12 @@ build/source-probe/%/place.json: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOUR
 	@test -f $@
 
 source-probe: $(HD_MISSING:%=build/source-probe/%/place.json) icor/record.py
+ifneq ($(HD_MISSING),)
 	@mkdir -p build/reports
 	$(PYTHON) -m icor.record --run 'make source-probe' build/source-probe build/reports/source_probe.csv $(HD_MISSING)
+else
+	@echo 'make source-probe: every source cell is drawn, so there is nothing to probe'
+endif
 
 # Time icor.place on each target cell as make places it, one cell after
 # another on one core (CORE), with the icor package of PLACE_TREE (this tree
@@ -243,13 +248,14 @@ source-probe: $(HD_MISSING:%=build/source-probe/%/place.json) icor/record.py
 CORE ?= 1
 PLACE_TREE ?= $(CURDIR)
 PLACE_REPORT ?= build/reports/place_times.csv
+PLACE_RUNS = build/place-times/$(basename $(notdir $(PLACE_REPORT)))
 TOPOLOGY_dvnand2_1 := dvnand2
 TOPOLOGY_dvnand2_2 := dvnand2
 PATHS_AT = $(foreach cell,$(1),--paths $(CURDIR)/$(HD)/$(cell)/paths.json --source $(CURDIR)/$(HD)/spice/icor_hd__$(cell).spice)
 PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(call PATHS_AT,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1))))
 CLOSE := )
 place-times: $(HD_PATHS) $(ROUTED:%=$(HS)/%/lclayout.sp) | $(STAMP)
-	@mkdir -p $(dir $(PLACE_REPORT)) build/place-times
+	@mkdir -p $(dir $(PLACE_REPORT)) $(PLACE_RUNS)
 	( echo "# icor.place on each target cell in seconds of wall time, written by make place-times CORE=$(CORE) on one core, icor of commit $$(git -C $(PLACE_TREE) rev-parse --short HEAD)"; \
 	  echo "cell,seconds,outcome"; \
 	  for cell in $(ROUTED); do \
@@ -257,8 +263,8 @@ place-times: $(HD_PATHS) $(ROUTED:%=$(HS)/%/lclayout.sp) | $(STAMP)
 	    start=$$(date +%s.%N); \
 	    (cd $(PLACE_TREE) && PYTHONPATH=$(PLACE_TREE) taskset -c $(CORE) $(CURDIR)/$(PYTHON) -m icor.place \
 	      --template $(CURDIR)/$(HS_TEMPLATE) --cell $$cell $$args $(CURDIR)/$(HS)/$$cell/lclayout.sp \
-	      $(CURDIR)/build/place-times/$$cell > $(CURDIR)/build/place-times/$$cell.out 2>&1) || exit 1; \
-	    echo "$$cell,$$(echo "$$(date +%s.%N) - $$start" | bc | xargs printf '%.1f'),$$(sed -n 's/.*"outcome": "\([a-z-]*\)".*/\1/p' build/place-times/$$cell/place.json)"; \
+	      $(CURDIR)/$(PLACE_RUNS)/$$cell > $(CURDIR)/$(PLACE_RUNS)/$$cell.out 2>&1) || exit 1; \
+	    echo "$$cell,$$(echo "$$(date +%s.%N) - $$start" | bc | xargs printf '%.1f'),$$(sed -n 's/.*"outcome": "\([a-z-]*\)".*/\1/p' $(PLACE_RUNS)/$$cell/place.json)"; \
 	  done ) > $(PLACE_REPORT)
 	cat $(PLACE_REPORT)
 
@@ -357,7 +363,7 @@ views: library $(SIZING) build/reports/comparison.md
 	cp $(HS_VERILOG) verilog/
 	cp $(SIZING) sizing/
 	cp $(RETARGET) build/reports/comparison.md reports/
-	for report in channel candidates source_probe dvmaj3_layouts dvnand2_mirror_layouts; do \
+	for report in channel candidates source_probe place_times place_times_0a48c45 dvmaj3_layouts dvnand2_mirror_layouts; do \
 	  if [ -f build/reports/$$report.csv ]; then cp build/reports/$$report.csv reports/; fi; \
 	done
 

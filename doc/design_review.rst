@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. P4, H5 and B8 are rows of the plan's second review that the compiled router, the bounded placer and the source probe answer, and Y1 to Y5 came from building them. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -429,3 +429,43 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - breaks a requirement
      - the target cell takes the same netlist and placement as the candidate
      - test: ``test_sized_cell_is_its_chosen_candidate``
+   * - P4
+     - 132 of 155 s of icor.place on dvmaj3_1 was lclayout's pure-Python Dijkstra, and routing took 1,186 core-seconds of a 16.5 min CI run
+     - breaks a requirement
+     - icor.route runs the search in scipy.sparse.csgraph over the split graph built once per round as arrays, and makes lclayout's routing-graph checks and its own conflict sets on all points at once
+     - run: ``make place-times`` at 0a48c45 and at the landing commit (reports/place_times_0a48c45.csv, reports/place_times.csv); tests: ``test_path_cost_equals_lclayouts_search``, ``test_corner_graph_is_lclayouts``, ``test_point_checks_match_lclayouts``, ``test_one_round_stops_at_its_iteration_bound``
+   * - H5
+     - a static cell of 14 nfets and 14 pfets never reached the router in 1200 s: ``row_orders(pmos)`` ran again for each of 1200 n-row orders, and 1.44 million cells were ranked
+     - blocks the next release
+     - each row's orders are found once, and at most 10,000 pairs of rows are ranked, with each kept row's gate-matched partner
+     - test: ``test_a_static_adder_of_28_devices_reaches_the_router``; tests of ``row_pairs`` past its bound, with the rows given in both orders
+   * - B8
+     - the source block needs dvmaj3, which the source library did not draw
+     - breaks a requirement
+     - the compiled router retries every candidate of the source dvmaj3 cells (``make source-probe``), and a cell with a candidate that routes within 100 iterations returns to the build
+     - run: ``make source-probe`` (reports/source_probe.csv)
+   * - Y1
+     - lclayout's HVGraphRouter never hands its orientation penalty to the function that builds the split graph, so the template's corner cost of 100 never took effect, and every cell was routed with 1
+     - costs quality
+     - the template states the cost the cells were routed with, 1, and icor.route applies it
+     - test: ``test_corner_graph_is_lclayouts`` at 1 and at 100
+   * - Y2
+     - a route that settles near the iteration bound moves with the last bits of the slack ratios: dvmaj3_2's first candidate routed after 85 iterations with tree weights summed one arc at a time, and no candidate of it routed with a pairwise or a compensated sum
+     - breaks a requirement
+     - tree weights are summed one arc at a time in float64, as lclayout sums them, and the README names the margin
+     - run: ``make`` (dvmaj3_2 in build/icor_hs/dvmaj3_2/place.json)
+   * - Y3
+     - the Makefile's source lists missed modules that the steps import (icor/finish.py for icor.place and the writer, icor/template.py for the schematics), so a change left stale cells
+     - breaks a requirement
+     - one source list a step, built from the lists of the modules it imports, and the sized schematic runs in icor.size, whose imports its rule lists
+     - test: ``test_every_step_lists_the_modules_it_reaches``, with a rule that lacks icor/route.py, one that lacks a template's import, and a garbled Makefile
+   * - Y4
+     - with the compiled router, the sweep's layouts of dvnand2 changed, and both drives now take t2x072_l087
+     - costs quality
+     - the sizing tables, the cells, their Liberty and Verilog and the comparison are made again
+     - run: ``make size`` and ``make compare`` at the landing commit
+   * - Y5
+     - with the compiled router, buf_2 was routed so that a same-net poly fill ran along only 0.09 um of the gate it joined, and the fill left a 0.09 um neck (poly.1a); two pads of one net that meet near a corner leave the same kind of neck (design review H2), and the same-net check took both as one shape
+     - breaks a requirement
+     - a poly fill must run along at least the poly width of both edges, and a poly neck narrower than poly.1a is a same-net fault, rerouted like the others
+     - tests: ``test_poly_fill_shorter_than_the_poly_width_is_a_fault``, ``test_same_net_pads_meeting_at_a_corner``; run: ``signoff run signoff/icor_hs.toml`` drc of buf_2

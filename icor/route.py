@@ -656,18 +656,30 @@ class ExactRouter(GraphRouter):
                     region.insert(box)
                 rule = self.spacing(layer, layer)
                 region.merge()
-                pairs = list(region.isolated_check(rule).each())
-                pairs += [pair for pair in region.notch_check(rule).each()
-                          if pair.distance() >= tech.minimum_notch.get(layer, 0)]
-                for pair in pairs:
+                apart = list(region.isolated_check(rule).each())
+                pairs = apart + [pair for pair in region.notch_check(rule).each()
+                                 if pair.distance() >= tech.minimum_notch.get(layer, 0)]
+                for number, pair in enumerate(pairs):
                     if layer == l_poly:
-                        fill = self.poly_fill(pair, others)
+                        fill = self.poly_fill(pair, others, joins=number < len(apart))
                         if fill is not None:
                             self.fills.append((net, fill))
                             continue
                     spot = pair.bbox().enlarged(1, 1)
                     nodes = {node for box, node in pieces[net][layer] if box.touches(spot)}
                     faults.append((f'{net} {layer} at {pair.bbox().center()}', self._culprits(nodes)))
+
+                # Pads of one net that meet only near a corner leave a neck
+                # narrower than poly.1a, which the checks above take as one shape
+                if layer == l_poly:
+                    routed = db.Region()
+                    for box, _ in pieces[net][layer]:
+                        routed.insert(box)
+                    routed.merge()
+                    for pair in routed.width_check(tech.minimum_width[layer]).each():
+                        spot = pair.bbox().enlarged(1, 1)
+                        nodes = {node for box, node in pieces[net][layer] if box.touches(spot)}
+                        faults.append((f'{net} {layer} neck at {pair.bbox().center()}', self._culprits(nodes)))
 
             # cuts, which must be whole squares
             for group in ((l_poly_contact, l_ndiff_contact, l_pdiff_contact), (l_via1,)):
@@ -687,8 +699,12 @@ class ExactRouter(GraphRouter):
                     faults.append((f'{net} npc corner at {first[1]}', self._culprits({first, second})))
         return faults
 
-    def poly_fill(self, pair, others):
-        """The box that closes a poly gap of one net, or None where it would break a rule."""
+    def poly_fill(self, pair, others, joins=True):
+        """The box that closes a poly gap of one net, or None where it would break a rule.
+
+        A fill that joins two shapes must run along at least the poly width of
+        both; a fill that closes a notch of one shape need not.
+        """
         first, second = pair.first.bbox(), pair.second.bbox()
         if first.width() == 0 and second.width() == 0:
             box = db.Box(min(first.left, second.left), max(first.bottom, second.bottom),
@@ -699,6 +715,11 @@ class ExactRouter(GraphRouter):
         else:
             return None
         if box.width() <= 0 or box.height() <= 0:
+            return None
+
+        # a join along less than poly.1a of the two edges leaves a neck
+        along = box.height() if first.width() == 0 else box.width()
+        if joins and along < self.tech.minimum_width[l_poly]:
             return None
         fill = db.Region(box)
         keep = [(others, self.spacing(l_poly, l_poly))]

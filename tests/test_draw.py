@@ -187,4 +187,4 @@ def test_candidate_report_lists_every_candidate():
     rows = record.rows_of(os.path.join(ROOT, 'build', 'icor_hs'), 'dvmaj3_1')
     for row in rows:
         print(row)
-    assert rows and rows[-1]['routed'] == (rows[-1]['outcome'] == 'routed')
+    assert rows and rows[-1]['routed'] == (rows[-1]['outcome'] in ('routed', 'kept', 're-placed'))

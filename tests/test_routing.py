@@ -196,37 +196,6 @@ def test_paired_candidate_puts_each_input_beside_its_complement():
         assert frozenset((net, net + 'B')) in beside
 
 
-def history_cost(weight):
-    history_cost_weight = weight
-
-    def cost(node):
-        return history_cost_weight
-    return cost
-
-
-def test_history_weight_grows_each_iteration():
-    detail = route.GrowingHistory(growth=0.25)
-    detail.start(2)
-    graph = nx.Graph()
-    graph.add_edge('a', 'b', weight=1)
-    weights = []
-    for _ in range(6):
-        cost = history_cost(1)
-        detail.route(graph, ['a', 'b'], cost, lambda edge: 1)
-        weights.append(cost('a'))
-    print(f'history weights over three iterations of two signals: {weights}')
-    assert weights == [1, 1, 1.25, 1.25, 1.5, 1.5]
-
-
-def test_pathfinder_without_a_history_weight_stops_the_run():
-    graph = nx.Graph()
-    graph.add_edge('a', 'b', weight=1)
-    detail = route.GrowingHistory()
-    detail.start(1)
-    with pytest.raises(route.RouterError, match='no history_cost_weight'):
-        detail.route(graph, ['a', 'b'], lambda node: 1, lambda edge: 1)
-
-
 def row_of(channel, nets, prefix):
     """Devices in a row from the nets along it: a, g1, b, g2, c ..."""
     from lclayout.data_types import ChannelType, Transistor
@@ -331,3 +300,32 @@ def test_a_static_adder_of_28_devices_reaches_the_router(tmp_path, capsys):
     assert result['iterations'] == [1]
     ranked = [int(count) for count in re.findall(r'(\d+) pairs ranked', said)]
     assert ranked and ranked[0] <= place.PAIRS + 2 * math.isqrt(place.PAIRS)
+
+
+@pytest.mark.parametrize('overlap, fault', [(30, True), (160, False)])
+def test_same_net_pads_meeting_at_a_corner(target, overlap, fault):
+    # poly pads of gate contacts are 0.27 x 0.33 um
+    x, y = 270 - overlap, 330 - overlap
+    tree = nx.Graph()
+    for spot in ((0, 0), (x, y)):
+        tree.add_edge(('poly_contact', spot), ('metal1', spot))
+    tree.add_edge(('metal1', (0, 0)), ('metal1', (x, 0)))
+    tree.add_edge(('metal1', (x, 0)), ('metal1', (x, y)))
+    faults = router_with(target).same_net_faults({'A': tree})
+    necks = [text for text, _ in faults if 'poly neck' in text]
+    print(f'pads overlapping {overlap} nm at a corner: {necks}')
+    assert bool(necks) == fault
+
+
+@pytest.mark.parametrize('along, outcome', [(150, 'filled'), (90, 'fault')])
+def test_poly_fill_shorter_than_the_poly_width_is_a_fault(target, along, outcome):
+    # a gate of net A and the pad of a contact of net A, 0.1 um apart, side by side for `along` nm
+    drawn = [('poly', 'A', db.Box(-75, 0, 75, 1000))]
+    tree = nx.Graph()
+    x, y = 75 + 100 + 135, 1000 - along + 165
+    tree.add_edge(('poly_contact', (x, y)), ('metal1', (x, y)))
+    router = router_with(target, drawn)
+    faults = router.same_net_faults({'A': tree})
+    print(f'pad beside the gate for {along} nm: faults {[text for text, _ in faults]}, fills {router.fills}')
+    assert (outcome == 'filled') == bool(router.fills)
+    assert (outcome == 'fault') == any('poly' in text for text, _ in faults)

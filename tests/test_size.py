@@ -162,8 +162,13 @@ def test_sizing_candidates_route_from_the_path_with_their_fingers():
     one = json.load(open(os.path.join(SWEEP, 't1x042_l042', 'candidate.json')))
     two = json.load(open(os.path.join(SWEEP, 't2x042_l042', 'candidate.json')))
     print(one.get('rows'), two.get('rows'))
-    assert one['rows']['n'] == 'A-B-BB-AB'
-    assert two['rows']['n'] == 'B-A-A-B-BB-BB-AB-AB'
+    paths = {}
+    for cell in ('dvnand2_1', 'dvnand2_2'):
+        with open(os.path.join(ROOT, 'build', 'icor_hd', cell, 'paths.json')) as handle:
+            paths[cell] = '-'.join(json.load(handle)['rows']['n']['path'])
+    print(f'recovered n paths: {paths}')
+    assert one['rows']['n'] == paths['dvnand2_1']
+    assert two['rows']['n'] == paths['dvnand2_2']
 
 
 def test_channel_rule_makes_a_point_unroutable_without_routing(tmp_path):

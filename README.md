@@ -17,7 +17,7 @@ You need a Debian machine with the tools below on PATH and the SKY130 kit in `$P
 
 | tool | used for |
 |---|---|
-| Python 3.13 from Debian (`/usr/bin/python3`, with python3-venv) | the `.venv` environment with lclayout 0.0.18, klayout 0.29.12, gdstk and pytest, pinned in constraints.txt |
+| Python 3.13 from Debian (`/usr/bin/python3`, with python3-venv) | the `.venv` environment with lclayout 0.0.18, klayout 0.29.12, gdstk, scipy, numpy and pytest, pinned in constraints.txt |
 | xschem | LVS netlists of the schematics in cells/ |
 | Magic | LEF abstracts, and the extraction that reads the source cells back |
 | ngspice | the sizing benches, characterisation and the comparison bench, with the kit's models in libs.tech/combined |
@@ -62,15 +62,7 @@ The block router reaches an li1 pin only through an L1M1 via whose cut lies insi
 
 With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) with every placement candidate and no fallback, and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
 
-The table below is from `taskset -c 2-7 make channel JOBS=6` at commit d1bd570 (2 min 2 s).
-
-| channel (um) | points | routed |
-|---|---|---|
-| 1.12 | 0.72/1.02 in one finger and in two | two fingers only |
-| 1.27 | 0.57/1.02 and 0.72/0.87, each in one finger and in two | all but 0.57/1.02 in one finger |
-| 1.42 and more | the other 22 | all |
-
-The two-finger point at 1.12 um routes, so the rule is 1.12 um and skips no point of the grid. Whether a point routes does not follow the channel alone: 0.57/1.02 in one finger fails at 1.27 um where 0.72/1.02 in two fingers routes at 1.12 um. The two one-finger points that fail are routed all the same and will stand in the sizing table as unroutable, with the router's reason.
+With lclayout's search, at commit d1bd570 (`taskset -c 2-7 make channel JOBS=6`, 2 min 2 s), 28 of the 30 points routed. 0.57/1.02 and 0.72/1.02 in one finger, at 1.27 and 1.12 um, did not, while 0.72/1.02 in two fingers routed at 1.12 um. With the compiled router (`make channel JOBS=6` at commit CHANNEL_COMMIT, CHANNEL_TIME), all 30 route, each on lclayout's first or second candidate, so the least channel that routed is still 1.12 um and the rule skips no point of the grid. Whether a point routes does not follow the channel alone, and the sweep places each point from a recovered path rather than lclayout's candidates: there, 0.57/1.02 and 0.72/1.02 in one finger still find no route (see Sizing).
 
 ## Source template
 
@@ -139,7 +131,7 @@ Each cell is built in its own folder, build/LIBRARY/CELL/, and the finished view
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
 | read back (source only) | `icor.euler recover` (Magic extraction) | CELL/paths.json, paths.records.json |
 
-icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions (see Source library) and the paired one, and on the target a cell's recovered order comes first (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit d1bd570 (`taskset -c 2-7 make -j6 candidates`, 21 min), 14 of the 21 candidates routed, the first candidate of every cell among them. dvmaj3_1 routed on its first candidate only. The paired candidate routed in dvnand2_2 and failed in dvmaj3_1, dvxor2_2 and dvmaj3_2, and in dvxor2_1 and dvnand2_1 it repeats one of lclayout's.
+icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions (see Source library) and the paired one, and on the target a cell's recovered order comes first (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit b7292d7 (`make -j6 source-probe candidates` on six cores, 43 s for both), 17 of the 23 candidates routed. dvmaj3_1 routed on its paired candidate only (45 PathFinder iterations), and dvmaj3_2 on lclayout's first and third (85), which are the same rows. dvxor2_2 routed on three of four, and every candidate of dvxor2_1, dvnand2_1 and dvnand2_2 routed. dvnand2_1 is now drawn in two fingers, so its candidates are those of dvnand2_2. The same probe at commit d1bd570, with lclayout's search, took 21 minutes and routed 14 of 21.
 
 icor.place changes lclayout in ten ways at run time:
 
@@ -147,7 +139,7 @@ icor.place changes lclayout in ten ways at run time:
 2. The router stops after 100 PathFinder iterations, and it reroutes at most six times (see 5).
 3. Icor fits the diffusions and draws the source and drain contacts before routing: a column of licons at 0.34 um pitch under a 0.17 um li1 strip, on every diffusion region whose net goes anywhere else. lclayout only draws square via enclosures, and square li1 pads do not fit between gates at 0.48 um pitch. Where two devices of different width share a diffusion, the licons cover only the narrower device, and the wider diffusion steps back to 0.075 um from the narrower gate (poly.4). Two diffusions one empty column apart would be 0.19 um apart, so on each side of such a break the licons move to 0.215 um from the gate (licon.11) and the diffusion ends 0.04 um past them (licon.5a), which leaves the 0.27 um of difftap.3.
 4. The routing grid reaches both sides of the cell, so a one-column cell such as inv_1 has three pin tracks, and it gains a row where a gate contact first clears each diffusion height (licon.14).
-5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again.
+5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again. A poly neck narrower than poly.1a, where two pads of one net meet only near a corner, counts as such a fault too, and a poly gap of one net is filled only where the fill runs along at least 0.15 um of both edges, because a shorter fill left a 0.09 um neck in buf_2 (design review Y5).
 6. Each poly contact and mcon gets its directional pads after routing, the footprints that the wrapper assumed.
 7. The view must hold exactly the cell's subcircuit, because lclayout only asserts on any other.
 8. lclayout's PathFinder and corner-cost wrapper are replaced by Icor's own in icor.route (see Router). The weight of each node's congestion history grows by 0.25 every iteration, where lclayout holds it at 1. At 1 the negotiation on dvxor2_1 circled for 100 iterations (42, 30, 132 and 89 colliding nodes after iterations 25, 50, 75 and 100).
@@ -163,6 +155,10 @@ icor.route routes a placed cell. Its PathFinder follows lclayout's PathFinderGra
 The search runs in compiled code. The split graph is built once per routing round as arrays, and each net's node and arc costs are evaluated as arrays on every search. A net's tree grows from its first terminal, one nearest terminal at a time, as lclayout grows it. Each step is one run of `scipy.sparse.csgraph.dijkstra` from a root joined to every node of the tree, each at the node's own cost, which is where lclayout starts its search from a tree node. The path is traced back along the predecessors that Dijkstra found. lclayout instead walks to the neighbour nearest the tree, which can be a dearer path, and its heap breaks ties in its own order, so paths can differ between the two. A test routes two paths of equal length and unequal cost, given in both orders, and finds lclayout's cost. The tree weights that set the slack ratios are summed one arc at a time in float64, as lclayout sums them. With a pairwise sum instead, which differs in the last bits, dvmaj3_2 lost its route, because a route that settles after 85 of 100 iterations is that close to the bound.
 
 The conflict sets are built once per round as a sparse matrix. A clash between two footprints depends only on their layers and offset, so each offset within 0.8 um is tried once and then looked up at every node of the layer at once. The iteration bound stays 100 PathFinder iterations a round.
+
+`make place-times` times icor.place on each target cell as `make` places it, one cell after another on one core (`CORE`), and writes build/reports/place_times.csv. With `PLACE_TREE` it runs the icor package of another checkout on the same inputs and `PLACE_REPORT` names its report. `make views` commits both as reports/place_times.csv and reports/place_times_0a48c45.csv. CI never runs it. The two runs below went side by side on cores 6 and 7, on the inputs that the compiled router draws, so both trees place the same netlists from the same recovered paths:
+
+PLACE_TIMES_TABLE
 
 ### Fallback writer
 
@@ -242,16 +238,16 @@ The breaks that a split source brings along cost target width. Placed from their
 
 With 0.42 um devices the source rows leave 1.41 um between the n and p diffusions, against 2.02 um on the target, and lclayout's placements of the dual-rail trees do not route in it. The source template therefore gives `split_runs = (3, 2)`. After lclayout's first placement fails, icor.place tries it again split into runs of three devices, then of two, each break two columns wide, before the paired placement and the writer. dvxor2_1, dvxor2_2 and d2s_2 route split into runs of three. Only lclayout's first placement is tried on the source template, because every source cell that routes does so on it or on its split forms.
 
-The eleven source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`. `make` does not draw the other two, listed in the Makefile as `HD_MISSING`, and each is a miss of the count:
+`make source-probe` routes every candidate of each source cell that the Makefile lists in `HD_MISSING`, a cell that `make` does not draw, with the writer after. Its last run, at commit b7292d7 (six jobs on six cores, 43 s together with `make candidates`), took the two cells listed then, with 100 PathFinder iterations a round:
 
-`make source-probe` at commit 8559ef5 routed every candidate of the two (48 min under `nice make -j2` on two cores, beside other work), 100 PathFinder iterations a round:
-
-| cell | candidates (s) | result |
+| cell | candidates (PathFinder iterations) | result |
 |---|---|---|
-| dvmaj3_1 | lclayout-1 (114), lclayout-2 (127), lclayout-3 (109), split-3 (195), split-2 (246), paired (120) | none routes, and the writer finds no track assignment |
-| dvmaj3_2 | lclayout-1 (340), lclayout-2 (323), lclayout-3 (336), split-3 (1295, three rounds), split-2 (320), paired (276) | split-2 routes in 38 iterations |
+| dvmaj3_1 | lclayout-1, lclayout-2, lclayout-3 and split-3 (100 each), split-2 (98), paired (100) | split-2 routes |
+| dvmaj3_2 | lclayout-1, lclayout-2 and lclayout-3 (100 each), split-3 (28), split-2 (86, 57 and 100 in three rounds), paired (100) | split-3 routes |
 
-dvmaj3_2 would route on the source template, but in the order that `make` uses (lclayout-1, split-3, split-2) it would take about 33 minutes on one core, against the 20 minutes that all of `.ci/run` takes now, and its kept target would carry seven breaks. dvmaj3_1 routes only with one device per diffusion (12 iterations in a probe run from a script outside the project), a form that the template does not try, because its kept target would take 15 columns where lclayout's placement takes 8. Probes of dvxor2_1's first candidate, with the router as it was before the landing rule of design review row R39, found that neither 300 PathFinder iterations, a met1 pitch of 0.37 um, cheaper poly or mcons, gate-contact pads long in x nor a coarser grid made it route in one diffusion, while the same template at 3.33 um height routed it in 35 iterations. The fallback writer fails on these cells, because it puts every gate contact on a met1 track, and only two of the six tracks lie in the channel far enough from both diffusions.
+The same probe with lclayout's search, at commit 8559ef5, took 48 minutes and routed only dvmaj3_2's split-2. Both cells are now drawn, so `HD_MISSING` is empty and `make source-probe` has nothing to do. In the order that `make` uses, dvmaj3_2 routes on split-3 after lclayout-1 fails, and dvmaj3_1 on split-2 after lclayout-1 and split-3 fail. dvmaj3_1 settles after 98 of its 100 iterations, so a change to the router can lose it (design review Y2). Run `make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` after such a change. The thirteen source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`.
+
+Probes of dvxor2_1's first candidate, with the router as it was before the landing rule of design review row R39, found that neither 300 PathFinder iterations, a met1 pitch of 0.37 um, cheaper poly or mcons, gate-contact pads long in x nor a coarser grid made it route in one diffusion, while the same template at 3.33 um height routed it in 35 iterations. The fallback writer fails on the majority cells, because it puts every gate contact on a met1 track, and only two of the six tracks lie in the channel far enough from both diffusions.
 
 `make source-probe` writes build/reports/source_probe.csv, which `make views` commits as reports/source_probe.csv. CI never runs it.
 
@@ -265,7 +261,7 @@ A candidate is a point of the template's width grid: a tree width of 0.42, 0.57 
 
 A candidate is named after its point, for example icor_hs__dvnand2__t2x072_l072 for trees of two 0.72 um fingers and loads of 0.72 um. Its netlist, its layout and its extraction carry that name from the start, so no two candidates share a subcircuit name. icor.size still fails on any "redefinition" in an ngspice log, because ngspice only warns and keeps the first of two subcircuits with one name.
 
-Each candidate is routed on one placement, taken from a recovered path, and on nothing else. A one-finger point takes the path of dvnand2_1 (A-B-BB-AB). A two-finger point takes the path of dvnand2_2, whose devices are those of dvnand2_1 in two fingers (B-A-A-B-BB-BB-AB-AB). Both paths are given to icor.place, which takes the one whose devices the netlist has. Where a topology has no drive-2 source, the drive-1 path is drawn followed by its mirror image on the second fingers, so that each doubled gate meets its own source or drain net, and the two halves meet at the end of the path that is not a rail (VGND-AB-YB-BB-VGND-B-m-A-Y-A-m-B-VGND-BB-YB-AB-VGND for dvnand2, sharing Y). For dvnand2's 15 two-finger points, with 100 PathFinder iterations:
+Each candidate is routed on one placement, taken from a recovered path, and on nothing else. A one-finger point takes the path of dvnand2_1 (A-B-BB-0-AB, since the source cell routes split into runs of three). A two-finger point takes the path of dvnand2_2, whose devices are those of dvnand2_1 in two fingers (B-A-A-B-BB-BB-AB-AB). Both paths are given to icor.place, which takes the one whose devices the netlist has. Where a topology has no drive-2 source, the drive-1 path is drawn followed by its mirror image on the second fingers, so that each doubled gate meets its own source or drain net, and the two halves meet at the end of the path that is not a rail (VGND-AB-YB-BB-VGND-B-m-A-Y-A-m-B-VGND-BB-YB-AB-VGND for dvnand2, sharing Y). For dvnand2's 15 two-finger points, with 100 PathFinder iterations:
 
 | two-finger placement | run | points routed |
 |---|---|---|
@@ -287,14 +283,16 @@ A candidate whose outputs are not within 10% of their rails 2.7 ns after an even
 
 ### Choice
 
-The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 all drawn size compare` wrote on the tree of commit f9c79d7 (7 min 39 s on six cores, with the whole library), and that the CI run of commit 1e2f926 built again byte for byte:
+The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 all drawn size compare` wrote with the compiled router, on the tree of commit SIZING_COMMIT (7 min 12 s on six cores, with the whole library):
 
 | cell | choice | worst delay (ps) | worst skew (ps) | sites | routed | rejected | unroutable |
 |---|---|---|---|---|---|---|---|
-| dvnand2_1 | t2x072_l072 | 173.1 at ss | 217.3 at ss | 10 | 28 | 2 | 2 |
-| dvnand2_2 | t2x072_l072 | 250.0 at ss | 328.9 at ss | 10 | 28 | 2 | 2 |
+| dvnand2_1 | t2x072_l087 | 179.8 at ss | 200.4 at ss | 10 | 28 | 2 | 2 |
+| dvnand2_2 | t2x072_l087 | 258.5 at ss | 298.5 at ss | 10 | 28 | 2 | 2 |
 
-Both cells take the widest tree of the grid, two fingers of 0.72 um, which lies on the grid's edge. The load of 0.72 um lies inside it: the 0.57 um load was 1.8% faster at ss, but inside the band its skew was 41 ps larger. With its own fanout of eight, dvnand2_2 ranks the points as dvnand2_1 does, so the two cells are one circuit and one layout. The two points with 1.02 um loads in one finger do not route, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
+Both cells take the widest tree of the grid, two fingers of 0.72 um, which lies on the grid's edge. The load of 0.87 um lies inside it: for dvnand2_1 the 0.57 um load was 4.2% faster at ss, but inside the band its skew was 62 ps larger. With its own fanout of eight, dvnand2_2 ranks the points as dvnand2_1 does, so the two cells are one circuit and one layout. The two points with 1.02 um loads in one finger do not route, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
+
+With lclayout's search, at commit f9c79d7, both cells took t2x072_l072 (173.1 ps and 217.3 ps for dvnand2_1). The compiled router draws every candidate's wires again. The least delay of dvnand2_1 rose from 170.0 to 172.3 ps and that of the 0.87 um load fell from 180.3 to 179.8 ps, which brings it inside the band, where its skew is the least.
 
 CI runs the sweep on every landing (`make size` is part of `make test`), and `rebuilt` compares each table with the committed one. A test also holds each sized cell to its chosen candidate, shape for shape.
 
