@@ -236,7 +236,8 @@ build/source-probe/%/place.json: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOUR
 source-probe: $(HD_MISSING:%=build/source-probe/%/place.json) icor/record.py
 ifneq ($(HD_MISSING),)
 	@mkdir -p build/reports
-	$(PYTHON) -m icor.record --run 'make source-probe' build/source-probe build/reports/source_probe.csv $(HD_MISSING)
+	$(PYTHON) -m icor.record --run "make source-probe HD_MISSING='$(HD_MISSING)'" build/source-probe \
+	  build/reports/source_probe.csv $(HD_MISSING)
 else
 	@echo 'make source-probe: every source cell is drawn, so there is nothing to probe'
 endif

@@ -433,7 +433,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - 132 of 155 s of icor.place on dvmaj3_1 was lclayout's pure-Python Dijkstra, and routing took 1,186 core-seconds of a 16.5 min CI run
      - breaks a requirement
      - icor.route runs the search in scipy.sparse.csgraph over the split graph built once per round as arrays, and makes lclayout's routing-graph checks and its own conflict sets on all points at once
-     - run: ``make place-times`` at 0a48c45 and at the landing commit (reports/place_times_0a48c45.csv, reports/place_times.csv); tests: ``test_path_cost_equals_lclayouts_search``, ``test_corner_graph_is_lclayouts``, ``test_point_checks_match_lclayouts``, ``test_one_round_stops_at_its_iteration_bound``
+     - run: ``make place-times`` with the icor of 0a48c45 and of 253f327 on the same inputs, 1,089.8 s against 88.6 s (reports/place_times_0a48c45.csv, reports/place_times.csv); tests: ``test_path_cost_equals_lclayouts_search``, ``test_corner_graph_is_lclayouts``, ``test_point_checks_match_lclayouts``, ``test_one_round_stops_at_its_iteration_bound``
    * - H5
      - a static cell of 14 nfets and 14 pfets never reached the router in 1200 s: ``row_orders(pmos)`` ran again for each of 1200 n-row orders, and 1.44 million cells were ranked
      - blocks the next release
@@ -443,7 +443,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - the source block needs dvmaj3, which the source library did not draw
      - breaks a requirement
      - the compiled router retries every candidate of the source dvmaj3 cells (``make source-probe``), and a cell with a candidate that routes within 100 iterations returns to the build
-     - run: ``make source-probe`` (reports/source_probe.csv)
+     - run: ``make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'`` (reports/source_probe.csv), and the retarget count of 12 of 12 in ``make test``
    * - Y1
      - lclayout's HVGraphRouter never hands its orientation penalty to the function that builds the split graph, so the template's corner cost of 100 never took effect, and every cell was routed with 1
      - costs quality
@@ -453,7 +453,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - a route that settles near the iteration bound moves with the last bits of the slack ratios: dvmaj3_2's first candidate routed after 85 iterations with tree weights summed one arc at a time, and no candidate of it routed with a pairwise or a compensated sum
      - breaks a requirement
      - tree weights are summed one arc at a time in float64, as lclayout sums them, and the README names the margin
-     - run: ``make`` (dvmaj3_2 in build/icor_hs/dvmaj3_2/place.json)
+     - run: ``make candidates`` at b7292d7 (reports/candidates.csv), where dvmaj3_2's first candidate routes after 85 iterations
    * - Y3
      - the Makefile's source lists missed modules that the steps import (icor/finish.py for icor.place and the writer, icor/template.py for the schematics), so a change left stale cells
      - breaks a requirement
@@ -463,7 +463,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - with the compiled router, the sweep's layouts of dvnand2 changed, and both drives now take t2x072_l087
      - costs quality
      - the sizing tables, the cells, their Liberty and Verilog and the comparison are made again
-     - run: ``make size`` and ``make compare`` at the landing commit
+     - run: ``make size`` and ``make compare`` at 253f327 (sizing/dvnand2_1.json, reports/comparison.md)
    * - Y5
      - with the compiled router, buf_2 was routed so that a same-net poly fill ran along only 0.09 um of the gate it joined, and the fill left a 0.09 um neck (poly.1a); two pads of one net that meet near a corner leave the same kind of neck (design review H2), and the same-net check took both as one shape
      - breaks a requirement

@@ -2,7 +2,7 @@
 
 Icor is a library of differential cascode voltage switch logic (DCVSL) standard cells for SKY130. Each cell is drawn on a 2.72 um source template that abuts sky130_fd_sc_hd, its transistor rows are read back as generalized Euler paths, and the cell is drawn again on Icor's own 3.33 um high-speed template (icor_hs). The device widths of the target cells are chosen by exhaustive enumeration on extracted netlists, after the ASAP7 library paper ("Library Design and Optimization Methodology for ASAP7 PDK", sections 2.2 and 2.3).
 
-So far Icor holds both templates, the source library icor_hd and the target library icor_hs. The widths of dvnand2_1 and dvnand2_2 come from the sizing sweep, and these two cells and the tap have Liberty files at both corners and Verilog models. The target library has thirteen cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. The source library has eleven of them: `make` does not draw dvmaj3_1 and dvmaj3_2 on the source template (see Source library). Each target cell whose source cell exists is drawn again from the rows read back from the source, and the two majority cells are placed from their schematics. Every other part of the plan is listed in signoff/pending with its reason.
+So far Icor holds both templates, the source library icor_hd and the target library icor_hs. The widths of dvnand2_1 and dvnand2_2 come from the sizing sweep, and these two cells and the tap have Liberty files at both corners and Verilog models. The target library has thirteen cells: the DCVSL gates dvnand2_1, dvxor2_1 and dvmaj3_1 with their drive-2 twins dvnand2_2, dvxor2_2 and dvmaj3_2, the rail converters s2d_1 and d2s_2, the static cells inv_1, inv_4, buf_2 and conb_1, and the tap tap_1. The source library has the same thirteen cells, and each target cell is drawn again from the rows read back from its source cell. Every other part of the plan is listed in signoff/pending with its reason.
 
 ## Building and testing
 
@@ -156,9 +156,25 @@ The search runs in compiled code. The split graph is built once per routing roun
 
 The conflict sets are built once per round as a sparse matrix. A clash between two footprints depends only on their layers and offset, so each offset within 0.8 um is tried once and then looked up at every node of the layer at once. The iteration bound stays 100 PathFinder iterations a round.
 
-`make place-times` times icor.place on each target cell as `make` places it, one cell after another on one core (`CORE`), and writes build/reports/place_times.csv. With `PLACE_TREE` it runs the icor package of another checkout on the same inputs and `PLACE_REPORT` names its report. `make views` commits both as reports/place_times.csv and reports/place_times_0a48c45.csv. CI never runs it. The two runs below went side by side on cores 6 and 7, on the inputs that the compiled router draws, so both trees place the same netlists from the same recovered paths:
+`make place-times` times icor.place on each target cell as `make` places it, one cell after another on one core (`CORE`), and writes build/reports/place_times.csv. With `PLACE_TREE` it runs the icor package of another checkout on the same inputs and `PLACE_REPORT` names its report. `make views` commits both as reports/place_times.csv and reports/place_times_0a48c45.csv. CI never runs it. The two runs below placed the same netlists from the same recovered paths, those that the compiled router draws: 0a48c45 on core 6 and 253f327 on core 7, each beside a build or `make test` on other cores.
 
-PLACE_TIMES_TABLE
+| cell | outcome | 0a48c45, lclayout's search (s) | 253f327, compiled (s) | ratio |
+|---|---|---|---|---|
+| dvxor2_2 | kept | 46.4 | 15.0 | 3.1 |
+| dvmaj3_2 | re-placed | 615.5 | 33.8 | 18.2 |
+| dvmaj3_1 | kept | 332.0 | 7.3 | 45.5 |
+| dvxor2_1 | kept | 24.6 | 4.9 | 5.0 |
+| dvnand2_2 | kept | 13.5 | 3.9 | 3.5 |
+| d2s_2 | kept | 9.8 | 3.5 | 2.8 |
+| s2d_1 | kept | 10.3 | 3.6 | 2.9 |
+| dvnand2_1 | kept | 12.9 | 3.7 | 3.5 |
+| buf_2 | kept | 10.0 | 4.7 | 2.1 |
+| inv_4 | kept | 6.6 | 3.6 | 1.8 |
+| inv_1 | kept | 2.1 | 1.8 | 1.2 |
+| conb_1 | re-placed | 6.1 | 2.8 | 2.2 |
+| all twelve | | 1089.8 | 88.6 | 12.3 |
+
+dvmaj3_2 and dvmaj3_1 take most of the old router's time: their kept orders, with the breaks of the split sources, ran 100 iterations at several seconds each before dvmaj3_2 was re-placed, and dvmaj3_1's kept order needed four rounds. The compiled router's floor is lclayout's own work and Python's start, about 2 s a cell.
 
 ### Fallback writer
 
@@ -212,38 +228,39 @@ The orientation of a run whose neighbours do not fix it (a single transistor, su
 
 build/reports/retarget.csv holds each target cell's paths, its outcome, the candidate that routed and its width in sites, and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten.
 
-The CI run of commit 8559ef5 (`.ci/run` on a clean clone, two cores) printed this count, then one line for each miss:
+`make test` at commit 253f327 printed this count, with no miss:
 
 ```
-icor.retarget: 10 of 12 transistor cells kept or re-placed and clean in drc and lvs
+icor.retarget: 12 of 12 transistor cells kept or re-placed and clean in drc and lvs
 ```
 
 | cell | outcome | routed candidate | sites (target) |
 |---|---|---|---|
-| dvnand2_1 | kept | kept | 6 |
+| dvnand2_1 | kept, from the path of dvnand2_2 (sized in two fingers) | kept | 10 |
 | dvnand2_2 | kept | kept | 10 |
-| dvxor2_1 | kept, from a source split into runs of three | kept | 9 |
+| dvxor2_1 | kept, from a source split into runs of two | kept | 10 |
 | dvxor2_2 | kept, from a source split into runs of three | kept | 17 |
+| dvmaj3_1 | kept, from a source split into runs of two | kept | 13 |
+| dvmaj3_2 | re-placed | lclayout-1, after the order of a source split into runs of three found no route in 100 iterations | 18 |
 | d2s_2 | kept, from a source split into runs of three | kept | 7 |
 | s2d_1 | kept | kept | 6 |
 | buf_2 | kept | kept | 5 |
 | inv_1 | kept | kept | 3 |
 | inv_4 | kept | kept | 6 |
 | conb_1 | re-placed | lclayout-1, the mirror image of the kept placement, which found no route in 100 iterations | 3 |
-| dvmaj3_1, dvmaj3_2 | unrecovered (misses) | lclayout-1, from the schematic | 10, 18 |
 
-The breaks that a split source brings along cost target width. Placed from their schematics as before, dvxor2_1, dvxor2_2 and d2s_2 took 8, 14 and 6 sites, against 9, 17 and 7 kept from the split sources.
+The breaks that a split source brings along cost target width. Placed from their schematics with lclayout's search, dvxor2_1, dvxor2_2, d2s_2 and dvmaj3_1 took 8, 14, 6 and 10 sites, against 10, 17, 7 and 13 kept from the split sources.
 
 ### Source library
 
-With 0.42 um devices the source rows leave 1.41 um between the n and p diffusions, against 2.02 um on the target, and lclayout's placements of the dual-rail trees do not route in it. The source template therefore gives `split_runs = (3, 2)`. After lclayout's first placement fails, icor.place tries it again split into runs of three devices, then of two, each break two columns wide, before the paired placement and the writer. dvxor2_1, dvxor2_2 and d2s_2 route split into runs of three. Only lclayout's first placement is tried on the source template, because every source cell that routes does so on it or on its split forms.
+With 0.42 um devices the source rows leave 1.41 um between the n and p diffusions, against 2.02 um on the target, and lclayout's placements of the dual-rail trees do not route in it. The source template therefore gives `split_runs = (3, 2)`. After lclayout's first placement fails, icor.place tries it again split into runs of three devices, then of two, each break two columns wide, before the paired placement and the writer. dvxor2_2, d2s_2, dvnand2_1 and dvmaj3_2 route split into runs of three, and dvxor2_1 and dvmaj3_1 into runs of two. Only lclayout's first placement is tried on the source template, because every source cell that routes does so on it or on its split forms.
 
-`make source-probe` routes every candidate of each source cell that the Makefile lists in `HD_MISSING`, a cell that `make` does not draw, with the writer after. Its last run, at commit b7292d7 (six jobs on six cores, 43 s together with `make candidates`), took the two cells listed then, with 100 PathFinder iterations a round:
+`make source-probe` routes every candidate of each source cell that the Makefile lists in `HD_MISSING`, a cell that `make` does not draw, with the writer after. With the compiled router it routes both majority cells, which were listed until now, in about a minute on one core (`make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` at commit PROBE_COMMIT, reports/source_probe.csv), with 100 PathFinder iterations a round:
 
 | cell | candidates (PathFinder iterations) | result |
 |---|---|---|
 | dvmaj3_1 | lclayout-1, lclayout-2, lclayout-3 and split-3 (100 each), split-2 (98), paired (100) | split-2 routes |
-| dvmaj3_2 | lclayout-1, lclayout-2 and lclayout-3 (100 each), split-3 (28), split-2 (86, 57 and 100 in three rounds), paired (100) | split-3 routes |
+| dvmaj3_2 | lclayout-1, lclayout-2 and lclayout-3 (100 each), split-3 (28), split-2 (86, then 100 in a second round), paired (100) | split-3 and split-2 route |
 
 The same probe with lclayout's search, at commit 8559ef5, took 48 minutes and routed only dvmaj3_2's split-2. Both cells are now drawn, so `HD_MISSING` is empty and `make source-probe` has nothing to do. In the order that `make` uses, dvmaj3_2 routes on split-3 after lclayout-1 fails, and dvmaj3_1 on split-2 after lclayout-1 and split-3 fail. dvmaj3_1 settles after 98 of its 100 iterations, so a change to the router can lose it (design review Y2). Run `make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` after such a change. The thirteen source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`.
 
@@ -283,7 +300,7 @@ A candidate whose outputs are not within 10% of their rails 2.7 ns after an even
 
 ### Choice
 
-The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 all drawn size compare` wrote with the compiled router, on the tree of commit SIZING_COMMIT (7 min 12 s on six cores, with the whole library):
+The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 all drawn size compare` wrote with the compiled router, on the tree of commit 253f327 (5 min 17 s on six cores, with the whole library):
 
 | cell | choice | worst delay (ps) | worst skew (ps) | sites | routed | rejected | unroutable |
 |---|---|---|---|---|---|---|---|
@@ -321,11 +338,11 @@ tap_1 has area and power pins only. `icor.verilog` writes one model a cell into 
 
 | cell | worst 50% delay at FO4 (ps) | skew (ps) | input capacitance (fF) | energy (fJ) | delay at 10 fF (ps) | area (um2) |
 |---|---|---|---|---|---|---|
-| icor_hs__dvnand2_1 | 206.8 | 157.3 | 2.80 | 72.1 | 231.4 | 15.98 |
+| icor_hs__dvnand2_1 | 194.7 | 143.4 | 2.84 | 75.9 | 218.3 | 15.98 |
 | sky130_fd_sc_hd__nand2_1 | 131.2 | | 2.48 | 21.7 | 134.2 | 3.75 |
 | sky130_fd_sc_hd__and2_1 | 183.5 | | 1.63 | 21.8 | 202.3 | 6.26 |
 
-The sized dvnand2_1 is 13% slower than and2_1 at its own FO4 at tt, and 3% at ss, with 3.3 times its energy and 2.6 times its area. Its differential delay (110.4 ps at tt) is shorter than either kit cell's 50% delay, because the falling output leads and the rising one lags by the skew.
+The sized dvnand2_1 (t2x072_l087) is 6% slower than and2_1 at its own FO4 at tt and 1% faster at ss, with 3.5 times its energy and 2.6 times its area. Its differential delay (113.1 ps at tt) is shorter than either kit cell's 50% delay, because the falling output leads and the rising one lags by the skew.
 
 ## Views and sign-off
 
