@@ -62,7 +62,7 @@ The block router reaches an li1 pin only through an L1M1 via whose cut lies insi
 
 With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) with every placement candidate and no fallback, and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
 
-With lclayout's search, at commit d1bd570 (`taskset -c 2-7 make channel JOBS=6`, 2 min 2 s), 28 of the 30 points routed. 0.57/1.02 and 0.72/1.02 in one finger, at 1.27 and 1.12 um, did not, while 0.72/1.02 in two fingers routed at 1.12 um. With the compiled router (`make channel JOBS=6` at commit CHANNEL_COMMIT, CHANNEL_TIME), all 30 route, each on lclayout's first or second candidate, so the least channel that routed is still 1.12 um and the rule skips no point of the grid. Whether a point routes does not follow the channel alone, and the sweep places each point from a recovered path rather than lclayout's candidates: there, 0.57/1.02 and 0.72/1.02 in one finger still find no route (see Sizing).
+With lclayout's search, at commit d1bd570 (`taskset -c 2-7 make channel JOBS=6`, 2 min 2 s), 28 of the 30 points routed. 0.57/1.02 and 0.72/1.02 in one finger, at 1.27 and 1.12 um, did not, while 0.72/1.02 in two fingers routed at 1.12 um. With the compiled router (`make channel JOBS=6` at commit 50818cb, 210 core-seconds, about 40 s on six cores), all 30 route, each on lclayout's first or second candidate, so the least channel that routed is still 1.12 um and the rule skips no point of the grid. Whether a point routes does not follow the channel alone, and the sweep places each point from a recovered path rather than lclayout's candidates: there, 0.57/1.02 and 0.72/1.02 in one finger still find no route (see Sizing).
 
 ## Source template
 
@@ -255,7 +255,7 @@ The breaks that a split source brings along cost target width. Placed from their
 
 With 0.42 um devices the source rows leave 1.41 um between the n and p diffusions, against 2.02 um on the target, and lclayout's placements of the dual-rail trees do not route in it. The source template therefore gives `split_runs = (3, 2)`. After lclayout's first placement fails, icor.place tries it again split into runs of three devices, then of two, each break two columns wide, before the paired placement and the writer. dvxor2_2, d2s_2, dvnand2_1 and dvmaj3_2 route split into runs of three, and dvxor2_1 and dvmaj3_1 into runs of two. Only lclayout's first placement is tried on the source template, because every source cell that routes does so on it or on its split forms.
 
-`make source-probe` routes every candidate of each source cell that the Makefile lists in `HD_MISSING`, a cell that `make` does not draw, with the writer after. With the compiled router it routes both majority cells, which were listed until now, in about a minute on one core (`make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` at commit PROBE_COMMIT, reports/source_probe.csv), with 100 PathFinder iterations a round:
+`make source-probe` routes every candidate of each source cell that the Makefile lists in `HD_MISSING`, a cell that `make` does not draw, with the writer after. With the compiled router it routes both majority cells, which were listed until now, in about a minute on one core (`make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` at commit 50818cb, reports/source_probe.csv), with 100 PathFinder iterations a round:
 
 | cell | candidates (PathFinder iterations) | result |
 |---|---|---|
