@@ -35,7 +35,8 @@ HD_PATHS := $(HD_ROUTED:%=$(HD)/%/paths.json)
 # and icor.place takes the one drawn with the chosen fingers (README, Sizing).
 SIZED := dvnand2_1 dvnand2_2
 DRIVES_dvnand2 := dvnand2_1 dvnand2_2
-PATHS_OF = $(foreach cell,$(1),--paths $(HD)/$(cell)/paths.json --source $(HD)/spice/icor_hd__$(cell).spice)
+# --paths and --source of each cell in $(1), under folder $(2) where given
+PATHS_OF = $(foreach cell,$(1),--paths $(2)$(HD)/$(cell)/paths.json --source $(2)$(HD)/spice/icor_hd__$(cell).spice)
 PATH_FILES = $(foreach cell,$(1),$(HD)/$(cell)/paths.json $(HD)/spice/icor_hd__$(cell).spice)
 KEPT := $(filter-out $(SIZED),$(HD_ROUTED))
 
@@ -252,8 +253,7 @@ PLACE_REPORT ?= build/reports/place_times.csv
 PLACE_RUNS = build/place-times/$(basename $(notdir $(PLACE_REPORT)))
 TOPOLOGY_dvnand2_1 := dvnand2
 TOPOLOGY_dvnand2_2 := dvnand2
-PATHS_AT = $(foreach cell,$(1),--paths $(CURDIR)/$(HD)/$(cell)/paths.json --source $(CURDIR)/$(HD)/spice/icor_hd__$(cell).spice)
-PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(call PATHS_AT,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1))))
+PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(call PATHS_OF,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1)),$(CURDIR)/))
 CLOSE := )
 place-times: $(HD_PATHS) $(ROUTED:%=$(HS)/%/lclayout.sp) | $(STAMP)
 	@mkdir -p $(dir $(PLACE_REPORT)) $(PLACE_RUNS)
@@ -277,8 +277,9 @@ $$(POINTS:%=$(SWEEP)/$(1)/%/candidate.json): $(SWEEP)/$(1)/%/candidate.json: cel
 endef
 $(eval $(call SWEEP_POINTS,dvnand2,dvnand2_1,$(call PATHS_OF,$(DRIVES_dvnand2)),$(call PATH_FILES,$(DRIVES_dvnand2))))
 
-# dvmaj3_1 has no source cell, so its points take the order of its routed
-# target. CI never runs this; it measures the layouts of a three-high tree.
+# dvmaj3's points take the order of its routed target dvmaj3_1, as they did
+# before the majority cells had source cells. CI never runs this; it measures
+# the layouts of a three-high tree.
 $(SWEEP)/dvmaj3/order.json: $(HS)/dvmaj3_1/placement.json $(SIZE_SOURCES) | $(STAMP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m icor.size order $< $@

@@ -13,6 +13,7 @@ import numpy as np
 from icor import bench
 from icor import cells
 from icor import characterise
+from icor import record
 from icor import size
 from icor import template as templates
 
@@ -316,9 +317,7 @@ def simulate(corner, netlists, settings, folder):
 def commit():
     """The commit of the tree, with a word where the code differs from it."""
     try:
-        done = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True)
-        changed = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', 'icor', 'templates',
-                                  'cells', 'sizing', 'Makefile'], capture_output=True, text=True)
+        done, changed = record.git_state()
     except OSError:
         return 'uncommitted'
     if done.returncode != 0 or not done.stdout.strip():

@@ -14,14 +14,21 @@ class RecordError(Exception):
     pass
 
 
+def git_state():
+    """git's short HEAD, and its status of the sources that the reports come from."""
+    head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True)
+    changed = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', 'icor', 'templates',
+                              'cells', 'sizing', 'Makefile'], capture_output=True, text=True)
+    return head, changed
+
+
 def provenance(command):
     """The command, its jobs and cores, and the commit of the tree, for the head of a committed report."""
     jobs = re.search(r'(?:^|\s)-j\s*(\d+)', os.environ.get('MAKEFLAGS', ''))
     cores = len(os.sched_getaffinity(0))
     try:
-        head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=no', '--', 'icor', 'templates',
-                                  'cells', 'sizing', 'Makefile'], capture_output=True, text=True).stdout.strip()
+        done, status = git_state()
+        head, changed = done.stdout.strip(), status.stdout.strip()
     except OSError:
         head, changed = '', ''
     where = f'commit {head}' + ' with uncommitted changes' * bool(changed) if head else 'no commit'

@@ -6,13 +6,13 @@ from collections import Counter, defaultdict
 import klayout.db as db
 import networkx as nx
 import numpy as np
-from lclayout.graphrouter.graphrouter import GraphRouter
-from scipy import sparse
-from scipy.sparse import csgraph
 from lclayout import routing_graph, tech_util
+from lclayout.graphrouter.graphrouter import GraphRouter
 from lclayout.layout.layers import (
     l_abutment_box, l_metal1, l_metal1_pin, l_metal2, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly,
     l_poly_contact, l_via1)
+from scipy import sparse
+from scipy.sparse import csgraph
 
 from icor import finish
 from icor import template as templates
@@ -197,15 +197,7 @@ class PathFinder(GraphRouter):
         conflicts = self._sets(node_conflict, search.index, search.size)
         equivalents = self._sets(equivalent_nodes, search.index, search.size)
         trees = self.negotiate(search, signals, reserved_nodes, conflicts, equivalents)
-        if trees is None:
-            return None
-        routed = {}
-        for net, (nodes, arcs) in trees.items():
-            tree = nx.Graph()
-            tree.add_nodes_from(search.nodes[node] for node in nodes)
-            tree.add_edges_from((search.nodes[first], search.nodes[second]) for first, second in arcs)
-            routed[net] = tree
-        return routed
+        return None if trees is None else self._graphs(trees, search.nodes)
 
     def route_corners(self, graph, signals, reserved_nodes, conflicts, is_virtual, penalty):
         """Route with a penalty at every change between horizontal and vertical, as lclayout's HVGraphRouter does.
@@ -235,16 +227,7 @@ class PathFinder(GraphRouter):
                     for net, members_of in (reserved_nodes or {}).items()}
         terminals = {net: [split[node][None] for node in nodes_of] for net, nodes_of in signals.items()}
         trees = self.negotiate(search, terminals, reserved, conflicts, equivalents)
-        if trees is None:
-            return None
-        routed = {}
-        for net, (tree_nodes, arcs) in trees.items():
-            tree = nx.Graph()
-            tree.add_nodes_from(nodes[node][1] for node in tree_nodes)
-            tree.add_edges_from((nodes[first][1], nodes[second][1]) for first, second in arcs
-                                if nodes[first][1] != nodes[second][1])
-            routed[net] = tree
-        return routed
+        return None if trees is None else self._graphs(trees, [node for _, node in nodes])
 
     def negotiate(self, search, signals, reserved_nodes, conflicts, equivalents):
         """PathFinder's iterations, then one more route of each net around the others.
@@ -321,6 +304,17 @@ class PathFinder(GraphRouter):
                 raise Unreachable(f'another net blocks a terminal of {net}')
             trees[net] = search.tree(terminals[net], np.zeros(size), base, kept[net] & search.arcs(~blocked), net)
         return trees
+
+    @staticmethod
+    def _graphs(trees, names):
+        """Each net's tree of indices as a graph of the nodes they name, without arcs from a node to itself."""
+        routed = {}
+        for net, (nodes, arcs) in trees.items():
+            tree = nx.Graph()
+            tree.add_nodes_from(names[node] for node in nodes)
+            tree.add_edges_from((names[first], names[second]) for first, second in arcs if names[first] != names[second])
+            routed[net] = tree
+        return routed
 
     def history_weight(self, iteration):
         return 1 + self.growth * iteration

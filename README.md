@@ -315,7 +315,7 @@ CI runs the sweep on every landing (`make size` is part of `make test`), and `re
 
 ### The other topologies
 
-`make size-probe` lays out the 30 points of dvmaj3 and writes build/reports/dvmaj3_layouts.csv, which `make views` commits as reports/dvmaj3_layouts.csv. dvmaj3_1 has no source cell, so the probe takes the order of its routed target (`icor.size order`, B-C-B-BB-CB-BB-A-AB) and its mirror image for two fingers. CI never runs it. At commit 601af82 (`make -j6 size-probe mirror-probe` on six cores, 15 min 23 s) only 3 of the 30 points routed within 100 PathFinder iterations, all in one finger (t1x042_l042, t1x057_l042 and t1x072_l072), and the 30 layouts took 4,669 core-seconds, against 409 for dvnand2's 30 in the run that made its tables. The three-high tree leaves the router too little room at the present router speed and iteration bound, so dvmaj3 is not swept yet.
+`make size-probe` lays out the 30 points of dvmaj3 and writes build/reports/dvmaj3_layouts.csv, which `make views` commits as reports/dvmaj3_layouts.csv. At that commit dvmaj3_1 had no source cell, so the probe takes the order of its routed target (`icor.size order`, then B-C-B-BB-CB-BB-A-AB) and its mirror image for two fingers, and it still does. CI never runs it. At commit 601af82 (`make -j6 size-probe mirror-probe` on six cores, 15 min 23 s) only 3 of the 30 points routed within 100 PathFinder iterations, all in one finger (t1x042_l042, t1x057_l042 and t1x072_l072), and the 30 layouts took 4,669 core-seconds, against 409 for dvnand2's 30 in the run that made its tables. The three-high tree leaves the router too little room at the present router speed and iteration bound, so dvmaj3 is not swept yet.
 
 ## Liberty, Verilog and comparison
 
