@@ -33,6 +33,7 @@ HD_PATHS := $(HD_ROUTED:%=$(HD)/%/paths.json)
 
 # Sized cells are given the recovered path of each drive of their topology,
 # and icor.place takes the one drawn with the chosen fingers (README, Sizing).
+# They route that order alone, as the sweep laid out the point it measured.
 SIZED := dvnand2_1 dvnand2_2
 DRIVES_dvnand2 := dvnand2_1 dvnand2_2
 # --paths and --source of each cell in $(1), under folder $(2) where given
@@ -131,7 +132,7 @@ $(HS)/spice/icor_hs__$(1).spice: sizing/$(1).json cells/$(2).sch $(HS_TEMPLATE) 
 	$$(PYTHON) -m icor.size schematic --template $(HS_TEMPLATE) --cell $(1) --sizing $$< cells/$(2).sch $$@
 
 $(HS)/$(1)/raw.gds: $(HS)/$(1)/lclayout.sp $$(call PATH_FILES,$(3)) $(HS_TEMPLATE) $$(PLACE_SOURCES)
-	$$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $(1) $$(call PATHS_OF,$(3)) $$< $$(@D)
+	$$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $(1) --kept-only $$(call PATHS_OF,$(3)) $$< $$(@D)
 endef
 $(eval $(call SIZED_CELL,dvnand2_1,dvnand2_1,$(DRIVES_dvnand2)))
 $(eval $(call SIZED_CELL,dvnand2_2,dvnand2_1,$(DRIVES_dvnand2)))
@@ -253,7 +254,7 @@ PLACE_REPORT ?= build/reports/place_times.csv
 PLACE_RUNS = build/place-times/$(basename $(notdir $(PLACE_REPORT)))
 TOPOLOGY_dvnand2_1 := dvnand2
 TOPOLOGY_dvnand2_2 := dvnand2
-PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(call PATHS_OF,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1)),$(CURDIR)/))
+PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(if $(filter $(1),$(SIZED)),--kept-only) $(call PATHS_OF,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1)),$(CURDIR)/))
 CLOSE := )
 place-times: $(HD_PATHS) $(ROUTED:%=$(HS)/%/lclayout.sp) | $(STAMP)
 	@mkdir -p $(dir $(PLACE_REPORT)) $(PLACE_RUNS)

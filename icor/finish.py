@@ -84,6 +84,15 @@ def on_grid(tech, box):
                   -(-box.right // step) * step, -(-box.top // step) * step)
 
 
+def npc_patch(tech, box):
+    """A fault marker snapped out to the grid, then grown by whole grid steps, at least one, to npc.1 each way."""
+    step = tech.manufacturing_grid
+    rule = tech.npc['space']
+    snapped = on_grid(tech, box)
+    grow = [max(1, -(-(rule - size) // (2 * step))) * step for size in (snapped.width(), snapped.height())]
+    return snapped.enlarged(*grow)
+
+
 def npc_of(poly, licon, tech):
     """npc around each poly contact, joined where two come closer than npc.2.
 
@@ -115,10 +124,7 @@ def npc_of(poly, licon, tech):
             if not pairs:
                 break
             for pair in pairs:
-                box = pair.bbox()
-                grow_x = max(0, rule - box.width() + 1) // 2 + 1
-                grow_y = max(0, rule - box.height() + 1) // 2 + 1
-                npc.insert(on_grid(tech, box.enlarged(grow_x, grow_y)))
+                npc.insert(npc_patch(tech, pair.bbox()))
             npc = npc.merged().sized(reach).sized(-reach).merged()
         count = npc.width_check(rule).count() + npc.space_check(rule).count()
         if count:
@@ -250,10 +256,19 @@ def side_extents(regions, tech, height):
     return left, right
 
 
-def placement(left, right, tech):
-    """Shift that keeps every margin and puts lclayout's pin tracks on the template's, then the width in whole sites."""
+def placement(left, right, tech, pins=()):
+    """Shift that keeps every margin and puts the pins on the template's pin tracks, then the width in whole sites.
+
+    The pins of a drawing lie on one track of the pin pitch, on its gate
+    columns or between them, and the shift takes that track onto the
+    template's. A drawing without pins takes its x = 0 onto a track.
+    """
     pitch, track = tech.pin_track
-    shift = track % pitch
+    residues = sorted({x % pitch for x in pins})
+    if len(residues) > 1:
+        raise FinishError(f'the pins lie at {", ".join(map(str, residues))} nm on the {pitch} nm pitch, '
+                          f'more than one pin track')
+    shift = (track - (residues[0] if residues else 0)) % pitch
     while left + shift < 0:
         shift += pitch
     site = tech.site['width']
@@ -288,7 +303,7 @@ def finish(tech, raw_path, out_path, cell, ports):
             labels.append((shape.text.string, shape.text.x, shape.text.y))
 
     left, right = side_extents(regions, tech, height)
-    shift, width = placement(left, right, tech)
+    shift, width = placement(left, right, tech, [x for _, x, _ in labels])
     move = db.Trans(shift, 0)
 
     layout = db.Layout()

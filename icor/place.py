@@ -14,7 +14,7 @@ from collections import Counter
 
 import klayout.db as db
 from lclayout.layout.layers import (
-    l_abutment_box, l_metal1, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly, l_poly_contact)
+    l_abutment_box, l_metal1, l_metal1_pin, l_ndiff_contact, l_ndiffusion, l_pdiff_contact, l_pdiffusion, l_poly, l_poly_contact)
 from lclayout import router as lclayout_router
 from lclayout import routing_graph
 from lclayout.layout.transistor import DefaultTransistorLayout
@@ -56,7 +56,18 @@ class RouteError(PlaceError):
 
 
 class CellLayout(LcLayout):
-    """lclayout with Icor's diffusion fitting, contacts, pads and no well taps."""
+    """lclayout with Icor's diffusion fitting, contacts, pads and no well taps.
+
+    frame is the number of sites that the cell takes beyond its gate columns.
+    In one site the gates sit on site edges, each outer contact strip moves
+    in to licon.11 from its gate with licon.5a's enclosure along x, and the
+    router keeps every shape half its spacing inside the cell sides. In two
+    the drawing is lclayout's own and finish centres the gates in their sites.
+    """
+
+    def __init__(self, *args, frame=2, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.frame = frame
 
     def _04_draw_transistors(self):
         tech = self.tech
@@ -107,11 +118,13 @@ class CellLayout(LcLayout):
             self._draw_contacts(layer, x, bottom, top, net)
 
     def _fit_diffusions(self):
-        """Trim diffusions at a one-column break and at a width step.
+        """Trim diffusions at a one-column break, at the row ends of a one-site frame and at a width step.
 
         Two diffusions one empty column apart are 0.19 um apart where difftap.3
         asks 0.27 um, so each side facing the break moves its contacts inwards
-        and ends 0.04 um past them. Where a wider device shares a diffusion with
+        and ends 0.04 um past them. In a one-site frame every side without a
+        neighbour is trimmed the same way, so that each outer gate fits in the
+        site between it and the cell side. Where a wider device shares a diffusion with
         a narrower one, the wider diffusion steps back to 0.075 um from the
         narrower gate (poly.4).
         """
@@ -127,7 +140,7 @@ class CellLayout(LcLayout):
             for side in (-1, 1):
                 neighbour = shapes.get((column + side, row))
                 beyond = shapes.get((column + 2 * side, row))
-                if neighbour is None and beyond is not None:
+                if neighbour is None and (beyond is not None or self.frame == 1):
                     edge = centre + side * tech.break_reach
                     inward.add((shape.abstract_transistor, side))
                 elif neighbour is not None and neighbour.abstract_transistor.channel_width < shape.abstract_transistor.channel_width:
@@ -159,20 +172,23 @@ class CellLayout(LcLayout):
         contact_layer = l_ndiff_contact if layer == l_ndiffusion else l_pdiff_contact
         for y in rows:
             self.shapes[contact_layer].insert(db.Box(x - size // 2, y, x + size // 2, y + size)).set_property('net', net)
-        self.shapes[l_metal1].insert(db.Box(x - size // 2, strip_low, x + size // 2, strip_high)).set_property('net', net)
+        left, right = strip_span(self.tech, self.frame, x)
+        self.shapes[l_metal1].insert(db.Box(left, strip_low, right, strip_high)).set_property('net', net)
         self.contact_columns.append((layer, x, net, len(rows)))
 
     def _05_draw_cell_template(self):
         super()._05_draw_cell_template()
 
-        # Widen the frame by one grid step so that the router's grid reaches
-        # the right side as it reaches the left. Both outer columns lie inside
-        # the finished cell, whose width finish rounds up from the diffusion.
-        self.shapes[l_abutment_box].insert(db.Box(0, 0, self._cell_width + self.tech.routing_grid_pitch_x,
-                                                  self._cell_height))
+        # Widen a two-site frame by one grid step so that the router's grid
+        # reaches the right side as it reaches the left. Both outer columns lie
+        # inside the finished cell, whose width finish rounds up from the diffusion.
+        if self.frame != 1:
+            self.shapes[l_abutment_box].insert(db.Box(0, 0, self._cell_width + self.tech.routing_grid_pitch_x,
+                                                      self._cell_height))
 
     def _06_route(self):
         self.router.shapes = self.shapes
+        self.router.set_frame(self.frame, self._cell_width)
         try:
             routed = super()._06_route()
         except (PlaceError, RouterError):
@@ -186,6 +202,16 @@ class CellLayout(LcLayout):
         # poly gaps of one net that the router closed
         for net, box in self.router.fills:
             self.shapes[l_poly].insert(box).set_property('net', net)
+
+        # li1 under each pin, which lclayout leaves out where the pin sits on a
+        # terminal with no wire, and which the pin's landing cut needs in whole
+        half = self.tech.wire_width[l_metal1] // 2
+        for net, tree in self._routing_trees.items():
+            for node in tree.nodes:
+                if node[0] == l_metal1_pin:
+                    for other in tree.neighbors(node):
+                        if other[0] == l_metal1:
+                            self.shapes[l_metal1].insert(_box(*other[1], half, half)).set_property('net', net)
 
         # directional pads of li.5, licon.8a and met1.5, as the router assumed
         for net, tree in self._routing_trees.items():
@@ -204,6 +230,21 @@ class CellLayout(LcLayout):
 
     def _08_03_connect_well_taps(self, gnd_net, vdd_net):
         """Tapless cells."""
+
+
+def strip_span(tech, frame, x):
+    """Left and right side of the li1 over a column of diffusion contacts at x.
+
+    A strip that moved in from a pin track to keep licon.11 takes its li1
+    over the track as well, so that a pin there holds its landing cut.
+    """
+    half = tech.via_size[l_ndiff_contact] // 2
+    pitch = tech.pin_track[0]
+    offset = routes.pin_offset(tech, frame)
+    track = offset + round((x - offset) / pitch) * pitch
+    if abs(track - x) < 2 * half:
+        return min(x, track) - half, max(x, track) + half
+    return x - half, x + half
 
 
 def transistor_rows(cell_layout):
@@ -620,13 +661,14 @@ def chosen_rows(paths, sources, netlist):
     return path, doubled(rows, names)
 
 
-def route(template_path, name, netlist, placement_path, iterations):
-    """Route one placement; the layout, or None with the router's reason."""
+def route(template_path, name, netlist, placement_path, iterations, frame=2):
+    """Route one placement in its gate columns plus frame sites; the layout, or None with the router's reason."""
     tech = templates.fresh(templates.load(template_path))
     started = time.monotonic()
     layout = db.Layout()
     router = ExactRouter(tech, iterations)
-    cell_layout = CellLayout(tech=tech, layout=layout, placer=meta_placer.MetaTransistorPlacer(), router=router)
+    cell_layout = CellLayout(tech=tech, layout=layout, placer=meta_placer.MetaTransistorPlacer(), router=router,
+                             frame=frame)
     result = {'iterations': router.iteration_counts, 'rows': None, 'routed': False, 'reason': ''}
     try:
         top, _, _ = cell_layout.create_cell_layout(name, netlist, placement_path)
@@ -657,9 +699,11 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
           every=False, paths=(), sources=(), kept_only=False):
     """Route the candidates in turn until one routes, else draw the first with icor.draw.
 
-    With recovered paths (each checked against its source netlist) the
-    outcome is kept, re-placed or drawn. With every, each candidate is
-    routed and recorded, and the first that routed is used.
+    Each of the template's frames is tried in turn, the narrowest first, and
+    the candidates go again in the next frame only where none routed in the
+    last. With recovered paths (each checked against its source netlist) the
+    outcome is kept, re-placed or drawn. With every, each candidate of a
+    frame is routed and recorded, and the first that routed is used.
     """
     tech = templates.load(template_path)
     name = f'{tech.library}__{cell}'
@@ -676,18 +720,28 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
 
     tried = []
     chosen = None
-    for label, placement in candidates(template_path, name, netlist, count, recovered, kept_only):
-        placement_path = os.path.join(out_dir, f'placement-{label}.json')
-        write_placement(placement_path, name, placement)
-        result, routed = route(template_path, name, netlist, placement_path, iterations)
-        tried.append(dict(result, candidate=label))
-        logger.info('%s: %s', label, 'routed' if routed else result['reason'])
-        print(f'icor.place: {name}: candidate {label}: {"routed" if routed else "failed"}, '
-              f'PathFinder iterations {"+".join(map(str, result["iterations"])) or "none"}, {result["seconds"]} s')
-        if routed and chosen is None:
-            chosen = (tried[-1], routed)
-            shutil.copyfile(placement_path, os.path.join(out_dir, 'placement.json'))
-        if chosen and not every:
+    found = candidates(template_path, name, netlist, count, recovered, kept_only)
+    placed = []
+    for number, frame in enumerate(tech.frames):
+        if number:
+            print(f'icor.place: {name}: no candidate routed in columns plus {tech.frames[number - 1]}, '
+                  f'so each is placed again in columns plus {frame}')
+        for label, placement in found if not number else placed:
+            placement_path = os.path.join(out_dir, f'placement-{label}.json')
+            if not number:
+                placed.append((label, placement))
+                write_placement(placement_path, name, placement)
+            result, routed = route(template_path, name, netlist, placement_path, iterations, frame)
+            tried.append(dict(result, candidate=label, frame=frame))
+            logger.info('%s in columns plus %d: %s', label, frame, 'routed' if routed else result['reason'])
+            print(f'icor.place: {name}: candidate {label} in columns plus {frame}: {"routed" if routed else "failed"}, '
+                  f'PathFinder iterations {"+".join(map(str, result["iterations"])) or "none"}, {result["seconds"]} s')
+            if routed and chosen is None:
+                chosen = (tried[-1], routed)
+                shutil.copyfile(placement_path, os.path.join(out_dir, 'placement.json'))
+            if chosen and not every:
+                break
+        if chosen:
             break
 
     summary = {'cell': name, 'candidates': tried, 'seconds': round(time.monotonic() - started, 1)}
@@ -696,18 +750,19 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
                                 for channel, row in recovered.items()}
         summary['paths'] = taken
     if chosen is None:
-        reasons = '; '.join(f'{result["candidate"]}: {result["reason"]}' for result in tried)
+        reasons = '; '.join(f'{result["candidate"]} in columns plus {result["frame"]}: {result["reason"]}'
+                            for result in tried)
         summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
         # draw from the first candidate that the writer can draw
-        for result in tried if fallback else []:
-            placement_path = os.path.join(out_dir, f'placement-{result["candidate"]}.json')
+        for label, _ in placed if fallback else []:
+            placement_path = os.path.join(out_dir, f'placement-{label}.json')
             try:
                 drawn = draw.write_drawn(tech, netlist, placement_path, out_dir)
             except draw.DrawError as error:
-                summary['reason'] += f'; icor.draw from {result["candidate"]}: {error}'
+                summary['reason'] += f'; icor.draw from {label}: {error}'
             else:
-                print(f'icor.place: {name}: outcome drawn, by icor.draw from {result["candidate"]}')
-                summary.update({'outcome': 'drawn', 'drawn': result['candidate'], 'rows': drawn['rows'],
+                print(f'icor.place: {name}: outcome drawn, by icor.draw from {label}')
+                summary.update({'outcome': 'drawn', 'drawn': label, 'rows': drawn['rows'],
                                 'columns': drawn['columns']})
                 break
         summary['seconds'] = round(time.monotonic() - started, 1)
@@ -731,6 +786,7 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
     summary.update({
         'outcome': outcome,
         'routed': result['candidate'],
+        'frame': result['frame'],
         'rows': result['rows'],
         'columns': cell_layout._abstract_cell.width,
         'iterations': result['iterations'],
@@ -789,7 +845,7 @@ def main(argv=None):
               f'{summary["seconds"]} s in all')
         return 0
     print(f'icor.place: {summary["cell"]}: routed candidate {summary["routed"]}, {summary["columns"]} columns '
-          f'({rows}), {summary["seconds"]} s in all')
+          f'plus {summary["frame"]} sites ({rows}), {summary["seconds"]} s in all')
     return 0
 
 

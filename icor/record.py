@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-FIELDS = ['cell', 'candidate', 'n_row', 'p_row', 'routed', 'iterations', 'seconds', 'reason', 'outcome']
+FIELDS = ['cell', 'candidate', 'frame', 'n_row', 'p_row', 'routed', 'iterations', 'seconds', 'reason', 'outcome']
 
 
 class RecordError(Exception):
@@ -45,7 +45,7 @@ def rows_of(folder, cell):
         for result in summary['candidates']:
             placed = result['rows'] or {}
             rows.append({
-                'cell': cell, 'candidate': result['candidate'],
+                'cell': cell, 'candidate': result['candidate'], 'frame': result['frame'],
                 'n_row': '-'.join(placed.get('n', [])), 'p_row': '-'.join(placed.get('p', [])),
                 'routed': int(result['routed']), 'iterations': '+'.join(map(str, result['iterations'])),
                 'seconds': result['seconds'], 'reason': result['reason'], 'outcome': summary['outcome'],
@@ -54,6 +54,10 @@ def rows_of(folder, cell):
         raise RecordError(f'cannot read {path}: {error.strerror}') from error
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise RecordError(f'{path}: not a place.json of icor.place ({error})') from error
+
+    # Refuse a cell that would leave the report without a row
+    if not rows:
+        raise RecordError(f'{path} lists no candidates')
     return rows
 
 

@@ -9,7 +9,7 @@ import sys
 from icor import euler
 from icor import netlist as netlists
 
-FIELDS = ['cell', 'n_path', 'p_path', 'outcome', 'candidate', 'sites', 'reason']
+FIELDS = ['cell', 'n_path', 'p_path', 'outcome', 'candidate', 'columns', 'frame', 'sites', 'reason']
 COUNTED = ('kept', 're-placed')
 HEADER = '# outcome of every target cell, written by icor.retarget from place.json, paths.json and the LEF\n'
 
@@ -43,9 +43,9 @@ def sites(lef_path, site_width):
 
 
 def row_of(source, target, library, cell, site_width):
-    """One report row: the recovered paths, the target outcome and its width."""
+    """One report row: the recovered paths, the target outcome, its gate columns, frame and width."""
     name = f'{library}__{cell}'
-    row = {'cell': cell, 'n_path': '', 'p_path': '', 'candidate': '', 'reason': '',
+    row = {'cell': cell, 'n_path': '', 'p_path': '', 'candidate': '', 'reason': '', 'columns': '', 'frame': '',
            'sites': sites(os.path.join(target, 'lef', f'{name}.lef'), site_width)}
     circuit = netlists.parse(os.path.join(target, 'spice', f'{name}.spice'))
     if not circuit.devices:
@@ -69,21 +69,51 @@ def row_of(source, target, library, cell, site_width):
     origin = os.path.basename(os.path.dirname(summary.get('paths') or ''))
     outcome = summary.get('outcome')
     tried = summary.get('candidates', [])
+    columns = summary.get('columns')
+    if not isinstance(columns, int) or columns < 1:
+        raise RetargetError(f'{cell}: place.json gives no count of gate columns')
+    row.update(columns=columns, frame=row['sites'] - columns)
+    reasons = frame_reasons(cell, summary, row) if outcome in ('kept', 're-placed', 'routed') else []
     if outcome in ('kept', 're-placed'):
         row.update(outcome=outcome, candidate=summary['routed'])
         if outcome == 're-placed':
-            row['reason'] = f'kept order: {tried[0]["reason"]}'
+            kept = [result for result in tried if result['candidate'] == 'kept' and
+                    result.get('frame') == summary['frame']]
+            reasons.insert(0, f'kept order: {kept[0]["reason"] if kept else tried[0]["reason"]}')
         elif origin and origin != cell:
-            row['reason'] = f'sized: the recovered path of {origin}, which has the chosen fingers'
+            reasons.insert(0, f'sized: the recovered path of {origin}, which has the chosen fingers')
+        row['reason'] = '; '.join(reasons)
     elif outcome == 'drawn':
         row.update(outcome='drawn', candidate=summary['drawn'], reason=summary['reason'])
     elif outcome == 'routed' and 'recovered' not in summary:
-        row.update(outcome='unrecovered', candidate=summary['routed'],
-                   reason='make draws no source cell of it (README, Source library), so the target was '
+        reasons.insert(0, 'make draws no source cell of it (README, Source library), so the target was '
                           'placed from its schematic')
+        row.update(outcome='unrecovered', candidate=summary['routed'], reason='; '.join(reasons))
     else:
         raise RetargetError(f'{cell}: place.json gives no outcome that the report knows ({outcome!r})')
     return row
+
+
+def frame_reasons(cell, summary, row):
+    """Why a routed cell took more than the narrowest frame, checked against its width.
+
+    A routed cell is its gate columns plus the frame it routed in, so a
+    width that differs means a shape left the frame.
+    """
+    frame = summary.get('frame')
+    if not isinstance(frame, int):
+        raise RetargetError(f'{cell}: place.json gives no frame for the routed candidate')
+    if row['frame'] != frame:
+        raise RetargetError(f'{cell}: {row["sites"]} sites, where its {row["columns"]} gate columns '
+                            f'and a frame of {frame} give {row["columns"] + frame}')
+    narrower = sorted({result.get('frame') for result in summary.get('candidates', [])
+                       if isinstance(result.get('frame'), int) and result['frame'] < frame})
+    reasons = []
+    for other in narrower:
+        failed = ', '.join(f'{result["candidate"]}: {result["reason"]}' for result in summary['candidates']
+                           if result.get('frame') == other)
+        reasons.append(f'no candidate routed in columns plus {other} ({failed})')
+    return reasons
 
 
 def report(source, target, out_path, cells, site_width):
@@ -166,7 +196,8 @@ def main(argv=None):
         if args.command == 'report':
             rows = report(args.source, args.target, args.output, args.cells, args.site_width)
             for row in rows:
-                print(f'icor.retarget: {row["cell"]}: {row["outcome"]} {row["candidate"]}, {row["sites"]} sites')
+                frame = f' ({row["columns"]} gate columns plus {row["frame"]})' if row['columns'] != '' else ''
+                print(f'icor.retarget: {row["cell"]}: {row["outcome"]} {row["candidate"]}, {row["sites"]} sites{frame}')
             return 0
         rows = read_report(args.report)
         passed, misses = count(rows, verdicts(args.signoff_report, 'drc'), verdicts(args.signoff_report, 'lvs'),

@@ -23,11 +23,24 @@ REPAIR_ROUNDS = 6
 PIN_WEIGHT = 10 ** 13
 SPOT_BIAS = 1 << 20
 SPOT_SCALE = 1 << 22
+# edge margins of the template for each layer of a routing node's footprint
+MARGIN_LAYERS = {l_metal1: 'li1', l_poly: 'poly', l_metal2: 'met1', l_poly_contact: 'licon', l_via1: 'mcon'}
 logger = logging.getLogger('icor.route')
 
 
 class RouterError(Exception):
     """A fault of the router itself, never a placement that does not route."""
+
+
+def pin_offset(tech, frame):
+    """x of the first pin track in lclayout's drawing of a cell in its gate columns plus frame sites.
+
+    finish centres the gates of a two-site frame in their sites, so there
+    the pins sit on the gate columns. In a one-site frame the gates sit on
+    site edges and the pins between them.
+    """
+    pitch, offset = tech.pin_track
+    return (offset - (frame - 1) * (pitch // 2)) % pitch
 
 
 def _virtual(node):
@@ -361,6 +374,7 @@ class ExactRouter(GraphRouter):
         self.iterations = iterations
         self.repairs = repairs
         self.pin_pitch, self.pin_offset = tech.pin_track[0], 0
+        self.frame_width = None
         self.tracks = set(templates.met1_tracks(tech))
         self.failure = None
         self.rounds = 0
@@ -383,6 +397,24 @@ class ExactRouter(GraphRouter):
                 prints[pad_layer] = [_box(x, y, half + extra_x, half + extra_y)]
             return prints
         return {}
+
+    def set_frame(self, frame, width):
+        """Pin tracks of a cell drawn in its gate columns plus frame sites, and its width in a one-site frame."""
+        self.pin_offset = pin_offset(self.tech, frame)
+        self.frame_width = width if frame == 1 else None
+
+    def leaves_frame(self, node):
+        """True where a node's shapes come nearer a cell side than their edge margin."""
+        tech = self.tech
+        margins = tech.edge_margins
+        reach = [(box.left - margins[MARGIN_LAYERS[layer]], box.right + margins[MARGIN_LAYERS[layer]])
+                 for layer, boxes in self.footprint(node).items() for box in boxes]
+
+        # npc around a gate contact, which finish draws later
+        if node[0] == l_poly_contact:
+            half = tech.via_size[l_poly_contact] // 2 + tech.npc['enclosure'] + margins['npc']
+            reach.append((node[1][0] - half, node[1][0] + half))
+        return any(low < 0 or high > self.frame_width for low, high in reach)
 
     def spacing(self, first, second):
         rules = self.tech.min_spacing
@@ -419,6 +451,10 @@ class ExactRouter(GraphRouter):
         # met1 runs on the free tracks between the rails only
         graph.remove_nodes_from([node for node in list(graph)
                                  if node[0] == l_metal2 and node[1][1] not in self.tracks])
+
+        # every shape half its spacing inside the sides of a one-site frame
+        if self.frame_width is not None:
+            graph.remove_nodes_from([node for node in list(graph) if not _virtual(node) and self.leaves_frame(node)])
 
         # pins land where a pin track crosses a met1 track, and a pin is never a shortcut
         landings = []
@@ -663,14 +699,18 @@ class ExactRouter(GraphRouter):
                     nodes = {node for box, node in pieces[net][layer] if box.touches(spot)}
                     faults.append((f'{net} {layer} at {pair.bbox().center()}', self._culprits(nodes)))
 
-                # Pads of one net that meet only near a corner leave a neck
-                # narrower than poly.1a, which the checks above take as one shape
-                if layer == l_poly:
-                    routed = db.Region()
-                    for box, _ in pieces[net][layer]:
-                        routed.insert(box)
-                    routed.merge()
-                    for pair in routed.width_check(tech.minimum_width[layer]).each():
+                # Pads and strips of one net that meet only near a corner leave
+                # a neck under poly.1a or li.1, which the checks above take as one
+                # shape. Drawn li1 strips count. Drawn poly does not, because a
+                # neck of the gates alone is no reroute's to mend.
+                if layer in (l_poly, l_metal1):
+                    shapes = region
+                    if layer == l_poly:
+                        shapes = db.Region()
+                        for box, _ in pieces[net][layer]:
+                            shapes.insert(box)
+                        shapes.merge()
+                    for pair in shapes.width_check(tech.minimum_width[layer]).each():
                         spot = pair.bbox().enlarged(1, 1)
                         nodes = {node for box, node in pieces[net][layer] if box.touches(spot)}
                         faults.append((f'{net} {layer} neck at {pair.bbox().center()}', self._culprits(nodes)))

@@ -7,7 +7,7 @@ import sys
 REQUIRED = (
     'kit', 'library', 'site', 'unit_cell_width', 'unit_cell_height', 'routing_grid_pitch_x',
     'routing_grid_pitch_y', 'grid_offset_x', 'grid_offset_y', 'grid_ys', 'transistor_offset_y',
-    'pin_track', 'met1_track', 'widths', 'min_channel', 'sizing_band', 'edge_margins', 'nwell_y', 'nwell_overhang', 'implant_y', 'lvtn_y',
+    'frames', 'pin_track', 'met1_track', 'widths', 'min_channel', 'sizing_band', 'edge_margins', 'nwell_y', 'nwell_overhang', 'implant_y', 'lvtn_y',
     'rails', 'tap',
 )
 

@@ -10,6 +10,10 @@ unit_cell_width = 460
 unit_cell_height = 2720
 transistor_offset_y = 235
 
+# Sites beyond the gate columns. An outer gate needs 0.47 um to its side,
+# 10 nm more than one 0.46 um site, so every cell takes two.
+frames = (2,)
+
 # routing grid, in lclayout's coordinates
 routing_grid_pitch_x = 115
 grid_offset_x = 0

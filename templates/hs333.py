@@ -10,6 +10,10 @@ unit_cell_width = 480
 unit_cell_height = 3330
 transistor_offset_y = 235
 
+# Sites beyond the gate columns, tried in turn. One leaves each outer gate
+# half a site from its side; a cell that routes in no candidate takes two.
+frames = (1, 2)
+
 # routing grid, in lclayout's coordinates
 routing_grid_pitch_x = 120
 grid_offset_x = 0

@@ -1,6 +1,8 @@
 # The fallback writer and the path check
 import json
 import os
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -180,6 +182,34 @@ def test_candidate_report_of_a_bad_place_json_fails(tmp_path, name, words):
     (tmp_path / 'unnamed' / 'place.json').write_text('{"outcome": "routed", "candidates": [{"routed": true}]}')
     with pytest.raises(record.RecordError, match=words):
         record.rows_of(str(tmp_path), name)
+
+
+RECORD_INPUTS = {
+    'absent': (None, 'cannot read'),
+    'empty': ('{"outcome": "drawn", "candidates": []}', 'lists no candidates'),
+    'listed': ('[{"outcome": "routed"}]', 'not a place.json of icor.place'),
+    'worded': ('{"outcome": "routed", "candidates": ["A-B", "B-A"]}', 'not a place.json of icor.place'),
+    'flat_rows': ('{"outcome": "routed", "candidates": [{"candidate": 0, "rows": ["A", "B"], "routed": true, '
+                  '"iterations": [3], "seconds": 1.0, "reason": ""}]}', 'not a place.json of icor.place'),
+}
+
+
+@pytest.mark.parametrize('name', RECORD_INPUTS)
+def test_record_of_a_cell_without_candidates_fails(tmp_path, name):
+    text, words = RECORD_INPUTS[name]
+    if text is None:
+        print('icor.record on a folder without the cell')
+    else:
+        (tmp_path / name).mkdir()
+        (tmp_path / name / 'place.json').write_text(text)
+        print(f'icor.record on a place.json of {text}')
+    result = subprocess.run([sys.executable, '-m', 'icor.record', '--run', 'x', str(tmp_path),
+                             str(tmp_path / 'report.csv'), name], cwd=ROOT, capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert result.stderr.startswith('icor.record: ') and words in result.stderr
+    assert 'Traceback' not in result.stderr
+    assert not (tmp_path / 'report.csv').exists()
 
 
 def test_candidate_report_lists_every_candidate():

@@ -43,6 +43,24 @@ def test_lclayout_margin_is_shifted_onto_the_pin_tracks(target):
     finish.check_margins(moved, target, width, target.unit_cell_height)
 
 
+@pytest.mark.parametrize('pins, shift', [((1200, 240), 0), ((960, 0), 240), ((), 240)])
+def test_pins_between_the_gates_need_no_shift(target, pins, shift):
+    # a one-column cell in a one-site frame: gate at 0.48 um, outer diffusion 0.34 um either side
+    regions = diffusion(140, 820)
+    left, right = finish.side_extents(regions, target, target.unit_cell_height)
+    found, width = finish.placement(left, right, target, pins)
+    print(f'pins at {pins}: shift {found} nm, width {width} nm')
+    assert found == shift
+    assert width == (960 if shift == 0 else 1440)
+
+
+@pytest.mark.parametrize('pins', [(240, 480), (480, 240)])
+def test_pins_on_two_tracks_fail(target, pins):
+    print(f'pins at {pins}')
+    with pytest.raises(finish.FinishError, match='more than one pin track'):
+        finish.placement(100, 900, target, pins)
+
+
 def gate_contacts(spots):
     poly = db.Region()
     licon = db.Region()
@@ -250,3 +268,23 @@ def test_npc_patches_are_snapped_out_to_the_grid(target, box, snapped):
     found = finish.on_grid(target, db.Box(*box))
     print(f'patch {box} drawn as {found}')
     assert (found.left, found.bottom, found.right, found.top) == snapped
+
+
+@pytest.mark.parametrize('box', [(0, 0, 265, 300), (3, 2, 268, 302), (0, 0, 300, 262), (1, 3, 301, 265),
+                                 (0, 0, 265, 262), (2, 1, 266, 264), (-7, 11, 233, 276)])
+def test_npc_patches_grow_in_grid_steps_to_npc1(target, box):
+    step = target.manufacturing_grid
+    marker = db.Box(*box)
+    patch = finish.npc_patch(target, marker)
+    print(f'marker {box}, {marker.width()} x {marker.height()} nm, patched as {patch}')
+    assert [value for value in (patch.left, patch.bottom, patch.right, patch.top) if value % step] == []
+    assert patch.width() >= target.npc['space'] and patch.height() >= target.npc['space']
+    assert marker.enlarged(step, step).inside(patch)
+
+
+@pytest.mark.parametrize('first, second', [((1000, 1000), (1480, 1370)), ((1480, 1370), (1000, 1000))])
+def test_npc_bridge_reaches_the_outer_sides_of_both_squares(target, first, second):
+    # npc squares reach 185 nm from each gate contact's centre
+    bridge = finish.npc_bridge(target, first, second)
+    print(f'gate contacts at {first} and {second}: bridge {bridge}')
+    assert (bridge.left, bridge.bottom, bridge.right, bridge.top) == (815, 815, 1665, 1555)

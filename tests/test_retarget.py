@@ -9,7 +9,7 @@ import types
 
 import pytest
 
-from conftest import ROOT, built
+from conftest import ROOT, TRANSISTOR_CELLS, built
 from icor import euler, netlist, place, retarget
 
 
@@ -113,7 +113,7 @@ def write_report(path, rows):
 
 def report_row(cell, outcome, reason=''):
     return {'cell': cell, 'n_path': 'A', 'p_path': 'A', 'outcome': outcome, 'candidate': 'kept',
-            'sites': 3, 'reason': reason}
+            'columns': 1, 'frame': 1, 'sites': 2, 'reason': reason}
 
 
 def write_signoff(path, drc, lvs):
@@ -180,7 +180,7 @@ def test_count_fails_on_a_garbled_report(counted):
     with open(counted / 'retarget.csv', 'a') as handle:
         handle.write('dvnand2_1,A-B\n')
     print('count with a report line of two fields')
-    with pytest.raises(retarget.RetargetError, match='a line does not have 7 fields'):
+    with pytest.raises(retarget.RetargetError, match='a line does not have 9 fields'):
         retarget.read_report(str(counted / 'retarget.csv'))
 
 
@@ -254,3 +254,65 @@ def test_split_breaks_each_run_after_so_many_devices(length, lower, upper):
     print(f'runs of {length}: n {rows[0]}, p {rows[1]}')
     assert rows[0][:len(lower)] == lower and set(rows[0][len(lower):]) <= {'0'}
     assert rows[1][:len(upper)] == upper and set(rows[1][len(upper):]) <= {'0'}
+
+
+def frame_summary(frames, routed_frame=None):
+    """A place.json of a one-column cell that tried the kept order in each frame."""
+    tried = [{'candidate': 'kept', 'frame': frame, 'reason': '' if frame == routed_frame else 'no route'}
+             for frame in frames]
+    summary = {'columns': 1, 'candidates': tried, 'outcome': 'kept', 'routed': 'kept'}
+    if routed_frame is not None:
+        summary['frame'] = routed_frame
+    return summary
+
+
+@pytest.mark.parametrize('sites, frame, fails', [(2, 1, False), (3, 1, True), (3, 2, False), (2, 2, True)])
+def test_width_must_be_the_columns_plus_the_frame(sites, frame, fails):
+    summary = frame_summary(range(1, frame + 1), frame)
+    row = {'sites': sites, 'columns': 1, 'frame': sites - 1}
+    print(f'a one-column cell routed in columns plus {frame}, {sites} sites wide')
+    if fails:
+        with pytest.raises(retarget.RetargetError, match=f'{sites} sites, where its 1 gate columns and a frame of'):
+            retarget.frame_reasons('inv_1', summary, row)
+    else:
+        retarget.frame_reasons('inv_1', summary, row)
+
+
+def test_wider_frame_names_why_the_narrower_failed():
+    summary = frame_summary([1, 2], 2)
+    reasons = retarget.frame_reasons('conb_1', summary, {'sites': 3, 'columns': 1, 'frame': 2})
+    print(reasons)
+    assert reasons == ['no candidate routed in columns plus 1 (kept: no route)']
+
+
+def test_routed_cell_without_a_frame_fails():
+    print('a place.json of a routed cell that gives no frame')
+    with pytest.raises(retarget.RetargetError, match='gives no frame for the routed candidate'):
+        retarget.frame_reasons('inv_1', frame_summary([1]), {'sites': 2, 'columns': 1, 'frame': 1})
+
+
+def test_built_cells_in_two_sites_give_the_reason():
+    rows = retarget.read_report(os.path.join(ROOT, 'build', 'reports', 'retarget.csv'))
+    for row in rows:
+        print(f'{row["cell"]}: {row["columns"]} columns plus {row["frame"]}, {row["sites"]} sites; {row["reason"]}')
+    wider = [row for row in rows if row['frame'] not in ('', '1') and row['outcome'] in ('kept', 're-placed')]
+    assert all('no candidate routed in columns plus 1' in row['reason'] for row in wider)
+
+
+# Cells that the narrower frame does not serve yet, each a listed miss
+WIDER = 'no candidate routes in columns plus one within 100 PathFinder iterations'
+FRAME_MISSES = {
+    'd2s_2': WIDER,
+    'conb_1': WIDER,
+    'dvnand2_1': 'the recovered order at the chosen widths, which the sweep measured, routes only in columns plus two',
+    'dvnand2_2': 'the recovered order at the chosen widths, which the sweep measured, routes only in columns plus two',
+}
+
+
+@pytest.mark.parametrize('cell', [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=FRAME_MISSES[cell]))
+                                  if cell in FRAME_MISSES else cell for cell in TRANSISTOR_CELLS])
+def test_cell_takes_its_columns_plus_one_site(cell):
+    rows = {row['cell']: row for row in retarget.read_report(os.path.join(ROOT, 'build', 'reports', 'retarget.csv'))}
+    row = rows[cell]
+    print(f'{cell}: {row["columns"]} gate columns, {row["sites"]} sites')
+    assert int(row['sites']) == int(row['columns']) + 1

@@ -329,3 +329,61 @@ def test_poly_fill_shorter_than_the_poly_width_is_a_fault(target, along, outcome
     print(f'pad beside the gate for {along} nm: faults {[text for text, _ in faults]}, fills {router.fills}')
     assert (outcome == 'filled') == bool(router.fills)
     assert (outcome == 'fault') == any('poly' in text for text, _ in faults)
+
+
+@pytest.mark.parametrize('frame, offset', [(1, 240), (2, 0)])
+def test_pins_sit_between_the_gates_of_a_one_site_frame(target, frame, offset):
+    print(f'first pin track of a target cell in columns plus {frame}: {route.pin_offset(target, frame)} nm')
+    assert route.pin_offset(target, frame) == offset
+
+
+def test_source_pins_sit_on_the_gate_columns():
+    from icor import template
+    source = template.load(os.path.join(ROOT, 'templates', 'hd272.py'))
+    print(f'source frames {source.frames}, first pin track {route.pin_offset(source, 2)} nm')
+    assert source.frames == (2,)
+    assert route.pin_offset(source, 2) == 0
+
+
+# least x of each node kind that keeps its edge margin inside the side of a one-site frame:
+# li1 0.085 + 0.085, met1 pad 0.145 + 0.07, npc of a gate contact 0.185 + 0.135
+@pytest.mark.parametrize('layer, least', [('metal1', 170), ('via1', 215), ('poly_contact', 320)])
+@pytest.mark.parametrize('side', ['left', 'right'])
+def test_nodes_keep_their_margins_inside_a_one_site_frame(target, layer, least, side):
+    router = route.ExactRouter(target)
+    router.set_frame(1, 960)
+    for x, outside in ((least, False), (least - 5, True)):
+        spot = x if side == 'left' else 960 - x
+        print(f'{layer} node at x = {spot} nm in a 960 nm cell')
+        assert router.leaves_frame((layer, (spot, 1500))) == outside
+
+
+def test_two_site_frame_keeps_lclayout_grid(target):
+    router = route.ExactRouter(target)
+    router.set_frame(2, 960)
+    print('a two-site frame has no side for the router to keep')
+    assert router.frame_width is None
+
+
+@pytest.mark.parametrize('frame, x, span', [
+    (1, 265, (155, 350)), (1, 695, (610, 805)), (1, 720, (635, 805)), (2, 695, (610, 780)), (2, 720, (635, 805)),
+])
+def test_inward_strips_take_their_li1_over_the_pin_track(target, frame, x, span):
+    found = place.strip_span(target, frame, x)
+    print(f'contact column at x = {x} nm in columns plus {frame}: li1 from {found[0]} to {found[1]} nm')
+    assert found == span
+
+
+@pytest.mark.parametrize('overlap, fault', [(45, True), (170, False)])
+def test_pin_pad_over_the_end_of_a_contact_strip(target, overlap, fault):
+    # a drain strip of net Y ends at y = 1000, and an mcon pad of Y (0.17 x 0.33 um)
+    # overlaps its end by 0.06 um and its side by `overlap` nm
+    drawn = [('metal1', 'Y', db.Box(0, 400, 170, 1000))]
+    x = 170 - overlap + 85
+    tree = nx.Graph()
+    tree.add_edge(('via1', (x, 1000 - 60 + 165)), ('metal1', (x, 1000 - 60 + 165)))
+    tree.add_edge(('via1', (x, 1000 - 60 + 165)), ('metal2', (x, 1000 - 60 + 165)))
+    faults = router_with(target, drawn).same_net_faults({'Y': tree})
+    necks = [text for text, _ in faults if 'metal1 neck' in text]
+    print(f'pad over the strip end by 60 nm and its side by {overlap} nm: {necks}')
+    assert bool(necks) == fault

@@ -10,6 +10,8 @@ unit_cell_width = 480
 unit_cell_height = 3330
 transistor_offset_y = 235
 
+frames = (1, 2)
+
 # routing grid, in lclayout's coordinates
 routing_grid_pitch_x = 120
 grid_offset_x = 0
