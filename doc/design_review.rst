@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. P4, H5 and B8 are rows of the plan's second review that the compiled router, the bounded placer and the source probe answer, and Y1 to Y5 came from building them. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. P4, H5 and B8 are rows of the plan's second review that the compiled router, the bounded placer and the source probe answer, and Y1 to Y5 came from building them. H1 to H4 and U1 are rows of the same review that the narrower frame and the drawing fixes answer, and Z1 to Z5 came from building them. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -469,3 +469,53 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - breaks a requirement
      - a poly fill must run along at least the poly width of both edges, and a poly neck narrower than poly.1a is a same-net fault, rerouted like the others
      - tests: ``test_poly_fill_shorter_than_the_poly_width_is_a_fault``, ``test_same_net_pads_meeting_at_a_corner``; run: ``signoff run signoff/icor_hs.toml`` drc of buf_2
+   * - H1
+     - an output pin's li1 pad overlapped the end of a diffusion contact strip of its net, and their union kept a 0.045 x 0.06 um step narrower than li.1's 0.17 um
+     - breaks a requirement
+     - li1 of one net, contact strips included, is checked for necks narrower than li.1 after each routing round, and a neck is a same-net fault that reroutes without the nodes that made it
+     - test: ``test_pin_pad_over_the_end_of_a_contact_strip`` (an mcon pad over a strip's end by 0.06 um and its side by 0.045 um is a fault, one over its whole width is not; it fails with the poly-only check); run: signoff ``drc`` of both libraries
+   * - H2
+     - two poly contact pads of one net on neighbouring gates and tracks touched only at a corner and left a 0.03 um neck (poly.1a); the same-net repair looked only at shapes that do not touch
+     - breaks a requirement
+     - the routed poly of one net is checked for necks narrower than poly.1a, and a neck reroutes as above (landed with Y5)
+     - test: ``test_same_net_pads_meeting_at_a_corner`` (fails without the neck check); run: signoff ``drc``
+   * - H3
+     - finish's patched npc boxes grew by ``(rule - width + 1) // 2 + 1`` nm, off the 5 nm grid (x.1b)
+     - breaks a requirement
+     - a patch is the fault's marker snapped out to the grid and grown in whole grid steps to npc.1 each way (the snapping landed with X3)
+     - tests: ``test_npc_patches_grow_in_grid_steps_to_npc1`` (markers just under 0.27 um in x, in y and in both, on and off the grid; the old growth alone leaves corners off the grid), ``test_npc_patches_are_snapped_out_to_the_grid``, ``test_npc_bridge_reaches_the_outer_sides_of_both_squares``
+   * - H4
+     - every routed cell, own and held out, was two sites wider than its gate columns, where the kit's hd cells take one
+     - costs quality
+     - target cells take their gate columns plus one site: outer contacts at licon.11 from the gate with licon.5a's 0.04 um along x and licon.5c's 0.06 um along y, gates on site edges, and routing nodes kept their edge margins inside the sides
+     - run: reports/retarget.csv at 79b283d (every cell's columns, frame and sites) and the README's table of sites before and after; tests: ``test_nodes_keep_their_margins_inside_a_one_site_frame``, ``test_pins_between_the_gates_need_no_shift``, ``test_width_must_be_the_columns_plus_the_frame``
+   * - U1
+     - in columns plus one site the gates sit on site edges; with pins following the gates, inv_1 at 0.96 um would have one pin column for A and Y, 0.045 um apart where li.3 asks 0.17 um
+     - breaks the acceptance (the count is exactly 10)
+     - pin tracks stay on site centres, between the gates, and a cell that routes in no candidate of the narrower frame takes its columns plus two, recorded in retarget.csv with the reasons
+     - run: reports/retarget.csv and the count of 12 of 12 in ``make test``; tests: ``test_pins_sit_between_the_gates_of_a_one_site_frame``, ``test_built_cells_in_two_sites_give_the_reason``, ``test_cell_takes_its_columns_plus_one_site`` (d2s_2, conb_1, dvnand2_1 and dvnand2_2 listed as misses)
+   * - Z1
+     - a contact strip that moves in to licon.11 lies 0.025 um beside its pin track, so a pin on the track stuck out of the strip's li1 and finish found no straight run that held its landing cut (dvxor2_1's YB, dvmaj3_1's Y)
+     - blocks the mission
+     - the li1 of such a strip is drawn over the pin track as well, 0.195 um wide
+     - test: ``test_inward_strips_take_their_li1_over_the_pin_track``; run: ``make``, where icor.finish checks every pin's landing
+   * - Z2
+     - lclayout draws no li1 at a pin that sits on a terminal node with no wire, so the landing cut of dvxor2_1's YB reached 0.01 um past the end of its strip
+     - blocks the mission
+     - icor.place draws the li1 node under every pin landing, the square that the router counted
+     - run: ``make``, where icor.finish refuses a pin whose li1 does not hold its cut (``test_pin_run_must_hold_the_landing_cut``)
+   * - Z3
+     - with every candidate tried in the narrower frame first, the sized dvnand2 cells routed lclayout-2 in nine sites, while the sweep had measured the recovered order in ten
+     - breaks a requirement
+     - a sized cell routes the recovered order alone, as the sweep lays out its points
+     - test: ``test_sized_cell_is_its_chosen_candidate``
+   * - Z4
+     - dvmaj3_2's recovered order, with five breaks from a source split into runs of three, routes in the narrower frame after 94 of 100 PathFinder iterations, so the cell is kept at 22 sites where lclayout's first placement took 18 in the wider one
+     - costs quality
+     - none yet; kept comes before re-placed, as the retargeting orders it, and the README gives both widths
+     - run: reports/retarget.csv
+   * - Z5
+     - 11 of the 12 dvnand2 points that take one site fewer came out slower, by up to 12.7% at ss (t1x042_l042)
+     - costs quality
+     - none yet; the sweep chooses by delay first, and its choice still takes two sites
+     - run: ``make size`` (sizing/dvnand2_1.json)

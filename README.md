@@ -39,6 +39,7 @@ templates/hs333.py is an lclayout technology file with the fields that Icor read
 | rails | met1 0.48 um wide and li1 0.17 um wide, both centred on the cell edge and running from side to side, with an mcon on every site centre |
 | met1 tracks | 0.185 + 0.37k um from the bottom edge, the kit's hs routing grid; the seven from 0.555 to 2.775 um lie between the rails |
 | pins | li1, only where a pin track (0.24 + 0.48k um from the left side) crosses one of the seven met1 tracks |
+| cell width | the gate columns plus one site, with the gates on site edges; the gate columns plus two, with the gates on site centres, for a cell that routes in no candidate of the narrower frame |
 | intra-cell routing | li1 and poly in both directions, and met1 in x on the seven tracks, joined to li1 by mcon |
 | transistor rows | nfet_01v8_lvt trees 0.235 um above the bottom edge, pfet_01v8 loads 0.235 um below the top edge, L 0.15 um |
 | nwell | from y = 1.595 um to 0.19 um past the top edge, 0.19 um past each side |
@@ -51,6 +52,12 @@ templates/hs333.py is an lclayout technology file with the fields that Icor read
 | taps | logic cells are tapless; icor_hs__tap_1 ties the nwell to VPWR and the substrate to VGND |
 
 icor_hs__tap_1 is one site wide. Its p-tap (0.505 to 1.09 um) sits under psdm that stops 0.38 um below the logic cells' psdm, and its n-tap (2.10 to 2.825 um) under nsdm that starts 0.38 um above their nsdm, so a tap abuts any cell in either flip. Along each rail the tap keeps the logic cells' implant for 0.38 um (nsdm at VGND, psdm at VPWR), and it carries lvtn like every other cell. Without these bands, two taps placed diagonally across a shared rail touch corner to corner in nsdm, psdm and lvtn, which the kit's deck reports as width and spacing faults. icor.finish refuses a tap whose tie comes within 0.505 um (0.38 + 0.125 um) of its rail.
+
+### Cell width
+
+A cell takes its gate columns plus one site. The gates lie on site edges, so the outer gates sit 0.48 um from the cell sides and the pin tracks fall between the gates. At each row end the contacts move in to 0.215 um from the gate centre (licon.11) and the diffusion ends 0.04 um past them (licon.5a), with 0.06 um of enclosure along y (licon.5c). The outer diffusion then ends 0.34 um from its gate, and with the 0.135 um kept inside the cell it needs 0.475 um to the side. inv_1 is two sites wide, and inv_4 five.
+
+A contact strip that moved in lies 0.025 um beside the pin track, so its li1 is drawn over the track as well (0.195 um wide), and a pin on that track holds its landing cut. The router drops every node whose shapes would come nearer a cell side than their edge margins, npc around a gate contact included, so no shape leaves the frame. A cell that routes on no candidate in this frame is placed again in its gate columns plus two sites, as lclayout draws it, with the gates on site centres, and icor.finish moves it by 0.24 um so that its pins, which then lie on the gate columns, reach the pin tracks. reports/retarget.csv gives every cell's gate columns, its frame and its width, and the report fails on a routed cell whose width is not its columns plus its frame.
 
 ### Met1 and pin landings
 
@@ -78,6 +85,7 @@ templates/hd272.py is the template of the source library icor_hd, drawn to abut 
 | transistor rows | 0.235 um from each rail, as in the kit's cells |
 | widths | every finger 0.42 um |
 | diffusion breaks | two empty columns |
+| cell width | the gate columns plus two sites; an outer gate needs 0.47 um to its side, 10 nm more than one site |
 | placement candidates | lclayout's first placement, then the same split into runs of three and of two devices (`split_runs`), then the paired one |
 | nwell | from y = 1.305 um to 0.19 um past the top edge and each side, as in the kit's cells |
 | nsdm, psdm | nsdm up to y = 1.015 um and psdm from y = 1.355 um, as in the kit's cells |
@@ -137,7 +145,7 @@ icor.place changes lclayout in ten ways at run time:
 
 1. Both well-tap steps do nothing, because lclayout would otherwise tie the bare nwell to VPWR inside a tapless cell.
 2. The router stops after 100 PathFinder iterations, and it reroutes at most six times (see 5).
-3. Icor fits the diffusions and draws the source and drain contacts before routing: a column of licons at 0.34 um pitch under a 0.17 um li1 strip, on every diffusion region whose net goes anywhere else. lclayout only draws square via enclosures, and square li1 pads do not fit between gates at 0.48 um pitch. Where two devices of different width share a diffusion, the licons cover only the narrower device, and the wider diffusion steps back to 0.075 um from the narrower gate (poly.4). Two diffusions one empty column apart would be 0.19 um apart, so on each side of such a break the licons move to 0.215 um from the gate (licon.11) and the diffusion ends 0.04 um past them (licon.5a), which leaves the 0.27 um of difftap.3.
+3. Icor fits the diffusions and draws the source and drain contacts before routing: a column of licons at 0.34 um pitch under a 0.17 um li1 strip, on every diffusion region whose net goes anywhere else. lclayout only draws square via enclosures, and square li1 pads do not fit between gates at 0.48 um pitch. Where two devices of different width share a diffusion, the licons cover only the narrower device, and the wider diffusion steps back to 0.075 um from the narrower gate (poly.4). Two diffusions one empty column apart would be 0.19 um apart, so on each side of such a break the licons move to 0.215 um from the gate (licon.11) and the diffusion ends 0.04 um past them (licon.5a), which leaves the 0.27 um of difftap.3. In a cell drawn in its gate columns plus one site the row ends are drawn the same way (see Cell width).
 4. The routing grid reaches both sides of the cell, so a one-column cell such as inv_1 has three pin tracks, and it gains a row where a gate contact first clears each diffusion height (licon.14).
 5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again. A poly neck narrower than poly.1a, where two pads of one net meet only near a corner, counts as such a fault too, and a poly gap of one net is filled only where the fill runs along at least 0.15 um of both edges, because a shorter fill left a 0.09 um neck in buf_2 (design review Y5).
 6. Each poly contact and mcon gets its directional pads after routing, the footprints that the wrapper assumed.
@@ -184,16 +192,18 @@ A transistor cell that no candidate routes is drawn by `icor.draw` from the firs
 
 | cell | writer (sites) | routed (sites) |
 |---|---|---|
-| dvnand2_1 | 9 | 6 |
-| dvxor2_1 | 11 | 8 |
-| dvmaj3_1 | 13 | 10 |
+| dvnand2_1 | 13 | 10 |
+| dvxor2_1 | 13 | 9 |
+| dvmaj3_1 | 16 | 12 |
 | dvnand2_2 | 13 | 10 |
-| dvxor2_2 | 17 | 14 |
-| dvmaj3_2 | none | 18 |
+| dvxor2_2 | 20 | 16 |
+| dvmaj3_2 | none | 22 |
+
+These are the widths that `make -j7 all drawn size compare` built at commit 79b283d. The writer keeps the gate columns plus two sites: it draws each outer contact half a pitch from its gate, as lclayout does, and it has not been moved to the narrower frame.
 
 The writer finds no track assignment for dvmaj3_2 from any of its four candidates, in any arrangement: its 16 nfets leave too many nets for one track each. `test_writer_draws_each_dcvsl_cell` lists it as an expected failure, which CI reports without failing.
 
-icor.finish shifts the drawing right by the least multiple of 0.48 um plus 0.24 um that keeps every edge margin, which puts lclayout's pin columns on the template's tracks, and puts the right side on the next whole site. It never cuts into the drawing. It then adds the boundary and areaid.standardc, the rails and their mcons, nwell, implants, lvtn and npc, and the labels: signal pins on li1, VPWR and VGND on met1, VPB on the nwell and VNB on the substrate. Last, it checks that every signal pin has its landing.
+icor.finish shifts the drawing right until its pins lie on the template's pin tracks and every edge margin is kept, and puts the right side on the next whole site. A cell drawn in its gate columns plus one site needs no shift. One drawn in two, or by the writer, has its pins on the gate columns and moves by 0.24 um plus the least multiple of 0.48 um that keeps the margins. A cell without pins (tap_1) moves as the latter. Pins on two different tracks of the pitch stop the build. It never cuts into the drawing. It then adds the boundary and areaid.standardc, the rails and their mcons, nwell, implants, lvtn and npc, and the labels: signal pins on li1, VPWR and VGND on met1, VPB on the nwell and VNB on the substrate. Last, it checks that every signal pin has its landing.
 
 ## Retargeting
 
@@ -226,30 +236,32 @@ The target cell is then placed and routed with three outcomes, tried in this ord
 
 The orientation of a run whose neighbours do not fix it (a single transistor, such as each row of conb_1) is not read back, and the kept placement takes the one whose right-hand net comes first in the alphabet.
 
-build/reports/retarget.csv holds each target cell's paths, its outcome, the candidate that routed and its width in sites, and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten.
+build/reports/retarget.csv holds each target cell's paths, its outcome, the candidate that routed, its gate columns, its frame and its width in sites, and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten.
 
-`make test` at commit 253f327 printed this count, with no miss:
+At commit 79b283d, `make test` ends with this count, with no miss:
 
 ```
 icor.retarget: 12 of 12 transistor cells kept or re-placed and clean in drc and lvs
 ```
 
-| cell | outcome | routed candidate | sites (target) |
-|---|---|---|---|
-| dvnand2_1 | kept, from the path of dvnand2_2 (sized in two fingers) | kept | 10 |
-| dvnand2_2 | kept | kept | 10 |
-| dvxor2_1 | kept, from a source split into runs of two | kept | 10 |
-| dvxor2_2 | kept, from a source split into runs of three | kept | 17 |
-| dvmaj3_1 | kept, from a source split into runs of two | kept | 13 |
-| dvmaj3_2 | re-placed | lclayout-1, after the order of a source split into runs of three found no route in 100 iterations | 18 |
-| d2s_2 | kept, from a source split into runs of three | kept | 7 |
-| s2d_1 | kept | kept | 6 |
-| buf_2 | kept | kept | 5 |
-| inv_1 | kept | kept | 3 |
-| inv_4 | kept | kept | 6 |
-| conb_1 | re-placed | lclayout-1, the mirror image of the kept placement, which found no route in 100 iterations | 3 |
+| cell | outcome | routed candidate | gate columns | frame (sites) | sites | sites at 32511f0 |
+|---|---|---|---|---|---|---|
+| dvnand2_1 | kept, from the path of dvnand2_2 (sized in two fingers) | kept | 8 | 2 | 10 | 10 |
+| dvnand2_2 | kept | kept | 8 | 2 | 10 | 10 |
+| dvxor2_1 | kept, from a source split into runs of two | kept | 8 | 1 | 9 | 10 |
+| dvxor2_2 | kept, from a source split into runs of three | kept | 15 | 1 | 16 | 17 |
+| dvmaj3_1 | kept, from a source split into runs of two | kept | 11 | 1 | 12 | 13 |
+| dvmaj3_2 | kept, from a source split into runs of three | kept | 21 | 1 | 22 | 18 |
+| d2s_2 | kept, from a source split into runs of three | kept | 5 | 2 | 7 | 7 |
+| s2d_1 | kept | kept | 4 | 1 | 5 | 6 |
+| buf_2 | kept | kept | 3 | 1 | 4 | 5 |
+| inv_1 | kept | kept | 1 | 1 | 2 | 3 |
+| inv_4 | kept | kept | 4 | 1 | 5 | 6 |
+| conb_1 | re-placed | lclayout-1, the mirror image of the kept placement, which found no route in 100 iterations | 1 | 2 | 3 | 3 |
 
-The breaks that a split source brings along cost target width. Placed from their schematics with lclayout's search, dvxor2_1, dvxor2_2, d2s_2 and dvmaj3_1 took 8, 14, 6 and 10 sites, against 10, 17, 7 and 13 kept from the split sources.
+Three cells keep their columns plus two sites, because no candidate of theirs routes within 100 PathFinder iterations in the narrower frame. d2s_2 tried its kept order, lclayout's three placements and the paired one. conb_1 tried its kept order and lclayout's placements, and its two cross-coupled gates share one column of a two-site cell. dvnand2_1 and dvnand2_2 route the recovered order alone, as the sweep laid out the chosen point (see Sizing), and at t2x072_l087 that order routes only in two sites. Its lclayout-2 placement routes in nine sites, but the sweep measured the kept order.
+
+dvmaj3_2 is wider than before. Its kept order, 16 devices and five breaks from a source split into runs of three, found no route before, so lclayout's first placement (16 columns) took 18 sites. In the narrower frame the kept order routes, after 94 of the 100 PathFinder iterations, and kept comes before re-placed. A later change to the router can lose that route (see Router, and design review Y2). The breaks that a split source brings along cost target width: placed from their schematics with lclayout's search in columns plus two, dvxor2_1, dvxor2_2, d2s_2 and dvmaj3_1 took 8, 14, 6 and 10 sites, against 10, 17, 7 and 13 kept from the split sources in the same frame.
 
 ### Source library
 
@@ -300,7 +312,7 @@ A candidate whose outputs are not within 10% of their rails 2.7 ns after an even
 
 ### Choice
 
-The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j6 all drawn size compare` wrote with the compiled router, on the tree of commit 253f327 (5 min 17 s on six cores, with the whole library):
+The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j7 all drawn size compare` wrote at commit 79b283d (5 min 43 s on seven cores, with the whole library):
 
 | cell | choice | worst delay (ps) | worst skew (ps) | sites | routed | rejected | unroutable |
 |---|---|---|---|---|---|---|---|
@@ -308,6 +320,8 @@ The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v6
 | dvnand2_2 | t2x072_l087 | 258.5 at ss | 298.5 at ss | 10 | 28 | 2 | 2 |
 
 Both cells take the widest tree of the grid, two fingers of 0.72 um, which lies on the grid's edge. The load of 0.87 um lies inside it: for dvnand2_1 the 0.57 um load was 4.2% faster at ss, but inside the band its skew was 62 ps larger. With its own fanout of eight, dvnand2_2 ranks the points as dvnand2_1 does, so the two cells are one circuit and one layout. The two points with 1.02 um loads in one finger do not route, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
+
+Each point is laid out from the recovered path in the gate columns plus one site first, and in two where that order does not route in one. 12 of the 28 points that route take one site, each a site narrower than at 32511f0, and 11 of those came out slower for dvnand2_1, by up to 12.7% (t1x042_l042, 450.0 against 399.4 ps at ss). Their wires differ from those of the wider frame, and the two extractions were not compared wire by wire. The chosen point routes only in two sites, as before, so the choice, its figures and both cells are unchanged.
 
 With lclayout's search, at commit f9c79d7, both cells took t2x072_l072 (173.1 ps and 217.3 ps for dvnand2_1). The compiled router draws every candidate's wires again. The least delay of dvnand2_1 rose from 170.0 to 172.3 ps and that of the 0.87 um load fell from 180.3 to 179.8 ps, which brings it inside the band, where its skew is the least.
 
