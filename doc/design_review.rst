@@ -473,7 +473,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - an output pin's li1 pad overlapped the end of a diffusion contact strip of its net, and their union kept a 0.045 x 0.06 um step narrower than li.1's 0.17 um
      - breaks a requirement
      - li1 of one net, contact strips included, is checked for necks narrower than li.1 after each routing round, and a neck is a same-net fault that reroutes without the nodes that made it
-     - test: ``test_pin_pad_over_the_end_of_a_contact_strip`` (an mcon pad over a strip's end by 0.06 um and its side by 0.045 um is a fault, one over its whole width is not; it fails with the poly-only check); run: signoff ``drc`` of both libraries
+     - test: ``test_pin_pad_over_the_end_of_a_contact_strip`` (an mcon pad over a strip's end by 0.06 um and its side by 0.045 or 0.159 um is a fault, by 0.16 um or its whole width is not; it fails with the poly-only check); run: signoff ``drc`` of both libraries
    * - H2
      - two poly contact pads of one net on neighbouring gates and tracks touched only at a corner and left a 0.03 um neck (poly.1a); the same-net repair looked only at shapes that do not touch
      - breaks a requirement

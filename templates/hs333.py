@@ -10,8 +10,8 @@ unit_cell_width = 480
 unit_cell_height = 3330
 transistor_offset_y = 235
 
-# Sites beyond the gate columns, tried in turn. One leaves each outer gate
-# half a site from its side; a cell that routes in no candidate takes two.
+# Sites beyond the gate columns, tried in turn. In one, each outer gate sits
+# a site from its side; a cell that routes in no candidate there takes two.
 frames = (1, 2)
 
 # routing grid, in lclayout's coordinates

@@ -374,10 +374,11 @@ def test_inward_strips_take_their_li1_over_the_pin_track(target, frame, x, span)
     assert found == span
 
 
-@pytest.mark.parametrize('overlap, fault', [(45, True), (170, False)])
+@pytest.mark.parametrize('overlap, fault', [(45, True), (159, True), (160, False), (170, False)])
 def test_pin_pad_over_the_end_of_a_contact_strip(target, overlap, fault):
-    # a drain strip of net Y ends at y = 1000, and an mcon pad of Y (0.17 x 0.33 um)
-    # overlaps its end by 0.06 um and its side by `overlap` nm
+    # A drain strip of net Y ends at y = 1000, and an mcon pad of Y (0.17 x 0.33 um)
+    # overlaps its end by 0.06 um and its side by `overlap` nm. The corners of the
+    # two meet closer than li.1's 0.17 um while overlap squared plus 60 squared is under 170 squared.
     drawn = [('metal1', 'Y', db.Box(0, 400, 170, 1000))]
     x = 170 - overlap + 85
     tree = nx.Graph()
