@@ -485,7 +485,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - a patch is the fault's marker snapped out to the grid and grown in whole grid steps to npc.1 each way (the snapping landed with X3)
      - tests: ``test_npc_patches_grow_in_grid_steps_to_npc1`` (markers just under 0.27 um in x, in y and in both, on and off the grid; the old growth alone leaves corners off the grid), ``test_npc_patches_are_snapped_out_to_the_grid``, ``test_npc_bridge_reaches_the_outer_sides_of_both_squares``
    * - H4
-     - every routed cell, own and held out, was two sites wider than its gate columns, where the kit's hd cells take one
+     - every routed cell of the project was two sites wider than its gate columns at 32511f0 (reports/retarget.csv), where the kit's hd cells take one; the plan's review reports the same of circuits that the project has not seen
      - costs quality
      - target cells take their gate columns plus one site: outer contacts at licon.11 from the gate with licon.5a's 0.04 um along x and licon.5c's 0.06 um along y, gates on site edges, and routing nodes kept their edge margins inside the sides
      - run: reports/retarget.csv at 79b283d (every cell's columns, frame and sites) and the README's table of sites before and after; tests: ``test_nodes_keep_their_margins_inside_a_one_site_frame``, ``test_pins_between_the_gates_need_no_shift``, ``test_width_must_be_the_columns_plus_the_frame``

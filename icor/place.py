@@ -240,7 +240,7 @@ def strip_span(tech, frame, x):
     """
     half = tech.via_size[l_ndiff_contact] // 2
     pitch = tech.pin_track[0]
-    offset = routes.pin_offset(tech, frame)
+    offset = templates.pin_offset(tech, frame)
     track = offset + round((x - offset) / pitch) * pitch
     if abs(track - x) < 2 * half:
         return min(x, track) - half, max(x, track) + half
@@ -669,7 +669,7 @@ def route(template_path, name, netlist, placement_path, iterations, frame=2):
     router = ExactRouter(tech, iterations)
     cell_layout = CellLayout(tech=tech, layout=layout, placer=meta_placer.MetaTransistorPlacer(), router=router,
                              frame=frame)
-    result = {'iterations': router.iteration_counts, 'rows': None, 'routed': False, 'reason': ''}
+    result = {'rows': None, 'routed': False, 'reason': ''}
     try:
         top, _, _ = cell_layout.create_cell_layout(name, netlist, placement_path)
     except (PlaceError, RouterError):

@@ -32,17 +32,6 @@ class RouterError(Exception):
     """A fault of the router itself, never a placement that does not route."""
 
 
-def pin_offset(tech, frame):
-    """x of the first pin track in lclayout's drawing of a cell in its gate columns plus frame sites.
-
-    finish centres the gates of a two-site frame in their sites, so there
-    the pins sit on the gate columns. In a one-site frame the gates sit on
-    site edges and the pins between them.
-    """
-    pitch, offset = tech.pin_track
-    return (offset - (frame - 1) * (pitch // 2)) % pitch
-
-
 def _virtual(node):
     return isinstance(node[0], str) and node[0].startswith('virtual')
 
@@ -400,7 +389,7 @@ class ExactRouter(GraphRouter):
 
     def set_frame(self, frame, width):
         """Pin tracks of a cell drawn in its gate columns plus frame sites, and its width in a one-site frame."""
-        self.pin_offset = pin_offset(self.tech, frame)
+        self.pin_offset = templates.pin_offset(self.tech, frame)
         self.frame_width = width if frame == 1 else None
 
     def leaves_frame(self, node):
@@ -562,13 +551,8 @@ class ExactRouter(GraphRouter):
         layers = {layer for prints_of_node in prints.values() for layer in prints_of_node}
         for layer in layers:
             # every node's box on this layer, kept apart
-            boxes = db.Region()
-            boxes.merged_semantics = False
-            nodes_at = defaultdict(list)
-            for node, prints_of_node in prints.items():
-                for box in prints_of_node.get(layer, ()):
-                    boxes.insert(box)
-                    nodes_at[box].append(node)
+            boxes, nodes_at = _kept_apart((box, node) for node, prints_of_node in prints.items()
+                                          for box in prints_of_node.get(layer, ()))
             for drawn_layer, by_net in self.drawn.items():
                 rule = self.spacing(layer, drawn_layer)
                 if rule is None:
@@ -788,11 +772,6 @@ class ExactRouter(GraphRouter):
             return _gap(_box(x, y, pad_x, pad_y), self.footprint(other)[l_metal2][0]) < tech.landing_clearance
         return False
 
-    def conflicting(self, first, second):
-        """clash() of two nodes, or their npc corner."""
-        offset_clash = self.offset_clash(first[0], second[0], second[1][0] - first[1][0], second[1][1] - first[1][1])
-        return offset_clash or self.npc_corner(first, second)
-
     def offset_clash(self, first, second, dx, dy):
         """clash() of two footprints, which depends only on their layers and offset."""
         key = (first, second, dx, dy)
@@ -847,22 +826,22 @@ def buckets_near(buckets, node, reach):
 
 # lclayout's routing graph checks, every point at once
 
-def _boxes(points, margin):
-    """One box of half-size margin around each point, kept apart, and the points of each box."""
-    boxes = db.Region()
-    boxes.merged_semantics = False
+def _kept_apart(items):
+    """Shapes of (shape, key) pairs in one region, kept apart, and the keys of each shape's box."""
+    region = db.Region()
+    region.merged_semantics = False
     at = defaultdict(list)
-    for point in points:
-        box = db.Box(point[0] - margin, point[1] - margin, point[0] + margin, point[1] + margin)
-        boxes.insert(box)
-        at[box].append(point)
-    return boxes, at
+    for shape, key in items:
+        region.insert(shape)
+        at[shape.bbox()].append(key)
+    return region, at
 
 
 def _selected(points, margin, select):
-    """The points whose box select() keeps, in the order given."""
+    """The points whose box of half-size margin select() keeps, in the order given."""
     points = list(points)
-    boxes, at = _boxes(points, margin)
+    boxes, at = _kept_apart((db.Box(point[0] - margin, point[1] - margin, point[0] + margin, point[1] + margin), point)
+                            for point in points)
     chosen = {point for polygon in select(boxes).each() for point in at[polygon.bbox()]}
     return [point for point in points if point in chosen]
 
@@ -884,15 +863,9 @@ def points_closer(points, region, margin):
 
 def edges_inside(graph, region, margin):
     """lclayout's edges_inside(): the graph edges whose path of half-width margin lies inside the region."""
-    paths = db.Region()
-    paths.merged_semantics = False
-    at = defaultdict(list)
     edges = list(graph.edges)
-    for edge in edges:
-        (_, (x1, y1)), (_, (x2, y2)) = edge
-        polygon = db.Path([db.Point(x1, y1), db.Point(x2, y2)], margin, margin, margin).polygon()
-        paths.insert(polygon)
-        at[polygon.bbox()].append(edge)
+    paths, at = _kept_apart((db.Path([db.Point(x1, y1), db.Point(x2, y2)], margin, margin, margin).polygon(), edge)
+                            for edge in edges for (_, (x1, y1)), (_, (x2, y2)) in [edge])
     # a path's box names its segment, and every edge of one segment has the same path
     chosen = {edge for polygon in paths.inside(region).each() for edge in at[polygon.bbox()]}
     return [edge for edge in edges if edge in chosen]

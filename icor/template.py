@@ -47,6 +47,17 @@ def fresh(tech):
     return tech
 
 
+def pin_offset(tech, frame):
+    """x of the first pin track in lclayout's drawing of a cell in its gate columns plus frame sites.
+
+    finish centres the gates of a two-site frame in their sites, so there
+    the pins sit on the gate columns. In a one-site frame the gates sit on
+    site edges and the pins between them.
+    """
+    pitch, offset = tech.pin_track
+    return (offset - (frame - 1) * (pitch // 2)) % pitch
+
+
 def met1_tracks(tech):
     """y of each met1 track whose via pad keeps its spacing from both rails."""
     pitch, offset = tech.met1_track

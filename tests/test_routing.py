@@ -9,7 +9,7 @@ import networkx as nx
 import pytest
 
 from conftest import ROOT, TRANSISTOR_CELLS, built
-from icor import place, route
+from icor import place, route, template
 
 
 
@@ -176,7 +176,8 @@ def test_gate_contacts_whose_npc_bridge_covers_a_licon_conflict(target, licon_y,
     print(f'diffusion licon from y = {licon_y} nm')
     assert router.npc_corner(first, second) == conflict
     assert router.npc_corner(second, first) == conflict
-    assert router.conflicting(first, second) == conflict
+    found, _ = router.clashing_pairs([first, second], 800)
+    assert (len(found) == 1) == conflict
 
 
 def test_gate_contacts_in_a_row_never_conflict_on_npc(target):
@@ -333,16 +334,15 @@ def test_poly_fill_shorter_than_the_poly_width_is_a_fault(target, along, outcome
 
 @pytest.mark.parametrize('frame, offset', [(1, 240), (2, 0)])
 def test_pins_sit_between_the_gates_of_a_one_site_frame(target, frame, offset):
-    print(f'first pin track of a target cell in columns plus {frame}: {route.pin_offset(target, frame)} nm')
-    assert route.pin_offset(target, frame) == offset
+    print(f'first pin track of a target cell in columns plus {frame}: {template.pin_offset(target, frame)} nm')
+    assert template.pin_offset(target, frame) == offset
 
 
 def test_source_pins_sit_on_the_gate_columns():
-    from icor import template
     source = template.load(os.path.join(ROOT, 'templates', 'hd272.py'))
-    print(f'source frames {source.frames}, first pin track {route.pin_offset(source, 2)} nm')
+    print(f'source frames {source.frames}, first pin track {template.pin_offset(source, 2)} nm')
     assert source.frames == (2,)
-    assert route.pin_offset(source, 2) == 0
+    assert template.pin_offset(source, 2) == 0
 
 
 # least x of each node kind that keeps its edge margin inside the side of a one-site frame:
