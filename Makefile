@@ -33,7 +33,7 @@ HD_PATHS := $(HD_ROUTED:%=$(HD)/%/paths.json)
 
 # Sized cells are given the recovered path of each drive of their topology,
 # and icor.place takes the one drawn with the chosen fingers (README, Sizing).
-# They route that order alone, as the sweep laid out the point it measured.
+# They route the candidate and frame that the sweep's chosen point routed in.
 SIZED := dvnand2_1 dvnand2_2
 DRIVES_dvnand2 := dvnand2_1 dvnand2_2
 # --paths and --source of each cell in $(1), under folder $(2) where given
@@ -131,8 +131,9 @@ $(HS)/spice/icor_hs__$(1).spice: sizing/$(1).json cells/$(2).sch $(HS_TEMPLATE) 
 	@mkdir -p $$(@D) $(HS)/$(1)
 	$$(PYTHON) -m icor.size schematic --template $(HS_TEMPLATE) --cell $(1) --sizing $$< cells/$(2).sch $$@
 
-$(HS)/$(1)/raw.gds: $(HS)/$(1)/lclayout.sp $$(call PATH_FILES,$(3)) $(HS_TEMPLATE) $$(PLACE_SOURCES)
-	$$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $(1) --kept-only $$(call PATHS_OF,$(3)) $$< $$(@D)
+$(HS)/$(1)/raw.gds: $(HS)/$(1)/lclayout.sp sizing/$(1).json $$(call PATH_FILES,$(3)) $(HS_TEMPLATE) $$(PLACE_SOURCES)
+	$$(PYTHON) -m icor.place --template $(HS_TEMPLATE) --cell $(1) --attempt sizing/$(1).json \
+	  $$(call PATHS_OF,$(3)) $$< $$(@D)
 endef
 $(eval $(call SIZED_CELL,dvnand2_1,dvnand2_1,$(DRIVES_dvnand2)))
 $(eval $(call SIZED_CELL,dvnand2_2,dvnand2_1,$(DRIVES_dvnand2)))
@@ -177,9 +178,9 @@ $(HS)/lef/icor_hs_site.lef: $(HS_TEMPLATE) $(TEMPLATE_SOURCES) | $(STAMP)
 	$(PYTHON) -m icor.template site-lef $(HS_TEMPLATE) -o $@
 
 # outcome of every target cell
-$(RETARGET): $(HS_LEF) $(HD_PATHS) $(RETARGET_SOURCES)
+$(RETARGET): $(HS_LEF) $(HD_LEF) $(HD_PATHS) $(RETARGET_SOURCES)
 	@mkdir -p $(@D)
-	$(PYTHON) -m icor.retarget report --source $(HD) --target $(HS) $@ $(ROUTED) $(NO_TRANSISTORS)
+	$(PYTHON) -m icor.retarget report --source $(HD) --target $(HS) --source-site-width 460 $@ $(ROUTED) $(NO_TRANSISTORS)
 
 # Check every recovered path against its source netlist (the dropped_break fault runs it).
 check-paths: $(HD_PATHS)
@@ -254,7 +255,7 @@ PLACE_REPORT ?= build/reports/place_times.csv
 PLACE_RUNS = build/place-times/$(basename $(notdir $(PLACE_REPORT)))
 TOPOLOGY_dvnand2_1 := dvnand2
 TOPOLOGY_dvnand2_2 := dvnand2
-PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(if $(filter $(1),$(SIZED)),--kept-only) $(call PATHS_OF,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1)),$(CURDIR)/))
+PLACE_ARGS = $(if $(filter $(1),$(HD_MISSING)),,$(if $(filter $(1),$(SIZED)),--attempt $(CURDIR)/sizing/$(1).json) $(call PATHS_OF,$(if $(filter $(1),$(SIZED)),$(DRIVES_$(TOPOLOGY_$(1))),$(1)),$(CURDIR)/))
 CLOSE := )
 place-times: $(HD_PATHS) $(ROUTED:%=$(HS)/%/lclayout.sp) | $(STAMP)
 	@mkdir -p $(dir $(PLACE_REPORT)) $(PLACE_RUNS)
@@ -303,16 +304,18 @@ mirror-probe: $(MIRROR_POINTS:%=$(SWEEP)/dvnand2-mirror/%/candidate.json) icor/s
 
 # one bench a cell and corner over the points of its topology, then the table
 define SWEEP_TABLE
-$(SWEEP)/$(1)/%.json: $$(POINTS:%=$(SWEEP)/$(2)/%/candidate.json) $$(SIZE_SOURCES) $(LIMITS)
+$(SWEEP)/$(1)/%.json: $$(POINTS:%=$(SWEEP)/$(2)/%/candidate.json) $(4) $$(SIZE_SOURCES) $(LIMITS)
 	@mkdir -p $$(@D)
-	$$(PYTHON) -m icor.size bench --template $(HS_TEMPLATE) --limits $(LIMITS) --corner $$* --cell $(1) $(SWEEP)/$(2) $$@
+	$$(PYTHON) -m icor.size bench --template $(HS_TEMPLATE) --limits $(LIMITS) --corner $$* --cell $(1) \
+	  $(if $(4),--loaded-by $(4)) $(SWEEP)/$(2) $$@
 
-$(SWEEP)/$(1).json: $(CORNERS:%=$(SWEEP)/$(1)/%.json) $$(SIZE_SOURCES)
-	$$(PYTHON) -m icor.size choose --template $(HS_TEMPLATE) --cell $(1) --circuit $(3) $(SWEEP)/$(2) \
-	  $(CORNERS:%=$(SWEEP)/$(1)/%.json) -o $$@
+$(SWEEP)/$(1).json: $(CORNERS:%=$(SWEEP)/$(1)/%.json) $(4) $$(SIZE_SOURCES)
+	$$(PYTHON) -m icor.size choose --template $(HS_TEMPLATE) --cell $(1) --circuit $(3) $(if $(4),--loaded-by $(4)) \
+	  $(SWEEP)/$(2) $(CORNERS:%=$(SWEEP)/$(1)/%.json) -o $$@
 endef
-$(eval $(call SWEEP_TABLE,dvnand2_1,dvnand2,dvnand2_1))
-$(eval $(call SWEEP_TABLE,dvnand2_2,dvnand2,dvnand2_1))
+# drive 1 on its own input, drive 2 on the chosen drive-1 cell
+$(eval $(call SWEEP_TABLE,dvnand2_1,dvnand2,dvnand2_1,))
+$(eval $(call SWEEP_TABLE,dvnand2_2,dvnand2,dvnand2_1,$(SWEEP)/dvnand2_1.json))
 
 size: $(SIZING)
 

@@ -81,6 +81,19 @@ def measure(template_path, cell, view_path, out_dir, jobs):
     return rows
 
 
+def summary(rows):
+    """One line a finger count: the least channel that routed and the widest that failed."""
+    lines = []
+    for fingers in sorted({row['fingers'] for row in rows}):
+        own = [row for row in rows if row['fingers'] == fingers]
+        routed = [row['channel_nm'] for row in own if row['routed']]
+        failed = [row['channel_nm'] for row in own if not row['routed']]
+        lines.append(f'{templates.finger_words(fingers)} points: {len(routed)} of {len(own)} routed, least channel '
+                     f'routed {f"{min(routed)} nm" if routed else "none"}, widest channel that failed '
+                     f'{f"{max(failed)} nm" if failed else "none"}')
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog='icor.channel')
     parser.add_argument('--template', required=True)
@@ -103,10 +116,9 @@ def main(argv=None):
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         writer.writerows(rows)
-    routed = [row['channel_nm'] for row in rows if row['routed']]
-    failed = [row['channel_nm'] for row in rows if not row['routed']]
-    print(f'icor.channel: {len(routed)} of {len(rows)} points routed; least channel routed '
-          f'{min(routed) if routed else "none"} nm, widest channel that failed {max(failed) if failed else "none"} nm')
+    print(f'icor.channel: {sum(row["routed"] for row in rows)} of {len(rows)} points routed')
+    for line in summary(rows):
+        print(f'icor.channel: {line}')
     return 0
 
 

@@ -16,6 +16,7 @@ BREAK = '0'
 CHANNELS = ('n', 'p')
 DIFFUSION = (65, 20)
 RECORD_KEYS = ('name', 'channel', 'x', 'y', 'gate', 'terminals', 'region')
+SIDES = ('left', 'right')
 
 
 class EulerError(Exception):
@@ -273,23 +274,36 @@ def match(found, circuit):
     if not place(0):
         record = order[deepest]
         raise EulerError(f'{circuit.name}: extracted device {_describe(record)} has no partner in the schematic')
-    return chosen
+    return chosen, dict(forward)
 
 
-def paths(found, names):
-    """Gates of each row from left to right, with a break between different diffusions."""
+def paths(found, matched):
+    """Gates of each row from left to right, with a break between different diffusions.
+
+    Magic lists the two terminals of a device with a vertical gate from
+    left to right, so each entry also gives the net of the diffusion on
+    either side of its gate. Neighbours on one diffusion must face one net.
+    """
+    names, nets = matched
     rows = {}
     for channel in CHANNELS:
         row = sorted((record for record in found if record['channel'] == channel),
                      key=lambda record: (record['x'], record['y'], record['name']))
         entries = []
         for index, record in enumerate(row):
-            if index and record['region'] != row[index - 1]['region']:
-                entries.append(BREAK)
             if record['name'] not in names:
                 raise EulerError(f'record {record["name"]} has no schematic device')
+            unmapped = [net for net in record['terminals'] if net not in nets]
+            if unmapped:
+                raise EulerError(f'record {record["name"]}: net {unmapped[0]} has no schematic net')
+            left, right = (nets[net] for net in record['terminals'])
+            if index and record['region'] != row[index - 1]['region']:
+                entries.append(BREAK)
+            elif index and entries[-1]['right'] != left:
+                raise EulerError(f'{_describe(row[index - 1])} and {_describe(record)} share a diffusion '
+                                 f'but do not face one net')
             device = names[record['name']]
-            entries.append({'device': device.name, 'gate': device.gate})
+            entries.append({'device': device.name, 'gate': device.gate, 'left': left, 'right': right})
         rows[channel] = entries
     return rows
 
@@ -299,15 +313,21 @@ def write_paths(path, cell, rows):
     for channel in CHANNELS:
         gates = []
         devices = []
+        lefts = []
+        rights = []
         for entry in rows[channel]:
-            # write a break into both lists at once
+            # write a break into every list at once
             if entry == BREAK:
                 gates.append(BREAK)
                 devices.append(BREAK)
+                lefts.append(BREAK)
+                rights.append(BREAK)
             else:
                 gates.append(entry['gate'])
                 devices.append(entry['device'])
-        written[channel] = {'path': gates, 'devices': devices}
+                lefts.append(entry['left'])
+                rights.append(entry['right'])
+        written[channel] = {'path': gates, 'devices': devices, 'left': lefts, 'right': rights}
     with open(path, 'w') as handle:
         json.dump({'cell': cell, 'rows': written}, handle, indent=1)
         handle.write('\n')
@@ -324,13 +344,34 @@ def read_paths(path):
         if (not isinstance(row, dict) or not isinstance(row.get('path'), list)
                 or not isinstance(row.get('devices'), list) or len(row['path']) != len(row['devices'])):
             raise EulerError(f'{path}: {channel} row needs a path and a device list of one length')
+        if not all(isinstance(row.get(side), list) and len(row[side]) == len(row['path']) for side in SIDES):
+            raise EulerError(f'{path}: {channel} row needs the facing nets, a left and a right list as long as '
+                             f'its path')
         entries = []
-        for gate, device in zip(row['path'], row['devices']):
-            if (gate == BREAK) != (device == BREAK) or not isinstance(gate, str) or not isinstance(device, str):
-                raise EulerError(f'{path}: {channel} row has a break in only one of its lists')
-            entries.append(BREAK if device == BREAK else {'device': device, 'gate': gate})
+        for gate, device, left, right in zip(row['path'], row['devices'], row['left'], row['right']):
+            words = (gate, device, left, right)
+            if len({word == BREAK for word in words}) != 1 or not all(isinstance(word, str) and word for word in words):
+                raise EulerError(f'{path}: {channel} row has a break in only some of its lists, or an entry '
+                                 f'that is not a name')
+            entries.append(BREAK if device == BREAK else {'device': device, 'gate': gate, 'left': left, 'right': right})
         rows[channel] = entries
     return rows
+
+
+def compacted(rows):
+    """The rows with every break closed whose two facing nets are one net, and the count closed."""
+    closed = 0
+    found = {}
+    for channel, row in rows.items():
+        entries = []
+        for index, entry in enumerate(row):
+            inside = 0 < index < len(row) - 1 and BREAK not in (row[index - 1], row[index + 1])
+            if entry == BREAK and inside and row[index - 1]['right'] == row[index + 1]['left']:
+                closed += 1
+                continue
+            entries.append(entry)
+        found[channel] = entries
+    return found, closed
 
 
 def _ways(devices):
@@ -393,6 +434,10 @@ def orient(rows, circuit):
             seen.add(name)
             if devices[name].channel != channel:
                 raise EulerError(f'{circuit.name} {channel} row: {name} is a {devices[name].channel} device')
+            facing = {entry.get('left'), entry.get('right')}
+            if facing != {devices[name].source, devices[name].drain}:
+                raise EulerError(f'{circuit.name} {channel} row: {name} faces {" and ".join(sorted(map(str, facing)))}, '
+                                 f'which are not its source and drain')
             runs[-1].append(devices[name])
         row = []
         for run in runs:

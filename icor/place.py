@@ -578,26 +578,31 @@ def load_netlist(template_path, name, netlist):
     return tech, loader
 
 
-def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None, kept_only=False):
-    """Placements to route in turn.
+def candidates(template_path, name, netlist, count=CANDIDATES, recovered=()):
+    """Placements to route, each with its label.
 
     Without a recovered path these are lclayout's first placements, then
     the first of them split into shorter diffusions where the template gives
     split_runs, then the paired one unless an earlier candidate equals it.
-    With one, the kept order comes first, and the others follow less any
-    equal to it.
+    With one, the recovered orders come first (compacted, then kept as
+    recovered), and the others follow less any with the gate order and
+    orientation of either.
     """
     tech, loader = load_netlist(template_path, name, netlist)
     transistors = loader._transistors_abstract
     columns = break_columns(tech)
 
     found = {}
-    if recovered is not None:
-        kept = aligned(kept_placement(tech, transistors, recovered))
-        found[cell_key(kept)] = ('kept', kept)
+    recovered_orders = set()
+    for label, rows in recovered:
+        kept = aligned(kept_placement(tech, transistors, rows))
+        recovered_orders.add(order_key(kept))
+        found[cell_key(kept)] = (label, kept)
         yield found[cell_key(kept)]
-        if kept_only:
-            return
+
+    def fresh(cell):
+        return cell_key(cell) not in found and order_key(cell) not in recovered_orders
+
     # each row's orders once, for both placers
     orders = tuple(row_orders(row) for row in channel_rows(transistors))
     placer = lclayout_placer(transistors, orders)
@@ -607,7 +612,7 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None, k
         if first is None:
             first = cell
         cell = aligned(widened(cell, columns))
-        if cell_key(cell) in found:
+        if not fresh(cell):
             continue
         number += 1
         found[cell_key(cell)] = (f'lclayout-{number}', cell)
@@ -616,7 +621,7 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None, k
     # lclayout's first placement in shorter diffusions, where the template asks for it
     for length in getattr(tech, 'split_runs', ()) if first else ():
         cell = aligned(widened(split(first, length), columns))
-        if cell_key(cell) not in found:
+        if fresh(cell):
             found[cell_key(cell)] = (f'split-{length}', cell)
             yield found[cell_key(cell)]
     inputs = set(loader.io_pins) & {device.gate_net for device in transistors}
@@ -626,18 +631,67 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=None, k
     paired, ranked = paired_placement(orders, inputs)
     print(f'icor.place: {name}: paired candidate from {ranked} pairs')
     paired = aligned(widened(paired, columns))
-    if cell_key(paired) not in found:
+    if fresh(paired):
         found[cell_key(paired)] = ('paired', paired)
         yield found[cell_key(paired)]
 
 
+def order_key(cell):
+    """Gate order and source side of each device of both rows, whatever the device names."""
+    return tuple(tuple(None if device is None else (device.gate_net, device.source_net)
+                       for device in euler_placer._trim_none(list(row)))
+                 for row in (cell.lower, cell.upper))
+
+
+def in_frames(name, found, frames):
+    """Every candidate in the first frame, then every one again in the next, without a recovered path."""
+    placed = []
+    for number, frame in enumerate(frames):
+        if number:
+            print(f'icor.place: {name}: no candidate routed in columns plus {frames[number - 1]}, '
+                  f'so each is placed again in columns plus {frame}')
+        for label, cell in found if not number else placed:
+            if not number:
+                placed.append((label, cell))
+            yield label, cell, frame
+
+
+def by_width(found, frames):
+    """Each pair of candidate and frame in increasing width in sites.
+
+    On equal width the compacted order comes first, then the order as
+    recovered, then the re-placed candidates in their own order.
+    """
+    rank = {'compacted': 0, 'kept': 1}
+    pairs = [(cell.width + frame, rank.get(label, 2), number, frame, label, cell)
+             for number, (label, cell) in enumerate(found) for frame in frames]
+    for *_, frame, label, cell in sorted(pairs, key=lambda pair: pair[:4]):
+        yield label, cell, frame
+
+
 def recovered_rows(paths_path, source_netlist):
-    """The recovered rows, checked against the source netlist before lclayout runs."""
+    """The recovered rows, and the rows with each break closed whose facing nets are one net, with the count closed.
+
+    Both are checked against the source netlist before lclayout runs. A
+    compacted row that fails the check is logged and left out, so the rows
+    are placed as recovered.
+    """
     try:
         circuit = netlists.parse(source_netlist)
-        return euler.orient(euler.read_paths(paths_path), circuit)
+        rows = euler.read_paths(paths_path)
+        oriented = euler.orient(rows, circuit)
     except (euler.EulerError, netlists.NetlistError) as error:
         raise PlaceError(str(error)) from error
+    joined, closed = euler.compacted(rows)
+    if not closed:
+        return oriented, None, 0
+    try:
+        return oriented, euler.orient(joined, circuit), closed
+    except euler.EulerError as error:
+        logger.warning('compacted rows of %s fail the path check: %s', paths_path, error)
+        print(f'icor.place: {circuit.name}: the compacted rows fail the path check ({error}), '
+              f'so the rows are placed as recovered')
+        return oriented, None, 0
 
 
 def view_devices(netlist):
@@ -650,15 +704,32 @@ def chosen_rows(paths, sources, netlist):
     """The recovered rows whose devices the target netlist has, else the first, doubled into two fingers.
 
     A sized cell is given the path of each drive of its topology, and takes
-    the one drawn with the fingers of its widths.
+    the one drawn with the fingers of its widths. The path, the rows, the
+    compacted rows or None, and the count of breaks closed.
     """
     names = view_devices(netlist)
-    found = [(path, recovered_rows(path, source)) for path, source in zip(paths, sources)]
-    for path, rows in found:
+    found = [(path, *recovered_rows(path, source)) for path, source in zip(paths, sources)]
+    for path, rows, compact, closed in found:
         if all(entry is None or entry[0].name in names for row in rows.values() for entry in row):
-            return path, rows
-    path, rows = found[0]
-    return path, doubled(rows, names)
+            return path, rows, compact, closed
+    path, rows, compact, closed = found[0]
+    return path, doubled(rows, names), compact and doubled(compact, names), closed
+
+
+def recorded_attempt(table_path):
+    """The candidate and frame in which the chosen point of a sizing table routed."""
+    try:
+        with open(table_path) as handle:
+            table = json.load(handle)
+        row = [row for row in table['points'] if row['point'] == table['choice']]
+        attempt = row[0]['attempt'] if len(row) == 1 else None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise PlaceError(f'cannot read the chosen point of the sizing table {table_path}: {error}') from error
+    if (not isinstance(attempt, dict) or not isinstance(attempt.get('candidate'), str)
+            or type(attempt.get('frame')) is not int or not all(isinstance(attempt.get(row), str) for row in 'np')):
+        raise PlaceError(f'the sizing table {table_path} records no attempt (candidate, frame and device rows) '
+                         f'for its choice {table.get("choice")}')
+    return dict(attempt, point=table['choice'])
 
 
 def route(template_path, name, netlist, placement_path, iterations, frame=2):
@@ -696,21 +767,27 @@ def route(template_path, name, netlist, placement_path, iterations, frame=2):
 
 
 def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, count=CANDIDATES, fallback=True,
-          every=False, paths=(), sources=(), kept_only=False):
+          every=False, paths=(), sources=(), attempt=None):
     """Route the candidates in turn until one routes, else draw the first with icor.draw.
 
-    Each of the template's frames is tried in turn, the narrowest first, and
-    the candidates go again in the next frame only where none routed in the
-    last. With recovered paths (each checked against its source netlist) the
-    outcome is kept, re-placed or drawn. With every, each candidate of a
-    frame is routed and recorded, and the first that routed is used.
+    With recovered paths (each checked against its source netlist) the
+    outcome is kept, re-placed or drawn, and every pair of candidate and
+    frame is tried in increasing width (by_width). Without them each of the
+    template's frames is tried in turn, the narrowest first. With every,
+    each attempt is routed and recorded, and the first that routed is used.
+    With attempt, the recorded candidate is routed in its recorded frame
+    alone, and the build fails if it does not route.
     """
     tech = templates.load(template_path)
     name = f'{tech.library}__{cell}'
     check_view(netlist, name)
     if len(paths) != len(sources):
         raise PlaceError('each paths file needs its source netlist')
-    taken, recovered = chosen_rows(paths, sources, netlist) if paths else (None, None)
+    if attempt is not None and not paths:
+        raise PlaceError(f'{name}: a recorded attempt is placed from a recovered path, and none is given')
+    recovered, compact, closed = None, None, 0
+    if paths:
+        taken, recovered, compact, closed = chosen_rows(paths, sources, netlist)
     os.makedirs(out_dir, exist_ok=True)
     started = time.monotonic()
     stale = [os.path.join(out_dir, stem) for stem in ('placement.json', 'place.json', 'draw.json', 'raw.gds')]
@@ -718,41 +795,62 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
         if os.path.exists(path):
             os.remove(path)
 
+    orders = [('compacted', compact)] if compact else []
+    orders += [('kept', recovered)] if recovered else []
+    found = candidates(template_path, name, netlist, count, orders)
+    if recovered is None:
+        tries = in_frames(name, found, tech.frames)
+    else:
+        found = list(found)
+        tries = by_width(found, tech.frames)
+    if attempt is not None:
+        tries = [(label, placement, frame) for label, placement, frame in tries
+                 if (label, frame) == (attempt['candidate'], attempt['frame'])]
+        if not tries:
+            raise PlaceError(f'{name}: the recorded attempt {attempt["candidate"]} in columns plus '
+                             f'{attempt["frame"]} is not among the candidates')
+        rows = device_rows(tries[0][1])
+        if rows != {channel: attempt[channel] for channel in rows}:
+            raise PlaceError(f'{name}: the recorded attempt {attempt["candidate"]} in columns plus {attempt["frame"]} '
+                             f'is now the order {rows["n"]} / {rows["p"]}, not the recorded '
+                             f'{attempt["n"]} / {attempt["p"]}')
+        fallback = False
+
     tried = []
     chosen = None
-    found = candidates(template_path, name, netlist, count, recovered, kept_only)
     placed = []
-    for number, frame in enumerate(tech.frames):
-        if number:
-            print(f'icor.place: {name}: no candidate routed in columns plus {tech.frames[number - 1]}, '
-                  f'so each is placed again in columns plus {frame}')
-        for label, placement in found if not number else placed:
-            placement_path = os.path.join(out_dir, f'placement-{label}.json')
-            if not number:
-                placed.append((label, placement))
-                write_placement(placement_path, name, placement)
-            result, routed = route(template_path, name, netlist, placement_path, iterations, frame)
-            tried.append(dict(result, candidate=label, frame=frame))
-            logger.info('%s in columns plus %d: %s', label, frame, 'routed' if routed else result['reason'])
-            print(f'icor.place: {name}: candidate {label} in columns plus {frame}: {"routed" if routed else "failed"}, '
-                  f'PathFinder iterations {"+".join(map(str, result["iterations"])) or "none"}, {result["seconds"]} s')
-            if routed and chosen is None:
-                chosen = (tried[-1], routed)
-                shutil.copyfile(placement_path, os.path.join(out_dir, 'placement.json'))
-            if chosen and not every:
-                break
-        if chosen:
+    for label, placement, frame in tries:
+        placement_path = os.path.join(out_dir, f'placement-{label}.json')
+        if label not in (done for done, _ in placed):
+            placed.append((label, placement))
+            write_placement(placement_path, name, placement)
+        result, routed = route(template_path, name, netlist, placement_path, iterations, frame)
+        tried.append(dict(result, candidate=label, frame=frame))
+        logger.info('%s in columns plus %d: %s', label, frame, 'routed' if routed else result['reason'])
+        print(f'icor.place: {name}: candidate {label} in columns plus {frame} ({placement.width + frame} sites): '
+              f'{"routed" if routed else "failed"}, '
+              f'PathFinder iterations {"+".join(map(str, result["iterations"])) or "none"}, {result["seconds"]} s')
+        if routed and chosen is None:
+            chosen = (tried[-1], routed)
+            shutil.copyfile(placement_path, os.path.join(out_dir, 'placement.json'))
+        if chosen and not every:
             break
 
     summary = {'cell': name, 'candidates': tried, 'seconds': round(time.monotonic() - started, 1)}
     if recovered is not None:
-        summary['recovered'] = {channel: ['0' if entry is None else entry[0].gate for entry in row]
-                                for channel, row in recovered.items()}
+        summary['recovered'] = gate_rows(recovered)
         summary['paths'] = taken
+        summary['compacted'] = gate_rows(compact) if compact else None
+    if attempt is not None:
+        summary['attempt'] = attempt
     if chosen is None:
         reasons = '; '.join(f'{result["candidate"]} in columns plus {result["frame"]}: {result["reason"]}'
                             for result in tried)
-        summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
+        if attempt is not None:
+            summary.update({'outcome': 'unrouted', 'reason': f'the recorded attempt {attempt["candidate"]} in columns '
+                            f'plus {attempt["frame"]} no longer routes ({tried[0]["reason"]})'})
+        else:
+            summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
         # draw from the first candidate that the writer can draw
         for label, _ in placed if fallback else []:
             placement_path = os.path.join(out_dir, f'placement-{label}.json')
@@ -764,6 +862,8 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
                 print(f'icor.place: {name}: outcome drawn, by icor.draw from {label}')
                 summary.update({'outcome': 'drawn', 'drawn': label, 'rows': drawn['rows'],
                                 'columns': drawn['columns']})
+                if recovered is not None:
+                    summary['closed'] = closed if label == 'compacted' else 0
                 break
         summary['seconds'] = round(time.monotonic() - started, 1)
         with open(os.path.join(out_dir, 'place.json'), 'w') as handle:
@@ -781,13 +881,15 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
     if recovered is None:
         outcome = 'routed'
     else:
-        outcome = 'kept' if result['candidate'] == 'kept' else 're-placed'
+        outcome = 'kept' if result['candidate'] in ('compacted', 'kept') else 're-placed'
+        summary['closed'] = closed if result['candidate'] == 'compacted' else 0
     print(f'icor.place: {name}: outcome {outcome}')
     summary.update({
         'outcome': outcome,
         'routed': result['candidate'],
         'frame': result['frame'],
         'rows': result['rows'],
+        'devices': device_rows(dict(placed)[result['candidate']]),
         'columns': cell_layout._abstract_cell.width,
         'iterations': result['iterations'],
         'contacts': [{'x': x, 'net': net, 'licons': count, 'row': 'n' if layer == l_ndiffusion else 'p'}
@@ -796,6 +898,16 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
     with open(os.path.join(out_dir, 'place.json'), 'w') as handle:
         json.dump(summary, handle, indent=1, sort_keys=True)
     return summary
+
+
+def device_rows(cell):
+    """Device names of each row of a placement in column order, '0' for an empty column."""
+    return {channel: '-'.join('0' if device is None else device.name for device in row)
+            for channel, row in (('n', cell.lower), ('p', cell.upper))}
+
+
+def gate_rows(oriented):
+    return {channel: ['0' if entry is None else entry[0].gate for entry in row] for channel, row in oriented.items()}
 
 
 def main(argv=None):
@@ -810,14 +922,14 @@ def main(argv=None):
                         help='recovered rows of a source cell (icor.euler); repeat for each drive of a sized cell')
     parser.add_argument('--source', action='append', default=[],
                         help='source netlist that the recovered rows are checked against, one for each --paths')
-    parser.add_argument('--kept-only', action='store_true', help='route the recovered order alone')
+    parser.add_argument('--attempt', help='sizing table whose chosen point\'s candidate and frame are routed alone')
     parser.add_argument('netlist')
     parser.add_argument('out_dir')
     args = parser.parse_args(argv)
     if len(args.paths) != len(args.source):
         parser.error('--paths and --source go together')
-    if args.kept_only and not args.paths:
-        parser.error('--kept-only needs --paths')
+    if args.attempt and not args.paths:
+        parser.error('--attempt needs --paths')
 
     # refuse a bad template before anything is written
     try:
@@ -831,9 +943,10 @@ def main(argv=None):
                         format='%(module)s %(levelname)s: %(message)s')
     print(f'icor.place: {args.cell}: placing and routing with lclayout')
     try:
+        attempt = recorded_attempt(args.attempt) if args.attempt else None
         summary = place(args.template, args.cell, args.netlist, args.out_dir, args.iterations, args.candidates,
                         fallback=not args.no_fallback, every=args.every, paths=args.paths, sources=args.source,
-                        kept_only=args.kept_only)
+                        attempt=attempt)
     except (PlaceError, templates.TemplateError) as error:
         print(f'icor.place: {error}', file=sys.stderr)
         return 1

@@ -9,8 +9,10 @@ import sys
 from icor import euler
 from icor import netlist as netlists
 
-FIELDS = ['cell', 'n_path', 'p_path', 'outcome', 'candidate', 'columns', 'frame', 'sites', 'reason']
+FIELDS = ['cell', 'n_path', 'p_path', 'outcome', 'candidate', 'closed', 'columns', 'frame', 'sites',
+          'source_columns', 'source_sites', 'reason']
 COUNTED = ('kept', 're-placed')
+ROUTED = ('routed', 'kept', 're-placed')
 HEADER = '# outcome of every target cell, written by icor.retarget from place.json, paths.json and the LEF\n'
 
 
@@ -42,17 +44,59 @@ def sites(lef_path, site_width):
     return round(count)
 
 
-def row_of(source, target, library, cell, site_width):
-    """One report row: the recovered paths, the target outcome, its gate columns, frame and width."""
+def check_width(who, sites, columns, frame):
+    if sites != columns + frame:
+        raise RetargetError(f'{who}: {sites} sites, where its {columns} gate columns '
+                            f'and a frame of {frame} give {columns + frame}')
+
+
+def source_width(source, cell, site_width):
+    """Gate columns and width in sites of the source cell, checked as a routed target cell is."""
+    summary_path = os.path.join(source, cell, 'place.json')
+    if not os.path.isfile(summary_path):
+        return '', ''
+    name = f'{os.path.basename(os.path.normpath(source))}__{cell}'
+    summary = _json(summary_path, 'source placement summary')
+    count = sites(os.path.join(source, 'lef', f'{name}.lef'), site_width)
+    columns = summary.get('columns')
+    if not isinstance(columns, int) or columns < 1:
+        raise RetargetError(f'source cell {name}: place.json gives no count of gate columns')
+
+    # check routed cells only, because a writer cell has no frame and icor.finish may widen it
+    outcome = summary.get('outcome')
+    if outcome in ROUTED:
+        frame = summary.get('frame')
+        if not isinstance(frame, int):
+            raise RetargetError(f'source cell {name}: place.json gives no frame for the routed candidate')
+        check_width(f'source cell {name}', count, columns, frame)
+    elif outcome != 'drawn':
+        raise RetargetError(f'source cell {name}: place.json gives no outcome that the report knows ({outcome!r})')
+    return columns, count
+
+
+def closed_breaks(cell, summary):
+    """Breaks of the recovered row that the routed candidate closed."""
+    closed = summary.get('closed', 0 if 'recovered' not in summary else None)
+    if not isinstance(closed, int) or isinstance(closed, bool) or closed < 0:
+        raise RetargetError(f'{cell}: place.json gives no count of the recovered breaks that the routed '
+                            f'candidate closed')
+    return closed
+
+
+def row_of(source, target, library, cell, site_width, source_site_width=460):
+    """One report row: the recovered paths, the target outcome, gate columns, frame and width, and the source width."""
     name = f'{library}__{cell}'
-    row = {'cell': cell, 'n_path': '', 'p_path': '', 'candidate': '', 'reason': '', 'columns': '', 'frame': '',
-           'sites': sites(os.path.join(target, 'lef', f'{name}.lef'), site_width)}
+    row = {'cell': cell, 'n_path': '', 'p_path': '', 'candidate': '', 'closed': '', 'reason': '', 'columns': '',
+           'frame': '', 'sites': sites(os.path.join(target, 'lef', f'{name}.lef'), site_width),
+           'source_columns': '', 'source_sites': ''}
     circuit = netlists.parse(os.path.join(target, 'spice', f'{name}.spice'))
     if not circuit.devices:
         row.update(outcome='drawn', reason='no transistors')
         return row
 
+    row['source_columns'], row['source_sites'] = source_width(source, cell, source_site_width)
     summary = _json(os.path.join(target, cell, 'place.json'), 'placement summary')
+    row['closed'] = closed_breaks(cell, summary)
     placed = summary.get('recovered')
     paths_path = os.path.join(source, cell, 'paths.json')
     if isinstance(placed, dict):
@@ -76,11 +120,14 @@ def row_of(source, target, library, cell, site_width):
     reasons = frame_reasons(cell, summary, row) if outcome in ('kept', 're-placed', 'routed') else []
     if outcome in ('kept', 're-placed'):
         row.update(outcome=outcome, candidate=summary['routed'])
-        if outcome == 're-placed':
+        if isinstance(summary.get('attempt'), dict):
+            reasons.insert(0, f'sized: the attempt that its chosen point {summary["attempt"].get("point")} '
+                              f'recorded in the sweep')
+        elif outcome == 're-placed':
             kept = [result for result in tried if result['candidate'] == 'kept' and
                     result.get('frame') == summary['frame']]
             reasons.insert(0, f'kept order: {kept[0]["reason"] if kept else tried[0]["reason"]}')
-        elif origin and origin != cell:
+        if origin and origin != cell:
             reasons.insert(0, f'sized: the recovered path of {origin}, which has the chosen fingers')
         row['reason'] = '; '.join(reasons)
     elif outcome == 'drawn':
@@ -103,9 +150,7 @@ def frame_reasons(cell, summary, row):
     frame = summary.get('frame')
     if not isinstance(frame, int):
         raise RetargetError(f'{cell}: place.json gives no frame for the routed candidate')
-    if row['frame'] != frame:
-        raise RetargetError(f'{cell}: {row["sites"]} sites, where its {row["columns"]} gate columns '
-                            f'and a frame of {frame} give {row["columns"] + frame}')
+    check_width(cell, row['sites'], row['columns'], frame)
     narrower = sorted({result.get('frame') for result in summary.get('candidates', [])
                        if isinstance(result.get('frame'), int) and result['frame'] < frame})
     reasons = []
@@ -116,8 +161,9 @@ def frame_reasons(cell, summary, row):
     return reasons
 
 
-def report(source, target, out_path, cells, site_width):
-    rows = [row_of(source, target, os.path.basename(os.path.normpath(target)), cell, site_width) for cell in cells]
+def report(source, target, out_path, cells, site_width, source_site_width=460):
+    library = os.path.basename(os.path.normpath(target))
+    rows = [row_of(source, target, library, cell, site_width, source_site_width) for cell in cells]
     with open(out_path, 'w', newline='') as handle:
         handle.write(HEADER)
         writer = csv.DictWriter(handle, fieldnames=FIELDS, lineterminator='\n')
@@ -184,6 +230,7 @@ def main(argv=None):
     step.add_argument('--source', required=True, help='source library build folder')
     step.add_argument('--target', required=True, help='target library build folder')
     step.add_argument('--site-width', type=int, default=480, help='target site width in nm')
+    step.add_argument('--source-site-width', type=int, default=460, help='source site width in nm')
     step.add_argument('output')
     step.add_argument('cells', nargs='+')
     step = commands.add_parser('count', help='count the cells through retargeting with a clean sign-off')
@@ -194,10 +241,14 @@ def main(argv=None):
 
     try:
         if args.command == 'report':
-            rows = report(args.source, args.target, args.output, args.cells, args.site_width)
+            rows = report(args.source, args.target, args.output, args.cells, args.site_width,
+                          args.source_site_width)
             for row in rows:
                 frame = f' ({row["columns"]} gate columns plus {row["frame"]})' if row['columns'] != '' else ''
-                print(f'icor.retarget: {row["cell"]}: {row["outcome"]} {row["candidate"]}, {row["sites"]} sites{frame}')
+                closed = f', {row["closed"]} breaks closed' if row['closed'] else ''
+                source = f', source {row["source_sites"]} sites' if row['source_sites'] != '' else ''
+                print(f'icor.retarget: {row["cell"]}: {row["outcome"]} {row["candidate"]}, {row["sites"]} sites'
+                      f'{frame}{closed}{source}')
             return 0
         rows = read_report(args.report)
         passed, misses = count(rows, verdicts(args.signoff_report, 'drc'), verdicts(args.signoff_report, 'lvs'),

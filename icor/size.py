@@ -45,6 +45,15 @@ def grid(tech):
             for tree, fingers, load in itertools.product(widths['tree'], widths['tree_fingers'], widths['load'])]
 
 
+def drive_range(points, cell):
+    """The points whose trees have as many fingers as the cell's drive."""
+    drive = cells.drive(cell)
+    found = [point for point in points if parse_point(point)[1] == drive]
+    if not found:
+        raise SizeError(f'{cell} takes the {templates.finger_words(drive)} points, and the grid has none')
+    return found
+
+
 def candidate_name(tech, topology, point):
     return f'{tech.library}__{topology}__{point}'
 
@@ -100,9 +109,10 @@ def lay_out(template_path, limits, cell, point, schematic, paths, sources, folde
     record['total_width_nm'] = round(sum(device.width for device in circuit.devices) * 1000)
     record['stage'] = circuit.stage
 
-    if not templates.channel_allows(tech, tree, load):
+    if not templates.channel_allows(tech, tree, load, fingers):
         record['reason'] = (f'channel rule: {record["channel_nm"]} nm between the diffusions, '
-                            f'under the template\'s min_channel of {tech.min_channel} nm')
+                            f'under the template\'s min_channel of {tech.min_channel[fingers]} nm '
+                            f'for {templates.finger_words(fingers)} points')
         return write_record(folder, record, started)
 
     if not paths:
@@ -111,13 +121,14 @@ def lay_out(template_path, limits, cell, point, schematic, paths, sources, folde
     netlists.write_lclayout_view(circuit, view)
     try:
         place.place(template_path, f'{topology}__{point}', view, folder, fallback=False, paths=paths,
-                    sources=sources, kept_only=True)
+                    sources=sources)
     except place.RouteError as error:
         record['reason'] = str(error).split(': ', 1)[-1]
     summary = read_json(os.path.join(folder, 'place.json'), 'placement summary')
     record['rows'] = {channel: '-'.join(row) for channel, row in sorted(summary.get('recovered', {}).items())}
     if record['reason']:
         return write_record(folder, record, started)
+    record['attempt'] = {'candidate': summary['routed'], 'frame': summary['frame'], **summary['devices']}
     try:
         result = finish.finish(tech, os.path.join(folder, 'raw.gds'), os.path.join(folder, f'{name}.gds'), name,
                                circuit.ports)
@@ -215,14 +226,24 @@ def supplies():
     return {'VPWR': 'vpwr', 'VPB': 'vpwr', 'VGND': '0', 'VNB': '0'}
 
 
-def deck(cell, corner, netlists_by_label, inputs, functions, fanout, wire_ff, slew_ps, table_path):
-    """One transient of every candidate side by side, with shared input ramps; the deck and its events."""
+def deck(cell, corner, netlists_by_label, inputs, functions, fanout, wire_ff, slew_ps, table_path, load=None):
+    """One transient of every candidate side by side, with shared input ramps; the deck and its events.
+
+    Each output drives fanout copies of the netlist load, or of the
+    candidate itself where load is None.
+    """
     step = STEP_NS * 1e-9
     events = cells.events(inputs, step, step / 3)
     stop = events[-1][0] + step
     wired, others = cells.fanout(inputs, functions)
     lines = [f'* sizing bench of {cell} at {corner.name}, written by icor.size', *bench.header(corner)]
-    lines += [f'.include {os.path.abspath(path)}' for path in netlists_by_label.values()]
+    included = [os.path.abspath(path) for path in netlists_by_label.values()]
+
+    # Include the load once only, because ngspice keeps the first of two subcircuits with one name.
+    if load and os.path.abspath(load) not in included:
+        included.append(os.path.abspath(load))
+    lines += [f'.include {path}' for path in included]
+    loading = bench.subckt_ports(load) if load else None
     lines.append(f'vsupply vpwr 0 {corner.vdd:g}')
     start = events[0][2]
     for name in inputs:
@@ -235,11 +256,12 @@ def deck(cell, corner, netlists_by_label, inputs, functions, fanout, wire_ff, sl
         outputs = {name: f'{label}_{node(name)}' for name in functions}
         lines.append(instance(f'{label}_dut', ports, {**supplies(), **{name: node(name) for name in inputs}, **outputs},
                               subckt))
+        load_subckt, load_ports = loading or (subckt, ports)
         for copy in range(fanout):
             wiring = {**supplies(), **{wired[name]: outputs[name] for name in wired},
                       **{name: 'high' if level else 'low' for name, level in others.items()},
                       **{name: f'{label}_load{copy}_{node(name)}' for name in functions}}
-            lines.append(instance(f'{label}_load{copy}', ports, wiring, subckt))
+            lines.append(instance(f'{label}_load{copy}', load_ports, wiring, load_subckt))
         lines += [f'cwire_{label}_{node(name)} {outputs[name]} 0 {wire_ff:g}f' for name in functions]
         probes += [f'v({outputs[name]})' for name in sorted(functions)]
     # The step bound sets the run time; 10 ps moved no delay or skew of the sweep by 0.2% from 5 ps.
@@ -291,28 +313,79 @@ def describe(levels, group):
     return ' '.join(others) or 'no other input'
 
 
-def run_bench(template_path, limits, corner_name, cell, sweep, points, out_path, folder):
-    """Simulate every routed candidate of the sweep at one corner in one ngspice session."""
+def bench_load(tech, cell, sweep, loaded_by=None):
+    """Copies on each output, wire in fF, the netlist that loads the outputs (None for the candidate's own) and
+    the load as the table records it.
+
+    A drive-1 cell drives copies of its own input pair. A cell of drive N
+    drives N times as many copies of the chosen drive-1 cell of its
+    topology, named by the drive-1 table loaded_by, and N times the wire.
+    """
+    settings = bench.timing(tech)
+    drive = cells.drive(cell)
+    if drive == 1:
+        if loaded_by:
+            raise SizeError(f'{cell} drives copies of its own input pair, so it takes no --loaded-by table')
+        return settings['fanout'], settings['wire_ff'], None, 'own input'
+
+    # read the choice of the drive-1 table
+    topology = cells.topology(cell)
+    loader = f'{topology}_1'
+    if not loaded_by:
+        raise SizeError(f'{cell} drives copies of the chosen {loader}, and no --loaded-by table names it')
+    table = read_json(loaded_by, 'sizing table')
+    owner = table.get('cell') if isinstance(table, dict) else None
+    if owner != loader:
+        raise SizeError(f'the --loaded-by table {loaded_by} sizes {owner}, and {cell} is loaded by {loader}')
+    choice = table.get('choice')
+    fingers = parse_point(choice)[1]
+    if fingers != 1:
+        raise SizeError(f'{loaded_by} chooses {choice}, which is not a one-finger point')
+
+    # find its extracted netlist in the sweep
+    path = os.path.join(sweep, choice, 'candidate.json')
+    record = read_json(path, 'candidate record') if os.path.isfile(path) else {}
+    netlist = os.path.join(sweep, choice, record['extracted']) if record.get('extracted') else ''
+    if record.get('point') != choice or record.get('status') != 'routed' or not os.path.isfile(netlist):
+        raise SizeError(f'{choice}, the choice of {loaded_by}, has no extracted netlist in {sweep}')
+    return (settings['fanout'] * drive, round(settings['wire_ff'] * drive, 6), netlist,
+            {'cell': loader, 'point': choice})
+
+
+def prepare_bench(template_path, limits, corner_name, cell, sweep, points, folder, loaded_by=None):
+    """The deck of one corner over the routed points of the cell's range, with what reading its waves needs."""
     tech = templates.load(template_path)
     settings = bench.timing(tech)
     corner = bench.corner(limits, corner_name)
     inputs, functions = cells.logic(cell)
-    records = read_candidates(sweep, points)
+    fanout, wire_ff, load, loader = bench_load(tech, cell, sweep, loaded_by)
+    records = read_candidates(sweep, drive_range(points, cell))
     routed = {record['point']: os.path.join(sweep, record['point'], record['extracted'])
               for record in records if record['status'] == 'routed'}
     if not routed:
-        raise SizeError(f'no candidate of {sweep} routed')
+        raise SizeError(f'no candidate of {sweep} with the fingers of {cell} routed')
     labels = {f'c{number}': point for number, point in enumerate(routed)}
     table = os.path.join(folder, f'{corner.name}.txt')
-    if os.path.exists(table):
-        os.remove(table)
-    fanout = settings['fanout'] * cells.drive(cell)
     slew = settings['slews_ps'][len(settings['slews_ps']) // 2]
     text, events = deck(cell, corner, {label: routed[point] for label, point in labels.items()}, inputs, functions,
-                        fanout, settings['wire_ff'], slew, os.path.abspath(table))
+                        fanout, wire_ff, slew, os.path.abspath(table), load)
+    return {'deck': text, 'events': events, 'labels': labels, 'corner': corner, 'functions': functions,
+            'table': table, 'fanout': fanout, 'wire_ff': wire_ff, 'slew_ps': slew, 'loaded_by': loader}
+
+
+def run_bench(template_path, limits, corner_name, cell, sweep, points, out_path, folder, loaded_by=None):
+    """Simulate every routed candidate of the cell's range at one corner in one ngspice session."""
+    prepared = prepare_bench(template_path, limits, corner_name, cell, sweep, points, folder, loaded_by)
+    corner, labels, functions, events = (prepared[key] for key in ('corner', 'labels', 'functions', 'events'))
+    table = prepared['table']
+    if os.path.exists(table):
+        os.remove(table)
+    loader = prepared['loaded_by']
     print(f'icor.size: {cell} at {corner.name}: {len(labels)} candidates, {len(events)} input events, '
-          f'{fanout} copies on each output')
-    bench.run(text, folder, corner.name)
+          f'{prepared["fanout"]} copies of '
+          f'{"its own input pair" if loader == "own input" else loader["cell"] + " " + loader["point"]} '
+          f'and {prepared["wire_ff"]:g} fF on each output')
+    bench.run(prepared['deck'], folder, corner.name)
     probes = [f'v({label}_{node(name)})' for label in labels for name in functions]
     columns = bench.read_table(table, probes)
     results = {}
@@ -321,8 +394,8 @@ def run_bench(template_path, limits, corner_name, cell, sweep, points, out_path,
         found = results[point]
         print(f'icor.size: {cell} {point} at {corner.name}: ' +
               (f'delay {found["delay_ps"]} ps, skew {found["skew_ps"]} ps' if found['works'] else found['reason']))
-    data = {'cell': cell, 'corner': corner.name, 'fanout': fanout, 'slew_ps': slew, 'wire_ff': settings['wire_ff'],
-            'results': results}
+    data = {'cell': cell, 'corner': corner.name, 'fingers': cells.drive(cell), 'fanout': prepared['fanout'],
+            'slew_ps': prepared['slew_ps'], 'wire_ff': prepared['wire_ff'], 'loaded_by': loader, 'results': results}
     with open(out_path, 'w') as handle:
         json.dump(data, handle, indent=1, sort_keys=True)
     return data
@@ -347,6 +420,8 @@ def table_rows(records, results):
         row = {key: record[key] for key in ('point', 'tree_nm', 'fingers', 'load_nm', 'channel_nm', 'total_width_nm')}
         row.update(sites=record.get('sites'), status=record['status'], reason=record['reason'], delay_ps={},
                    skew_ps={})
+        if record.get('attempt') is not None:
+            row['attempt'] = record['attempt']
         if record['status'] == 'routed':
             row['status'] = 'works'
             for corner, data in results.items():
@@ -369,17 +444,27 @@ def table_rows(records, results):
     return rows
 
 
-def write_table(template_path, cell, circuit_cell, sweep, points, result_paths, out_path):
+def write_table(template_path, cell, circuit_cell, sweep, points, result_paths, out_path, loaded_by=None):
+    """The sizing table of the cell over the points of its drive's range, with its choice."""
     tech = templates.load(template_path)
-    records = read_candidates(sweep, points)
+    fanout, wire_ff, _, loader = bench_load(tech, cell, sweep, loaded_by)
+    records = read_candidates(sweep, drive_range(points, cell))
+
+    # check that every bench ran under the load of this table
     results = {}
     for path in result_paths:
         data = read_json(path, 'bench result')
         if data.get('cell') != cell or not isinstance(data.get('results'), dict):
             raise SizeError(f'{path} is not a bench result of {cell}')
+        ran = {key: data.get(key) for key in ('fanout', 'wire_ff', 'loaded_by')}
+        expected = {'fanout': fanout, 'wire_ff': wire_ff, 'loaded_by': loader}
+        if ran != expected:
+            raise SizeError(f'the bench {path} ran with {json.dumps(ran, sort_keys=True)}, and the table of {cell} '
+                            f'takes {json.dumps(expected, sort_keys=True)}')
         results[data['corner']] = data
     if not results:
         raise SizeError(f'no bench result of {cell} is given')
+
     rows = table_rows(records, results)
     stages = {json.dumps(record['stage'], sort_keys=True) for record in records}
     if len(stages) != 1:
@@ -391,8 +476,9 @@ def write_table(template_path, cell, circuit_cell, sweep, points, result_paths, 
         'cell': cell,
         'circuit': circuit_cell,
         'topology': cells.topology(cell),
+        'fingers': cells.drive(cell),
         'comment': f'written by icor.size from the sweep in {sweep}; make views commits it',
-        'bench': {'fanout': first['fanout'], 'wire_ff': first['wire_ff'], 'slew_ps': first['slew_ps'],
+        'bench': {'fanout': fanout, 'wire_ff': wire_ff, 'slew_ps': first['slew_ps'], 'loaded_by': loader,
                   'step_ns': STEP_NS, 'corners': sorted(results)},
         'rule': f'least worst delay over the corners; within {tech.sizing_band:.0%} of it the least worst skew, '
                 'then the fewest sites, then the least total width',
@@ -449,17 +535,20 @@ def main(argv=None):
     step.add_argument('output')
     step.add_argument('--run', required=True, help='the make command that ran the layouts, for the head line')
     step.add_argument('points', nargs='*', help='points to list (default: the whole grid)')
-    step = commands.add_parser('bench', help='simulate every routed candidate at one corner')
+    loading = 'sizing table of the drive-1 cell whose chosen point loads a cell of higher drive'
+    step = commands.add_parser('bench', help='simulate the routed candidates of the cell\'s range at one corner')
     step.add_argument('--template', required=True)
     step.add_argument('--limits', required=True)
     step.add_argument('--corner', required=True)
     step.add_argument('--cell', required=True)
+    step.add_argument('--loaded-by', help=loading)
     step.add_argument('sweep')
     step.add_argument('output')
     step = commands.add_parser('choose', help='write the sizing table and its choice')
     step.add_argument('--template', required=True)
     step.add_argument('--cell', required=True)
     step.add_argument('--circuit', required=True)
+    step.add_argument('--loaded-by', help=loading)
     step.add_argument('sweep')
     step.add_argument('results', nargs='+')
     step.add_argument('-o', '--output', required=True)
@@ -493,9 +582,10 @@ def main(argv=None):
             return 0
         if args.command == 'bench':
             run_bench(args.template, args.limits, args.corner, args.cell, args.sweep, points, args.output,
-                      os.path.join(os.path.dirname(args.output) or '.', 'bench'))
+                      os.path.join(os.path.dirname(args.output) or '.', 'bench'), args.loaded_by)
             return 0
-        table = write_table(args.template, args.cell, args.circuit, args.sweep, points, args.results, args.output)
+        table = write_table(args.template, args.cell, args.circuit, args.sweep, points, args.results, args.output,
+                            args.loaded_by)
     except (SizeError, bench.BenchError, cells.CellError, netlists.NetlistError, templates.TemplateError,
             place.PlaceError, finish.FinishError) as error:
         print(f'icor.size: {error}', file=sys.stderr)

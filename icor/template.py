@@ -29,6 +29,7 @@ def load(path):
     missing = [name for name in REQUIRED if not hasattr(tech, name)]
     if missing:
         raise TemplateError(f'{path}: template lacks {", ".join(missing)}')
+    check_min_channel(path, tech.min_channel)
 
     pdk_root = os.environ.get('PDK_ROOT')
     if not pdk_root:
@@ -72,8 +73,30 @@ def channel(tech, tree, load):
     return tech.unit_cell_height - 2 * tech.transistor_offset_y - tree - load
 
 
-def channel_allows(tech, tree, load):
-    return channel(tech, tree, load) >= tech.min_channel
+def finger_words(fingers):
+    return {1: 'one-finger', 2: 'two-finger'}.get(fingers, f'{fingers}-finger')
+
+
+def check_min_channel(path, limits):
+    """min_channel gives the least channel in nm for each finger count, one and two at least."""
+    def positive(value):
+        return isinstance(value, int) and not isinstance(value, bool) and value > 0
+
+    if not isinstance(limits, dict) or not all(positive(key) and positive(value) for key, value in limits.items()):
+        raise TemplateError(f'{path}: min_channel must map each finger count to a channel in nm, both positive '
+                            f'integers, and is {limits!r}')
+    lacking = [fingers for fingers in (1, 2) if fingers not in limits]
+    if lacking:
+        raise TemplateError(f'{path}: min_channel gives no channel for '
+                            f'{" or ".join(finger_words(fingers) for fingers in lacking)} points')
+
+
+def channel_allows(tech, tree, load, fingers):
+    """Whether the channel of the point leaves at least the template's least channel for its finger count."""
+    limits = tech.min_channel
+    if not isinstance(limits, dict) or fingers not in limits:
+        raise TemplateError(f'the template\'s min_channel gives no channel for {finger_words(fingers)} points')
+    return channel(tech, tree, load) >= limits[fingers]
 
 
 def check_width(tech, width_um, name='device'):

@@ -46,9 +46,9 @@ sizing_band = 0.05
 # devices and then of two, each break two columns wide.
 split_runs = (3, 2)
 
-# A gate contact between the rows needs 0.19 + 0.17 + 0.235 um. Not measured
-# with the router on this template.
-min_channel = 595
+# Least channel in nm for each finger count. A gate contact between the rows
+# needs 0.19 + 0.17 + 0.235 um. Not measured with the router on this template.
+min_channel = {1: 595, 2: 595}
 
 # Wells and implants as the kit's hd cells draw them, so that the cells abut
 # the kit's: nsdm up to 1.015 um, psdm from 1.355 um. lvtn keeps 0.19 um from

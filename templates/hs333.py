@@ -38,14 +38,15 @@ sizing_band = 0.05
 
 # Characterisation grid of a drive-1 cell: input slews (20 to 80%) and output
 # loads, which scale with the drive. The sizing bench drives its candidates
-# with the middle slew and loads each output with fanout copies of the
-# candidate's own input pair (times the drive) and the wire.
+# with the middle slew. Each output of a drive-1 candidate drives fanout
+# copies of its own input pair and the wire, and a drive-2 candidate twice
+# both, with copies of the chosen drive-1 point.
 timing = {'slews_ps': [10, 25, 50, 150, 500], 'loads_ff': [0.5, 2, 5, 12, 30], 'fanout': 4, 'wire_ff': 0.6}
 
-# Least space between the n and p diffusions in which dvnand2_1 routes with
-# met1 in use (make channel at d1bd570). The sizing grid skips pairs that leave
-# less, which at 1.12 um is none.
-min_channel = 1120
+# Least channel between the n and p diffusions, in nm, for each finger count
+# of the trees. make channel at 50818cb routed dvnand2_1 at every point, so
+# both take the narrowest channel of the grid and the sizing skips no point.
+min_channel = {1: 1120, 2: 1120}
 
 # wells and implants, the same y in every cell
 nwell_y = 1595

@@ -20,3 +20,14 @@ def built(path):
     if not os.path.exists(full):
         pytest.fail(f'{full} is missing: run make first')
     return full
+
+
+def template_with(tmp_path, min_channel):
+    """A copy of the target template with another min_channel."""
+    with open(os.path.join(ROOT, 'templates', 'hs333.py')) as handle:
+        text = handle.read()
+    line = 'min_channel = {1: 1120, 2: 1120}\n'
+    assert line in text, 'the target template no longer sets min_channel as these tests expect'
+    path = tmp_path / 'template.py'
+    path.write_text(text.replace(line, f'min_channel = {min_channel}\n'))
+    return str(path)

@@ -112,8 +112,8 @@ def write_report(path, rows):
 
 
 def report_row(cell, outcome, reason=''):
-    return {'cell': cell, 'n_path': 'A', 'p_path': 'A', 'outcome': outcome, 'candidate': 'kept',
-            'columns': 1, 'frame': 1, 'sites': 2, 'reason': reason}
+    return {'cell': cell, 'n_path': 'A', 'p_path': 'A', 'outcome': outcome, 'candidate': 'kept', 'closed': 0,
+            'columns': 1, 'frame': 1, 'sites': 2, 'source_columns': 1, 'source_sites': 3, 'reason': reason}
 
 
 def write_signoff(path, drc, lvs):
@@ -180,8 +180,89 @@ def test_count_fails_on_a_garbled_report(counted):
     with open(counted / 'retarget.csv', 'a') as handle:
         handle.write('dvnand2_1,A-B\n')
     print('count with a report line of two fields')
-    with pytest.raises(retarget.RetargetError, match='a line does not have 9 fields'):
+    with pytest.raises(retarget.RetargetError, match='a line does not have 12 fields'):
         retarget.read_report(str(counted / 'retarget.csv'))
+
+
+INVERTER = '''* {name}
+.subckt {name} A VGND VNB VPB VPWR Y
+XMPY Y A VPWR VPB sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMNY Y A VGND VNB sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
+.ends
+'''
+
+
+def write_cell(folder, cell, width, spice, summary=None):
+    """A LEF, a schematic netlist and, if given, a place.json of one cell in a library build folder."""
+    name = f'{folder.name}__{cell}'
+    for sub in ('lef', 'spice', cell):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    (folder / 'lef' / f'{name}.lef').write_text(f'MACRO {name}\n  SIZE {width:.3f} BY 2.720 ;\nEND {name}\n')
+    (folder / 'spice' / f'{name}.spice').write_text(spice.format(name=name))
+    if summary is not None:
+        (folder / cell / 'place.json').write_text(json.dumps(summary))
+
+
+@pytest.fixture
+def libraries(tmp_path):
+    """inv_1 kept in 2 target sites from a source of 1 column plus 2, and tap_1 with no source cell."""
+    source, target = tmp_path / 'icor_hd', tmp_path / 'icor_hs'
+    write_cell(source, 'inv_1', 1.38, INVERTER, {'columns': 1, 'frame': 2, 'outcome': 'routed', 'routed': 'lclayout-1'})
+    kept = {'columns': 1, 'frame': 1, 'outcome': 'kept', 'routed': 'kept', 'closed': 0,
+            'recovered': {'n': ['A'], 'p': ['A']}, 'candidates': [{'candidate': 'kept', 'frame': 1, 'reason': ''}]}
+    write_cell(target, 'inv_1', 0.96, INVERTER, kept)
+    write_cell(target, 'tap_1', 0.48, '* {name}\n.subckt {name} VGND VPWR\n.ends\n')
+    return source, target
+
+
+def retarget_report(libraries, *options):
+    source, target = libraries
+    out = source.parent / 'retarget.csv'
+    argv = ['report', '--source', str(source), '--target', str(target), *options, str(out), 'inv_1', 'tap_1']
+    print(f'icor.retarget {" ".join(argv)}')
+    assert retarget.main(argv) == 0
+    return {row['cell']: row for row in retarget.read_report(str(out))}
+
+
+def test_report_gives_the_source_width_in_source_sites(libraries, capsys):
+    rows = retarget_report(libraries, '--source-site-width', '460')
+    print(capsys.readouterr().out)
+    assert (rows['inv_1']['source_columns'], rows['inv_1']['source_sites']) == ('1', '3')
+    assert (rows['tap_1']['source_columns'], rows['tap_1']['source_sites']) == ('', '')
+
+
+def test_source_cell_wider_than_its_columns_plus_frame_fails(libraries):
+    source, target = libraries
+    write_cell(source, 'inv_1', 1.84, INVERTER, {'columns': 1, 'frame': 2, 'outcome': 'routed', 'routed': 'lclayout-1'})
+    print('a source inv_1 of 4 sites, routed in 1 gate column plus 2')
+    with pytest.raises(retarget.RetargetError,
+                       match='source cell .*: 4 sites, where its 1 gate columns and a frame of 2 give 3'):
+        retarget.report(str(source), str(target), str(source.parent / 'retarget.csv'), ['inv_1'], 480, 460)
+
+
+def test_recovered_summary_without_closed_breaks_fails(libraries):
+    source, target = libraries
+    summary = json.loads((target / 'inv_1' / 'place.json').read_text())
+    del summary['closed']
+    (target / 'inv_1' / 'place.json').write_text(json.dumps(summary))
+    print('a kept inv_1 whose place.json has a recovered path and no closed count')
+    with pytest.raises(retarget.RetargetError, match='gives no count of the recovered breaks'):
+        retarget.report(str(source), str(target), str(source.parent / 'retarget.csv'), ['inv_1'], 480, 460)
+
+
+@pytest.mark.parametrize('changes, closed', [
+    ({'closed': 2}, '2'),
+    ({'closed': None, 'recovered': None, 'outcome': 'routed', 'routed': 'lclayout-1'}, '0'),
+])
+def test_report_gives_the_closed_breaks(libraries, changes, closed):
+    _, target = libraries
+    summary = json.loads((target / 'inv_1' / 'place.json').read_text())
+    summary.update(changes)
+    summary = {key: value for key, value in summary.items() if value is not None}
+    (target / 'inv_1' / 'place.json').write_text(json.dumps(summary))
+    rows = retarget_report(libraries)
+    print(f'inv_1: {rows["inv_1"]["outcome"]}, {rows["inv_1"]["closed"]} breaks closed')
+    assert rows['inv_1']['closed'] == closed
 
 
 def test_built_report_names_every_cell_and_keeps_dvnand2_1():
@@ -296,16 +377,23 @@ def test_built_cells_in_two_sites_give_the_reason():
     for row in rows:
         print(f'{row["cell"]}: {row["columns"]} columns plus {row["frame"]}, {row["sites"]} sites; {row["reason"]}')
     wider = [row for row in rows if row['frame'] not in ('', '1') and row['outcome'] in ('kept', 're-placed')]
-    assert all('no candidate routed in columns plus 1' in row['reason'] for row in wider)
+    assert all('no candidate routed in columns plus 1' in row['reason'] or row['reason'].startswith('sized: ')
+               for row in wider)
 
 
 # Cells that the narrower frame does not serve yet, each a listed miss
 WIDER = 'no candidate routes in columns plus one within 100 PathFinder iterations'
+NARROWER = ('no candidate routes in columns plus one within 100 PathFinder iterations, and the compacted order '
+            'in columns plus two is narrower than the recovered order in columns plus one')
 FRAME_MISSES = {
-    'd2s_2': WIDER,
+    'd2s_2': NARROWER,
     'conb_1': WIDER,
-    'dvnand2_1': 'the recovered order at the chosen widths, which the sweep measured, routes only in columns plus two',
-    'dvnand2_2': 'the recovered order at the chosen widths, which the sweep measured, routes only in columns plus two',
+    'dvxor2_1': NARROWER,
+    'dvxor2_2': NARROWER,
+    'dvmaj3_1': WIDER + ', and the paired placement in columns plus two is narrower than the recovered order',
+    'dvmaj3_2': NARROWER,
+    'dvnand2_1': 'no one-finger point of the sweep routes in columns plus one, and the chosen point recorded the '
+                 'compacted order in columns plus two',
 }
 
 

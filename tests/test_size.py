@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, template_with
 from icor import bench, cells, netlist, place, size
 
 CASES = os.path.join(ROOT, 'tests', 'cases')
@@ -145,7 +145,7 @@ def test_named_stage_sizes_loads_that_are_no_longer_cross_coupled():
 
 def test_recovered_row_doubles_around_its_output():
     circuit = netlist.parse(os.path.join(CASES, 'euler_dvnand2_1.spice'))
-    rows = place.recovered_rows(os.path.join(CASES, 'size_dvnand2_1_paths.json'), os.path.join(CASES, 'euler_dvnand2_1.spice'))
+    rows, _, _ = place.recovered_rows(os.path.join(CASES, 'size_dvnand2_1_paths.json'), os.path.join(CASES, 'euler_dvnand2_1.spice'))
     names = {f'{device.name}{finger}' for device in circuit.devices if device.channel == 'n' for finger in (1, 2)}
     names |= {device.name for device in circuit.devices if device.channel == 'p'}
     twice = place.doubled(rows, names)
@@ -172,17 +172,35 @@ def test_sizing_candidates_route_from_the_path_with_their_fingers():
 
 
 def test_channel_rule_makes_a_point_unroutable_without_routing(tmp_path):
-    with open(os.path.join(ROOT, 'templates', 'hs333.py')) as handle:
-        text = handle.read()
-    template = tmp_path / 'wide_channel.py'
-    template.write_text(text.replace('min_channel = 1120', 'min_channel = 1900'))
+    template = template_with(tmp_path, {1: 1900, 2: 1900})
     print('t1x042_l057 leaves 1.87 um between the rows, under a rule of 1.9 um')
-    record = size.lay_out(str(template), LIMITS, 'dvnand2_1', 't1x042_l057', os.path.join(ROOT, 'cells', 'dvnand2_1.sch'),
+    record = size.lay_out(template, LIMITS, 'dvnand2_1', 't1x042_l057', os.path.join(ROOT, 'cells', 'dvnand2_1.sch'),
                           [], [], str(tmp_path / 'point'))
     print(record['reason'])
     assert record['status'] == 'unroutable'
     assert 'channel rule: 1870 nm' in record['reason']
+    assert 'min_channel of 1900 nm for one-finger points' in record['reason']
     assert not (tmp_path / 'point' / 'raw.gds').exists()
+
+
+@pytest.mark.parametrize('limits, forbidden, allowed', [
+    ({1: 1300, 2: 1120}, 't1x057_l102', 't2x072_l102'),
+    ({1: 1120, 2: 1300}, 't2x057_l102', 't1x072_l102'),
+])
+def test_channel_rule_takes_the_limit_of_the_point_fingers(tmp_path, limits, forbidden, allowed):
+    template = template_with(tmp_path, limits)
+    schematic = os.path.join(ROOT, 'cells', 'dvnand2_1.sch')
+    print(f'min_channel {limits}: {forbidden} at 1270 nm, {allowed} at 1120 nm')
+    record = size.lay_out(template, LIMITS, 'dvnand2_1', forbidden, schematic, [], [], str(tmp_path / forbidden))
+    print(record['reason'])
+    words = 'one-finger' if forbidden.startswith('t1') else 'two-finger'
+    assert record['status'] == 'unroutable'
+    assert record['reason'].startswith('channel rule: 1270 nm')
+    assert f'min_channel of 1300 nm for {words} points' in record['reason']
+
+    # pass the rule, then stop for want of a recovered path
+    with pytest.raises(size.SizeError, match='a sizing point is placed from a recovered path, and none is given'):
+        size.lay_out(template, LIMITS, 'dvnand2_1', allowed, schematic, [], [], str(tmp_path / allowed))
 
 
 def test_missing_or_garbled_wave_table_fails(tmp_path):
@@ -282,3 +300,132 @@ def test_order_of_a_missing_or_garbled_placement_fails(tmp_path, case, words):
     with pytest.raises(size.SizeError, match=words):
         size.order(os.path.join(CASES, case), str(tmp_path / 'order.json'))
     assert not (tmp_path / 'order.json').exists()
+
+
+CASE_SWEEP = os.path.join(CASES, 'sweep_dvnand2')
+CASE_POINTS = ['t1x042_l042', 't1x072_l072', 't1x072_l102', 't2x042_l042', 't2x072_l087', 't2x072_l102']
+TEMPLATE = os.path.join(ROOT, 'templates', 'hs333.py')
+
+
+def case_bench(cell):
+    return [os.path.join(CASES, f'bench_{cell}_{corner}.json') for corner in ('tt', 'ss')]
+
+
+def test_grid_splits_into_one_range_a_drive(target):
+    ranges = {cell: size.drive_range(size.grid(target), cell) for cell in ('dvnand2_1', 'dvnand2_2')}
+    print({cell: len(points) for cell, points in ranges.items()})
+    assert len(ranges['dvnand2_1']) == len(ranges['dvnand2_2']) == 15
+    assert all(point.startswith('t1x') for point in ranges['dvnand2_1'])
+    assert all(point.startswith('t2x') for point in ranges['dvnand2_2'])
+    with pytest.raises(size.SizeError, match='takes the 4-finger points, and the grid has none'):
+        size.drive_range(size.grid(target), 'dvnand2_4')
+
+
+def test_each_drive_table_holds_its_own_range(tmp_path):
+    print('choosing dvnand2_1 from a sweep of one- and two-finger points')
+    first = size.write_table(TEMPLATE, 'dvnand2_1', 'dvnand2_1', CASE_SWEEP, CASE_POINTS, case_bench('dvnand2_1'),
+                             str(tmp_path / 'dvnand2_1.json'))
+    print(json.dumps(first['bench']), first['choice'])
+    assert [row['point'] for row in first['points']] == ['t1x042_l042', 't1x072_l072', 't1x072_l102']
+    assert first['fingers'] == 1 and first['choice'] == 't1x072_l072'
+    assert first['bench']['loaded_by'] == 'own input'
+    assert (first['bench']['fanout'], first['bench']['wire_ff'], first['bench']['slew_ps']) == (4, 0.6, 50)
+
+    # load dvnand2_2 with the table just written
+    print('choosing dvnand2_2, loaded by that choice')
+    second = size.write_table(TEMPLATE, 'dvnand2_2', 'dvnand2_1', CASE_SWEEP, CASE_POINTS, case_bench('dvnand2_2'),
+                              str(tmp_path / 'dvnand2_2.json'), str(tmp_path / 'dvnand2_1.json'))
+    print(json.dumps(second['bench']), second['choice'])
+    assert [row['point'] for row in second['points']] == ['t2x042_l042', 't2x072_l087', 't2x072_l102']
+    assert second['fingers'] == 2 and second['choice'] == 't2x072_l087'
+    assert second['bench']['loaded_by'] == {'cell': 'dvnand2_1', 'point': 't1x072_l072'}
+    assert (second['bench']['fanout'], second['bench']['wire_ff']) == (8, 1.2)
+    rows = {row['point']: row for row in second['points']}
+    assert rows['t2x042_l042']['attempt']['frame'] == 2
+    assert 'attempt' not in rows['t2x072_l087']
+
+
+def test_bench_under_another_load_is_not_taken(tmp_path):
+    print('a dvnand2_2 bench at tt that ran loaded by t1x042_l042, against a table that chooses t1x072_l072')
+    with pytest.raises(size.SizeError, match='ran with .* and the table of dvnand2_2 takes'):
+        size.write_table(TEMPLATE, 'dvnand2_2', 'dvnand2_1', CASE_SWEEP, CASE_POINTS,
+                         [os.path.join(CASES, 'bench_dvnand2_2_stale.json')], str(tmp_path / 'out.json'),
+                         os.path.join(CASES, 'loading_table.json'))
+    assert not (tmp_path / 'out.json').exists()
+
+
+@pytest.mark.parametrize('command', ['bench', 'choose'])
+def test_drive_2_without_its_load_fails(tmp_path, capsys, command):
+    arguments = {'bench': ['--limits', LIMITS, '--corner', 'tt_025C_1v80', '--cell', 'dvnand2_2', CASE_SWEEP,
+                           str(tmp_path / 'out.json')],
+                 'choose': ['--cell', 'dvnand2_2', '--circuit', 'dvnand2_1', CASE_SWEEP, *case_bench('dvnand2_2'),
+                            '-o', str(tmp_path / 'out.json')]}[command]
+    print(f'icor.size {command} of dvnand2_2 without --loaded-by')
+    status = size.main([command, '--template', TEMPLATE, *arguments])
+    said = capsys.readouterr().err
+    print(said)
+    assert status == 1 and 'drives copies of the chosen dvnand2_1, and no --loaded-by table names it' in said
+    assert not (tmp_path / 'out.json').exists()
+
+
+@pytest.mark.parametrize('cell, case, words', [
+    ('dvnand2_2', 'loading_two_finger_choice.json', 'chooses t2x072_l087, which is not a one-finger point'),
+    ('dvnand2_2', 'loading_other_topology.json', 'sizes dvxor2_1, and dvnand2_2 is loaded by dvnand2_1'),
+    ('dvnand2_2', 'loading_unrouted_choice.json', 'has no extracted netlist in'),
+    ('dvnand2_1', 'loading_table.json', 'drives copies of its own input pair, so it takes no --loaded-by'),
+])
+def test_wrong_load_table_fails(target, cell, case, words):
+    print(f'loading {cell} by {case}')
+    with pytest.raises(size.SizeError, match=words):
+        size.bench_load(target, cell, CASE_SWEEP, os.path.join(CASES, case))
+
+
+def instances(text, prefix):
+    return [line.split() for line in text.splitlines() if line.startswith(f'x{prefix}')]
+
+
+def test_drive_2_deck_loads_each_output_with_the_drive_1_choice(tmp_path):
+    prepared = size.prepare_bench(TEMPLATE, LIMITS, 'tt_025C_1v80', 'dvnand2_2', CASE_SWEEP, CASE_POINTS,
+                                  str(tmp_path), os.path.join(CASES, 'loading_table.json'))
+    text, labels = prepared['deck'], prepared['labels']
+    print(text)
+    assert sorted(labels.values()) == ['t2x042_l042', 't2x072_l087']
+
+    # include every netlist once, the load's as well
+    included = [line.split()[1] for line in text.splitlines() if line.startswith('.include ')]
+    assert len(included) == len(set(included)) == 3
+    assert sum(path.endswith('icor_hs__dvnand2__t1x072_l072.spice') for path in included) == 1
+
+    # check eight copies and 1.2 fF on each output
+    for label in labels:
+        copies = instances(text, f'{label}_load')
+        assert len(copies) == 8
+        assert {words[-1] for words in copies} == {'icor_hs__dvnand2__t1x072_l072'}
+        for output in ('y', 'yb'):
+            assert sum(f'{label}_{output}' in words[1:-1] for words in copies) == 8
+            assert f'cwire_{label}_{output} {label}_{output} 0 1.2f' in text.splitlines()
+    assert prepared['loaded_by'] == {'cell': 'dvnand2_1', 'point': 't1x072_l072'}
+
+
+def test_drive_1_deck_loads_each_output_with_the_candidate_itself(tmp_path):
+    prepared = size.prepare_bench(TEMPLATE, LIMITS, 'tt_025C_1v80', 'dvnand2_1', CASE_SWEEP, CASE_POINTS,
+                                  str(tmp_path))
+    text, labels = prepared['deck'], prepared['labels']
+    print(text)
+    assert sorted(labels.values()) == ['t1x042_l042', 't1x072_l072']
+    for label, point in labels.items():
+        copies = instances(text, f'{label}_load')
+        assert len(copies) == 4
+        assert {words[-1] for words in copies} == {f'icor_hs__dvnand2__{point}'}
+        assert f'cwire_{label}_y {label}_y 0 0.6f' in text.splitlines()
+
+
+def test_load_among_the_candidates_is_included_once(tmp_path):
+    corner = bench.corner(LIMITS, 'tt_025C_1v80')
+    inputs, functions = cells.logic('dvnand2_2')
+    netlist = os.path.join(CASE_SWEEP, 't1x072_l072', 'extracted', 'icor_hs__dvnand2__t1x072_l072.spice')
+    print('a candidate that is also the load of every output')
+    text, _ = size.deck('dvnand2_2', corner, {'c0': netlist}, inputs, functions, 8, 1.2, 50,
+                        str(tmp_path / 'waves.txt'), netlist)
+    assert [line for line in text.splitlines() if line.startswith('.include ')] == [f'.include {netlist}']
+    assert len(instances(text, 'c0_load')) == 8

@@ -35,8 +35,9 @@ widths = {
 sizing_band = 0.05
 
 # Least space between the n and p diffusions in which dvnand2_1 routes with
-# met1 in use (make channel). The sizing grid skips pairs that leave less.
-min_channel = 1120
+# met1 in use (make channel), for each finger count of the trees. The sizing
+# grid skips pairs that leave less.
+min_channel = {1: 1120, 2: 1120}
 
 # wells and implants, the same y in every cell
 nwell_y = 1595
