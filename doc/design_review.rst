@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. P4, H5 and B8 are rows of the plan's second review that the compiled router, the bounded placer and the source probe answer, and Y1 to Y5 came from building them. H1 to H4 and U1 are rows of the same review that the narrower frame and the drawing fixes answer, and Z1 to Z5 came from building them. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. P4, H5 and B8 are rows of the plan's second review that the compiled router, the bounded placer and the source probe answer, and Y1 to Y5 came from building them. H1 to H4 and U1 are rows of the same review that the narrower frame and the drawing fixes answer, and Z1 to Z5 came from building them. D1, D2, O1 and K1 to K5 came from a review at 4efc87e, in which the sized cells were measured against the kit's, the held-out circuits went through the layout step again, and one reviewer given the requirements and the changed plan broke it; the closed source breaks, the one layout routine and the per-drive sizing answer them. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -507,7 +507,7 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
    * - Z3
      - with every candidate tried in the narrower frame first, the sized dvnand2 cells routed lclayout-2 in nine sites, while the sweep had measured the recovered order in ten
      - breaks a requirement
-     - a sized cell routes the recovered order alone, as the sweep lays out its points
+     - a sized cell routes the recovered order alone, as the sweep lays out its points; since K2 the sweep and the build share one routine, and a sized cell routes the attempt that its chosen point recorded
      - test: ``test_sized_cell_is_its_chosen_candidate``
    * - Z4
      - dvmaj3_2's recovered order, with five breaks from a source split into runs of three, routes in the narrower frame after 94 of 100 PathFinder iterations, so the cell is kept at 22 sites where lclayout's first placement took 18 in the wider one
@@ -519,3 +519,43 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - costs quality
      - none yet; the sweep chooses by delay first, and its choice still takes two sites
      - run: ``make size`` (sizing/dvnand2_1.json)
+   * - D1
+     - each drive was benched at a load of its own input, so delay hardly depends on size, and dvnand2_1 and dvnand2_2 both chose t2x072_l087: two names for one layout, at 1.60 times the area and 1.74 times the energy of nand2_1 and and2_1 for 1.06 times their delay
+     - costs quality
+     - drive 1 is chosen among the one-finger points at four copies of its own input pair and 0.6 fF, drive 2 among the two-finger points at eight copies of the chosen drive-1 point and 1.2 fF; the drive-2 table names the drive-1 point that loaded it
+     - tests: ``test_two_drives_are_two_layouts``, ``test_grid_splits_into_one_range_a_drive``, ``test_each_drive_table_holds_its_own_range``, ``test_drive_2_deck_loads_each_output_with_the_drive_1_choice``, ``test_drive_2_without_its_load_fails``, ``test_wrong_load_table_fails``, ``test_bench_under_another_load_is_not_taken``; run: ``make size`` (sizing/dvnand2_1.json chooses t1x072_l042, sizing/dvnand2_2.json t2x072_l072) and reports/comparison.md
+   * - D2
+     - kept rows carry the breaks of split source rows: dvnand2_1's one-finger points were A-B-BB-0-AB, dvmaj3_1 had 11 columns against lclayout's 8, dvmaj3_2 took 22 sites
+     - costs quality
+     - a break whose two facing nets in the recovered row are one net is closed on the target, and the gate order is kept
+     - run: reports/retarget.csv, 90 sites for the twelve transistor cells against 106 at 4efc87e; tests: ``test_break_closes_only_between_one_net``, ``test_built_source_rows_close_as_their_facing_nets_say``
+   * - K1
+     - closing every break whose neighbours can share a net closes s2d_1's A-A-0-AN, whose MNA already faces the inverter on VGND, so the row has no legal orientation and the adder loses its input cells
+     - blocks the mission
+     - icor.euler records each device's left and right diffusion net (Magic's terminal order) and checks that neighbours on one diffusion face one net; a break closes only where its facing nets are one net; the compacted rows are checked, and rows that fail are logged and placed as recovered
+     - tests: ``test_built_source_rows_close_as_their_facing_nets_say`` (s2d_1 keeps both breaks, dvnand2_1 closes its one), ``test_device_between_two_breaks_closes_the_side_that_faces_one_net``, ``test_compacted_row_that_fails_the_check_is_placed_as_recovered``, ``test_missing_or_garbled_facing_nets_fail``, ``test_facing_nets_other_than_the_terminals_fail_the_check``, ``test_neighbours_that_do_not_face_one_net_fail_the_read_back``, ``test_mirrored_cell_reads_back_with_its_facing_nets_swapped``; run: the dropped_break fault
+   * - K2
+     - the sweep laid each point out on one placement and the build tried several, so a point could be unroutable in the table and routable in the build, or the build could ship a layout that the table never benched
+     - breaks requirement 3
+     - one routine lays out the cell build and every sweep point; the table records the attempt (candidate, frame, rows) that routed, and ``icor.place --attempt`` routes exactly that attempt and fails by name where it does not route
+     - tests: ``test_sized_cell_routes_its_recorded_attempt``, ``test_sized_cell_is_its_chosen_candidate``, ``test_recorded_attempt_that_no_longer_routes_fails_by_name``, ``test_unknown_or_garbled_recorded_attempt_fails``, ``test_missing_sizing_table_fails_the_recorded_attempt``
+   * - K3
+     - trying every order in columns plus one before any in columns plus two ships dvmaj3_1 at 12 sites when a narrower order in columns plus two takes 10 (dvxor2_1 9 for 8, dvxor2_2 16 for 14, dvmaj3_2 22 for 18)
+     - costs quality
+     - every pair of candidate and frame is tried in increasing width in sites; on a tie the compacted order, then the order as recovered, then the re-placed candidates
+     - tests: ``test_attempts_go_by_width_then_compacted_then_kept``, ``test_replaced_candidates_follow_the_recovered_orders_on_equal_width``; run: reports/retarget.csv (dvmaj3_1 10, dvxor2_1 8, dvxor2_2 14, dvmaj3_2 18 sites)
+   * - K4
+     - one channel limit for both finger counts: the one-finger failures at 1.27 um would also forbid t2x072_l087, which routes and was drive 2's best
+     - costs quality
+     - ``min_channel`` gives a limit for each finger count, forbidding only channels at which every measured point of that count failed (1.12 um for both at the last ``make channel``)
+     - tests: ``test_channel_rule_takes_the_limit_of_the_point_fingers``, ``test_each_finger_count_has_its_own_limit``, ``test_finger_count_without_a_limit_fails``, ``test_garbled_min_channel_is_refused``, ``test_channel_rule_at_its_limit``
+   * - K5
+     - re-placement dropped only candidates equal to the uncompacted order, and lclayout tends to return the compacted one, which has just failed
+     - costs CI time
+     - re-placement drops every candidate with the gate order and orientation of either kept order
+     - test: ``test_replacement_equal_to_the_compacted_order_is_dropped``
+   * - O1
+     - o22ai_1 (held out) on the source template is its columns plus three sites where the template gives columns plus two, and nothing checked source widths
+     - costs quality
+     - the width check of retarget.csv covers the source cells, whose columns and width the report gives
+     - tests: ``test_source_cell_wider_than_its_columns_plus_frame_fails``, ``test_report_gives_the_source_width_in_source_sites``; run: reports/retarget.csv

@@ -39,7 +39,7 @@ templates/hs333.py is an lclayout technology file with the fields that Icor read
 | rails | met1 0.48 um wide and li1 0.17 um wide, both centred on the cell edge and running from side to side, with an mcon on every site centre |
 | met1 tracks | 0.185 + 0.37k um from the bottom edge, the kit's hs routing grid; the seven from 0.555 to 2.775 um lie between the rails |
 | pins | li1, only where a pin track (0.24 + 0.48k um from the left side) crosses one of the seven met1 tracks |
-| cell width | the gate columns plus one site, with the gates on site edges; the gate columns plus two, with the gates on site centres, for a cell that routes in no candidate of the narrower frame |
+| cell width | the gate columns plus one site, with the gates on site edges, or plus two, with the gates on site centres; each candidate is tried in both, the narrowest width in sites first |
 | intra-cell routing | li1 and poly in both directions, and met1 in x on the seven tracks, joined to li1 by mcon |
 | transistor rows | nfet_01v8_lvt trees 0.235 um above the bottom edge, pfet_01v8 loads 0.235 um below the top edge, L 0.15 um |
 | nwell | from y = 1.595 um to 0.19 um past the top edge, 0.19 um past each side |
@@ -48,7 +48,7 @@ templates/hs333.py is an lclayout technology file with the fields that Icor read
 | npc | 0.1 um around each poly contact; gaps under 0.27 um are closed, and two contacts that meet near a corner are bridged by the box over both; npc keeps 0.09 um from every diffusion licon (licon.4), and a patch over a remaining fault is snapped out to the 5 nm grid |
 | edge margins | half of each spacing rule inside the cell side: diffusion and tap 0.135, poly 0.105, licon and li1 0.085, npc 0.135, mcon 0.095, met1 0.07 um |
 | widths | 0.42 um and up on a 0.15 um step; trees 0.42, 0.57 or 0.72 um in one or two fingers, loads 0.42 to 1.02 um |
-| channel | at least 1.12 um between the n and p diffusions of a swept cell (`min_channel`), which every point of the grid leaves |
+| channel | at least 1.12 um between the n and p diffusions of a swept cell, for one-finger and two-finger trees alike (`min_channel`), which every point of the grid leaves |
 | taps | logic cells are tapless; icor_hs__tap_1 ties the nwell to VPWR and the substrate to VGND |
 
 icor_hs__tap_1 is one site wide. Its p-tap (0.505 to 1.09 um) sits under psdm that stops 0.38 um below the logic cells' psdm, and its n-tap (2.10 to 2.825 um) under nsdm that starts 0.38 um above their nsdm, so a tap abuts any cell in either flip. Along each rail the tap keeps the logic cells' implant for 0.38 um (nsdm at VGND, psdm at VPWR), and it carries lvtn like every other cell. Without these bands, two taps placed diagonally across a shared rail touch corner to corner in nsdm, psdm and lvtn, which the kit's deck reports as width and spacing faults. icor.finish refuses a tap whose tie comes within 0.505 um (0.38 + 0.125 um) of its rail.
@@ -57,7 +57,7 @@ icor_hs__tap_1 is one site wide. Its p-tap (0.505 to 1.09 um) sits under psdm th
 
 A cell takes its gate columns plus one site. The gates lie on site edges, so the outer gates sit 0.48 um from the cell sides and the pin tracks fall between the gates. At each row end the contacts move in to 0.215 um from the gate centre (licon.11) and the diffusion ends 0.04 um past them (licon.5a), with 0.06 um of enclosure along y (licon.5c). The outer diffusion then ends 0.34 um from its gate, and with the 0.135 um kept inside the cell it needs 0.475 um to the side. inv_1 is two sites wide, and inv_4 five.
 
-A contact strip that moved in lies 0.025 um beside the pin track, so its li1 is drawn over the track as well (0.195 um wide), and a pin on that track holds its landing cut. The router drops every node whose shapes would come nearer a cell side than their edge margins, npc around a gate contact included, so no shape leaves the frame. A cell that routes on no candidate in this frame is placed again in its gate columns plus two sites, as lclayout draws it, with the gates on site centres, and icor.finish moves it by 0.24 um so that its pins, which then lie on the gate columns, reach the pin tracks. reports/retarget.csv gives every cell's gate columns, its frame and its width, and the report fails on a routed cell whose width is not its columns plus its frame.
+A contact strip that moved in lies 0.025 um beside the pin track, so its li1 is drawn over the track as well (0.195 um wide), and a pin on that track holds its landing cut. The router drops every node whose shapes would come nearer a cell side than their edge margins, npc around a gate contact included, so no shape leaves the frame. A candidate can also be placed in its gate columns plus two sites, as lclayout draws it, with the gates on site centres, and icor.finish moves it by 0.24 um so that its pins, which then lie on the gate columns, reach the pin tracks. The candidates and the two frames are tried in order of width in sites (see Retargeting), so a candidate in columns plus two comes before a wider one in columns plus one. reports/retarget.csv gives every cell's gate columns, its frame and its width, and the report fails on a routed cell whose width is not its columns plus its frame, and on a source cell whose width is not its columns plus two.
 
 ### Met1 and pin landings
 
@@ -67,9 +67,9 @@ The block router reaches an li1 pin only through an L1M1 via whose cut lies insi
 
 ### Channel rule
 
-With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) with every placement candidate and no fallback, and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The least channel in which a point routed is recorded in the template as `min_channel`, and the sizing grid will skip every pair that leaves less.
+With 0.72 um trees and 1.02 um loads in one finger, 1.12 um are left between the n and p diffusions, and there the output runs, the gate contacts and the pin landings of a DCVSL cell do not all fit. `make channel` routes dvnand2_1 at all 30 points of the width grid (three tree widths in one or two fingers, five load widths) with every placement candidate and no fallback, and writes build/reports/channel.csv, which `make views` copies to reports/channel.csv. The template records in `min_channel` a least channel for each finger count of the trees, and the sizing grid skips a pair that leaves less. A limit forbids only channels at which every measured point of its finger count failed, because one-finger points have failed at 1.27 um where two-finger points routed at 1.12 um. `icor.channel` prints the least channel that routed and the widest that failed for each finger count.
 
-With lclayout's search, at commit d1bd570 (`taskset -c 2-7 make channel JOBS=6`, 2 min 2 s), 28 of the 30 points routed. 0.57/1.02 and 0.72/1.02 in one finger, at 1.27 and 1.12 um, did not, while 0.72/1.02 in two fingers routed at 1.12 um. With the compiled router (`make channel JOBS=6` at commit 50818cb, 210 core-seconds, about 40 s on six cores), all 30 route, each on lclayout's first or second candidate, so the least channel that routed is still 1.12 um and the rule skips no point of the grid. Whether a point routes does not follow the channel alone, and the sweep places each point from a recovered path rather than lclayout's candidates: there, 0.57/1.02 and 0.72/1.02 in one finger still find no route (see Sizing).
+With lclayout's search, at commit d1bd570 (`taskset -c 2-7 make channel JOBS=6`, 2 min 2 s), 28 of the 30 points routed. 0.57/1.02 and 0.72/1.02 in one finger, at 1.27 and 1.12 um, did not, while 0.72/1.02 in two fingers routed at 1.12 um. With the compiled router (`make channel JOBS=6` at commit 50818cb, 210 core-seconds, about 40 s on six cores), all 30 route, each on lclayout's first or second candidate, so the least channel that routed is 1.12 um for both finger counts and the rule skips no point of the grid. Whether a point routes does not follow the channel alone, and the sweep places each point from a recovered path before lclayout's candidates and in the narrower frame first: there, 0.57/1.02 and 0.72/1.02 in one finger still find no route (see Sizing).
 
 ## Source template
 
@@ -106,10 +106,10 @@ Every nfet is nfet_01v8_lvt and every pfet pfet_01v8, L 0.15 um. A finger is a d
 
 | cell | function | circuit | widths (um) |
 |---|---|---|---|
-| dvnand2_1 | Y = !(A & B), YB = A & B | cross-coupled pfet loads; Y tree A-B in series, YB tree AB and BB in parallel | trees 2 x 0.72, loads 0.72 (sizing/dvnand2_1.json) |
+| dvnand2_1 | Y = !(A & B), YB = A & B | cross-coupled pfet loads; Y tree A-B in series, YB tree AB and BB in parallel | trees 0.72, loads 0.42 (sizing/dvnand2_1.json) |
 | dvxor2_1 | Y = A ^ B, YB = !(A ^ B) | cross-coupled pfet loads over one differential tree | trees 0.42, loads 0.42 |
 | dvmaj3_1 | Y = A&B or A&C or B&C, YB its complement | cross-coupled pfet loads over one differential tree | trees 0.42, loads 0.42 |
-| dvnand2_2 | as drive 1 | the drive-1 circuit, sized for twice the load | trees 2 x 0.72, loads 0.72 (sizing/dvnand2_2.json) |
+| dvnand2_2 | as drive 1 | the drive-1 circuit in two fingers, sized for twice the load | trees 2 x 0.72, loads 0.72 (sizing/dvnand2_2.json) |
 | dvxor2_2, dvmaj3_2 | as drive 1 | the drive-1 circuit for twice the load | trees 2 x 0.42, loads 0.87 |
 | s2d_1 | Y = A, YB = !A | an inverter makes AN from A; a DCVSL stage pulls YB down from A and Y down from AN | inverter 0.72 n, 1.02 p; trees 0.42, loads 0.42 |
 | d2s_2 | Y = A | a DCVSL stage restores X and XB from A and AB; an inverter of two pairs drives Y from XB | trees 0.42, loads 0.42; output 2 x (0.57 n, 1.02 p) |
@@ -139,7 +139,7 @@ Each cell is built in its own folder, build/LIBRARY/CELL/, and the finished view
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
 | read back (source only) | `icor.euler recover` (Magic extraction) | CELL/paths.json, paths.records.json |
 
-icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions (see Source library) and the paired one, and on the target a cell's recovered order comes first (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit b7292d7 (`make -j6 source-probe candidates` on six cores, 43 s for both), 17 of the 23 candidates routed. dvmaj3_1 routed on its paired candidate only (45 PathFinder iterations), and dvmaj3_2 on lclayout's first and third (85), which are the same rows. dvxor2_2 routed on three of four, and every candidate of dvxor2_1, dvnand2_1 and dvnand2_2 routed. dvnand2_1 is now drawn in two fingers, so its candidates are those of dvnand2_2. The same probe at commit d1bd570, with lclayout's search, took 21 minutes and routed 14 of 21.
+icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions (see Source library) and the paired one, and on the target the recovered orders come first and every candidate is tried in each frame in order of width (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its frame, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit b7292d7 (`make -j6 source-probe candidates` on six cores, 43 s for both), 17 of the 23 candidates routed. dvmaj3_1 routed on its paired candidate only (45 PathFinder iterations), and dvmaj3_2 on lclayout's first and third (85), which are the same rows. dvxor2_2 routed on three of four, and every candidate of dvxor2_1, dvnand2_1 and dvnand2_2 routed. dvnand2_1 was drawn in two fingers at that commit, so its candidates were those of dvnand2_2. The same probe at commit d1bd570, with lclayout's search, took 21 minutes and routed 14 of 21.
 
 icor.place changes lclayout in ten ways at run time:
 
@@ -192,14 +192,14 @@ A transistor cell that no candidate routes is drawn by `icor.draw` from the firs
 
 | cell | writer (sites) | routed (sites) |
 |---|---|---|
-| dvnand2_1 | 13 | 10 |
-| dvxor2_1 | 13 | 9 |
-| dvmaj3_1 | 16 | 12 |
-| dvnand2_2 | 13 | 10 |
-| dvxor2_2 | 20 | 16 |
-| dvmaj3_2 | none | 22 |
+| dvnand2_1 | 9 | 6 |
+| dvxor2_1 | 11 | 8 |
+| dvmaj3_1 | 13 | 10 |
+| dvnand2_2 | 13 | 9 |
+| dvxor2_2 | 17 | 14 |
+| dvmaj3_2 | none | 18 |
 
-These are the widths that `make -j7 all drawn size compare` built at commit 79b283d. The writer keeps the gate columns plus two sites: it draws each outer contact half a pitch from its gate, as lclayout does, and it has not been moved to the narrower frame.
+These are the widths that `make -j8 all drawn size compare` built on the tree committed as d7963d1, where the writer draws from the placements of the compacted and re-placed cells. The writer keeps the gate columns plus two sites: it draws each outer contact half a pitch from its gate, as lclayout does, and it has not been moved to the narrower frame.
 
 The writer finds no track assignment for dvmaj3_2 from any of its four candidates, in any arrangement: its 16 nfets leave too many nets for one track each. `test_writer_draws_each_dcvsl_cell` lists it as an expected failure, which CI reports without failing.
 
@@ -207,61 +207,66 @@ icor.finish shifts the drawing right until its pins lie on the template's pin tr
 
 ## Retargeting
 
-Every transistor cell is drawn first on the source template, finished and abstracted as icor_hd__CELL. Magic then extracts the finished source GDS in batch mode (icor/magic/extract.tcl), and `icor.euler recover` reads each transistor back from the extraction: its channel, its gate position, its gate and source and drain nodes, and the diffusion polygon of the GDS that holds its gate. It matches every extracted device with one device of the source LVS netlist under one consistent naming of the internal nets, sorts each row by x, and writes build/icor_hd/CELL/paths.json. A row is written as a generalized Euler path: the gate nets from left to right, with '0' where two neighbours lie on different diffusions, and the device names beside them.
+Every transistor cell is drawn first on the source template, finished and abstracted as icor_hd__CELL. Magic then extracts the finished source GDS in batch mode (icor/magic/extract.tcl), and `icor.euler recover` reads each transistor back from the extraction: its channel, its gate position, its gate and source and drain nodes, and the diffusion polygon of the GDS that holds its gate. It matches every extracted device with one device of the source LVS netlist under one consistent naming of the internal nets, sorts each row by x, and writes build/icor_hd/CELL/paths.json. A row is written as a generalized Euler path: the gate nets from left to right, with '0' where two neighbours lie on different diffusions, the device names beside them, and the net of the diffusion on the left and on the right of each gate (`left` and `right`). Magic lists the two terminals of a device with a vertical gate from left to right, and a test reads back s2d_1 and its mirror image to hold it to that. Two neighbours on one diffusion must face one net, and a read-back where they do not fails. A paths file without the facing nets, or with a break in only some of its lists, is refused.
 
-The source cells read back as follows (reports/retarget.csv, written by `make` and committed with `make views`):
+The source cells read back as follows (reports/retarget.csv, written by `make` and committed with `make views`). A closed break is one whose facing nets are one net, so the target closes it (see below):
 
-| cell | n path | p path |
-|---|---|---|
-| dvxor2_2 | B-B-BB-0-B-BB-BB-0-AB-AB-B-0-BB-A-A | Y-YB |
-| dvxor2_1 | B-BB-B-0-BB-A-AB | YB-Y |
-| dvnand2_2 | B-A-A-B-BB-BB-AB-AB | Y-YB |
-| d2s_2 | A-XB-XB-0-AB | X-XB-XB-0-XB |
-| s2d_1 | A-A-0-AN | A-Y-0-YB |
-| dvnand2_1 | A-B-BB-AB | YB-Y |
-| buf_2 | A-AN-AN | A-AN-AN |
-| inv_4 | A-A-A-A | A-A-A-A |
-| inv_1 | A | A |
-| conb_1 | HI | LO |
+| cell | n path | p path | breaks that the compacted order closes |
+|---|---|---|---|
+| dvxor2_2 | B-B-BB-0-B-BB-BB-0-AB-AB-B-0-BB-A-A | Y-YB | 3 of 3 |
+| dvmaj3_2 | C-C-CB-0-BB-BB-CB-0-BB-A-A-0-B-B-BB-0-B-AB-AB-0-B | Y-YB | 5 of 5 |
+| dvmaj3_1 | B-C-0-B-BB-0-CB-BB-0-A-AB | Y-YB | 3 of 3 |
+| dvxor2_1 | B-BB-0-B-BB-0-A-AB | YB-Y | 2 of 2 |
+| dvnand2_2 | B-A-A-B-BB-BB-AB-AB | Y-YB | none |
+| d2s_2 | A-XB-XB-0-AB | X-XB-XB-0-XB | 2 of 2 |
+| s2d_1 | A-A-0-AN | A-Y-0-YB | 0 of 2 |
+| dvnand2_1 | A-B-BB-0-AB | YB-Y | 1 of 1 |
+| buf_2 | A-AN-AN | A-AN-AN | none |
+| inv_4 | A-A-A-A | A-A-A-A | none |
+| inv_1 | A | A | none |
+| conb_1 | HI | LO | none |
 
 icor.place checks the path against the source netlist before lclayout runs. Each run of a row between two breaks must have a way to turn every device so that each pair of neighbours faces one source or drain net. A path that fails stops the build, and the message names the devices of the run and the pair where a break would make it legal, with the words "a diffusion break is missing". Neighbours that merely share a net are not enough: in s2d_1 the devices on either side of the break share VGND, and only the direction in which each must face shows that the break is needed.
 
-The target cell is then placed and routed with three outcomes, tried in this order:
+Many source rows carry breaks that only the source needed, because a source cell that did not route in one diffusion was split into runs of three or two devices. On the target a break is closed where the two nets that face it in the recovered row are one net, and the gate order stays as recovered (the compacted order). dvnand2_1's A-B-BB-0-AB has YB on both sides of its break and closes to A-B-BB-AB. A break whose facing nets differ always stays, even where the two devices share a net on their other sides: s2d_1's MNA faces YB at its break and MNAN faces VGND, so A-A-0-AN keeps its break, and so does its p row (YB against VPWR). The compacted rows go through the same path check, and compacted rows that fail it are logged and left out, so that the rows are placed as recovered.
 
-| outcome | placement |
+The target cell is then placed and routed with three outcomes:
+
+| outcome | candidates |
 |---|---|
-| kept | the recovered order, one column per transistor, each device turned to face its neighbours, a break as wide as the template needs, and the shorter row slid under the longer one as every candidate is |
-| re-placed | lclayout's candidates and the paired one, less any equal to the kept order |
-| drawn | icor.draw from the kept placement first, then from each other candidate |
+| kept | the compacted order (`compacted`) and the order as recovered (`kept`), one column per transistor, each device turned to face its neighbours, a break as wide as the template needs, and the shorter row slid under the longer one as every candidate is |
+| re-placed | lclayout's candidates and the paired one, less any with the gate order and orientation of either kept order |
+| drawn | icor.draw from the first candidate tried, then from each other candidate |
 
-The orientation of a run whose neighbours do not fix it (a single transistor, such as each row of conb_1) is not read back, and the kept placement takes the one whose right-hand net comes first in the alphabet.
+Every pair of candidate and frame is one attempt, and the attempts are routed in increasing width in sites (gate columns plus frame). On equal width the compacted order comes first, then the order as recovered, then the re-placed candidates in their own order. The first attempt that routes is the cell. A compacted row one site narrower in columns plus two than the recovered row in columns plus one is therefore routed in columns plus two first. The sizing sweep lays out every point with this routine, and a sized cell routes exactly the attempt that its chosen point recorded (see Sizing).
 
-build/reports/retarget.csv holds each target cell's paths, its outcome, the candidate that routed, its gate columns, its frame and its width in sites, and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten.
+The facing nets decide only which breaks close. A kept placement turns each run as the path check does, so a run whose neighbours do not fix its orientation (a single transistor, such as each row of conb_1) takes the orientation whose right-hand net comes first in the alphabet, whichever way the source drew it.
 
-At commit 79b283d, `make test` ends with this count, with no miss:
+build/reports/retarget.csv holds each target cell's recovered paths, its outcome, the candidate that routed, the breaks that it closed, its gate columns, its frame and its width in sites, and the gate columns and width of its source cell (in source sites), and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten.
+
+With the compacted orders, `make -j8 all drawn size compare` on the tree committed as d7963d1 built these cells, and `make test` ends with this count, with no miss:
 
 ```
 icor.retarget: 12 of 12 transistor cells kept or re-placed and clean in drc and lvs
 ```
 
-| cell | outcome | routed candidate | gate columns | frame (sites) | sites | sites at 32511f0 |
-|---|---|---|---|---|---|---|
-| dvnand2_1 | kept, from the path of dvnand2_2 (sized in two fingers) | kept | 8 | 2 | 10 | 10 |
-| dvnand2_2 | kept | kept | 8 | 2 | 10 | 10 |
-| dvxor2_1 | kept, from a source split into runs of two | kept | 8 | 1 | 9 | 10 |
-| dvxor2_2 | kept, from a source split into runs of three | kept | 15 | 1 | 16 | 17 |
-| dvmaj3_1 | kept, from a source split into runs of two | kept | 11 | 1 | 12 | 13 |
-| dvmaj3_2 | kept, from a source split into runs of three | kept | 21 | 1 | 22 | 18 |
-| d2s_2 | kept, from a source split into runs of three | kept | 5 | 2 | 7 | 7 |
-| s2d_1 | kept | kept | 4 | 1 | 5 | 6 |
-| buf_2 | kept | kept | 3 | 1 | 4 | 5 |
-| inv_1 | kept | kept | 1 | 1 | 2 | 3 |
-| inv_4 | kept | kept | 4 | 1 | 5 | 6 |
-| conb_1 | re-placed | lclayout-1, the mirror image of the kept placement, which found no route in 100 iterations | 1 | 2 | 3 | 3 |
+| cell | outcome | routed candidate | breaks closed | gate columns | frame (sites) | sites | sites at 4efc87e |
+|---|---|---|---|---|---|---|---|
+| dvnand2_1 | kept | compacted, at the chosen one-finger point | 1 | 4 | 2 | 6 | 10 |
+| dvnand2_2 | kept | kept, at the chosen two-finger point | 0 | 8 | 1 | 9 | 10 |
+| dvxor2_1 | kept | compacted | 2 | 6 | 2 | 8 | 9 |
+| dvxor2_2 | kept | compacted | 3 | 12 | 2 | 14 | 16 |
+| dvmaj3_1 | re-placed | paired | 0 | 8 | 2 | 10 | 12 |
+| dvmaj3_2 | kept | compacted | 5 | 16 | 2 | 18 | 22 |
+| d2s_2 | kept | compacted | 2 | 4 | 2 | 6 | 7 |
+| s2d_1 | kept | kept | 0 | 4 | 1 | 5 | 5 |
+| buf_2 | kept | kept | 0 | 3 | 1 | 4 | 4 |
+| inv_1 | kept | kept | 0 | 1 | 1 | 2 | 2 |
+| inv_4 | kept | kept | 0 | 4 | 1 | 5 | 5 |
+| conb_1 | re-placed | lclayout-1, the mirror image of the kept placement | 0 | 1 | 2 | 3 | 3 |
+| all twelve | | | | | | 90 | 106 |
 
-Three cells keep their columns plus two sites, because no candidate of theirs routes within 100 PathFinder iterations in the narrower frame. d2s_2 tried its kept order, lclayout's three placements and the paired one. conb_1 tried its kept order and lclayout's placements, and its two cross-coupled gates share one column of a two-site cell. dvnand2_1 and dvnand2_2 route the recovered order alone, as the sweep laid out the chosen point (see Sizing), and at t2x072_l087 that order routes only in two sites. Its lclayout-2 placement routes in nine sites, but the sweep measured the kept order.
-
-dvmaj3_2 is wider than before. Its kept order, 16 devices and five breaks from a source split into runs of three, found no route before, so lclayout's first placement (16 columns) took 18 sites. In the narrower frame the kept order routes, after 94 of the 100 PathFinder iterations, and kept comes before re-placed. A later change to the router can lose that route (see Router, and design review Y2). The breaks that a split source brings along cost target width: placed from their schematics with lclayout's search in columns plus two, dvxor2_1, dvxor2_2, d2s_2 and dvmaj3_1 took 8, 14, 6 and 10 sites, against 10, 17, 7 and 13 kept from the split sources in the same frame.
+No compacted order routes in columns plus one within 100 PathFinder iterations, and every one of them except dvmaj3_1's routes in columns plus two, which is still narrower than the recovered order in columns plus one. dvmaj3_1's compacted order (8 columns) routes in neither frame. Its paired placement routes in columns plus two after 45 iterations, and the recovered order, 11 columns, was not tried, because in 12 sites it would be wider. dvmaj3_2's compacted order routes after 85 of the 100 iterations, so a later change to the router can lose it (see Router, and design review Y2). conb_1 tried its kept order and lclayout's placements in columns plus one, and its two cross-coupled gates share one column of a two-site cell. The source cells are their gate columns plus two sites each, and the report fails on a source cell of another width, as on a target cell.
 
 ### Source library
 
@@ -286,22 +291,22 @@ The DCVSL stage of a swept cell is sized by exhaustive enumeration on extracted 
 
 ### Candidates
 
-A candidate is a point of the template's width grid: a tree width of 0.42, 0.57 or 0.72 um in one finger or in two, and a load width from 0.42 to 1.02 um in steps of 0.15 um, 30 points in all. Every nfet of the stage's trees takes the tree width, and both cross-coupled pfets the load width. The table names these devices, so a schematic whose loads are no longer cross-coupled still takes the table's widths. A point is laid out, finished and extracted once, with `signoff extract` and wire resistance, and is shared by dvnand2_1 and dvnand2_2, whose benches differ only in their load. Each point is a make target of its own in build/sizing/dvnand2/POINT/.
+A candidate is a point of the template's width grid: a tree width of 0.42, 0.57 or 0.72 um in one finger or in two, and a load width from 0.42 to 1.02 um in steps of 0.15 um, 30 points in all. Every nfet of the stage's trees takes the tree width, and both cross-coupled pfets the load width. The table names these devices, so a schematic whose loads are no longer cross-coupled still takes the table's widths. A point is laid out, finished and extracted once, with `signoff extract` and wire resistance, in build/sizing/dvnand2/POINT/, a make target of its own. Each drive has its own range of the grid, as the ASAP7 library paper bounds the fin count of each drive (section 2.2): dvnand2_1 is chosen among the 15 one-finger points and dvnand2_2 among the 15 two-finger points, so the two drives are always two layouts.
 
 A candidate is named after its point, for example icor_hs__dvnand2__t2x072_l072 for trees of two 0.72 um fingers and loads of 0.72 um. Its netlist, its layout and its extraction carry that name from the start, so no two candidates share a subcircuit name. icor.size still fails on any "redefinition" in an ngspice log, because ngspice only warns and keeps the first of two subcircuits with one name.
 
-Each candidate is routed on one placement, taken from a recovered path, and on nothing else. A one-finger point takes the path of dvnand2_1 (A-B-BB-0-AB, since the source cell routes split into runs of three). A two-finger point takes the path of dvnand2_2, whose devices are those of dvnand2_1 in two fingers (B-A-A-B-BB-BB-AB-AB). Both paths are given to icor.place, which takes the one whose devices the netlist has. Where a topology has no drive-2 source, the drive-1 path is drawn followed by its mirror image on the second fingers, so that each doubled gate meets its own source or drain net, and the two halves meet at the end of the path that is not a rail (VGND-AB-YB-BB-VGND-B-m-A-Y-A-m-B-VGND-BB-YB-AB-VGND for dvnand2, sharing Y). For dvnand2's 15 two-finger points, with 100 PathFinder iterations:
+Each point is laid out by the routine that builds every target cell (see Retargeting): the compacted recovered order, the order as recovered and lclayout's candidates, each in both frames, in increasing width. A one-finger point takes the path of dvnand2_1 (A-B-BB-0-AB, compacted to A-B-BB-AB). A two-finger point takes the path of dvnand2_2, whose devices are those of dvnand2_1 in two fingers (B-A-A-B-BB-BB-AB-AB). Both paths are given to icor.place, which takes the one whose devices the netlist has. The candidate record and the table give, for each point, the attempt that routed: its candidate, its frame and its rows. The build of a sized cell (`icor.place --attempt sizing/CELL.json`) routes that attempt alone, and it fails, naming the attempt, where the attempt is no longer among the candidates, routes to other rows or does not route. Where a topology has no drive-2 source, the drive-1 path is drawn followed by its mirror image on the second fingers, so that each doubled gate meets its own source or drain net, and the two halves meet at the end of the path that is not a rail (VGND-AB-YB-BB-VGND-B-m-A-Y-A-m-B-VGND-BB-YB-AB-VGND for dvnand2, sharing Y). For dvnand2's 15 two-finger points, with 100 PathFinder iterations:
 
 | two-finger placement | run | points routed |
 |---|---|---|
 | path of dvnand2_2 | `make size` | 15 |
 | path of dvnand2_1 and its mirror image, meeting at Y | `make mirror-probe` at commit 601af82 (reports/dvnand2_mirror_layouts.csv) | 12 |
 
-A point that the template's channel rule forbids is written into the table as unroutable with that rule, and is not routed. At 1.12 um the rule forbids no point. A point that does not route within 100 PathFinder iterations stays in the table with the router's reason.
+A point that the template's channel rule for its finger count forbids is written into the table as unroutable with that rule, and is not routed. At 1.12 um for both finger counts the rule forbids no point. A point that does not route within 100 PathFinder iterations stays in the table with the router's reason.
 
 ### Bench
 
-One ngspice session a cell and corner simulates every routed candidate side by side in one transient, so the models are loaded once. Each output of a candidate drives four copies of the same candidate for dvnand2_1 and eight for dvnand2_2 (Y into the copy's A, YB into its AB, with the copy's B at 1 and BB at 0 so that the copies switch), and 0.6 fF of wire. The inputs are straight ramps of 50 ps from 20 to 80%, the middle slew of the Liberty grid, and every input pair switches both ways at each level of the other pair, 3 ns apart.
+One ngspice session a cell and corner simulates every routed candidate of the cell's range side by side in one transient, so the models are loaded once. Each output of a dvnand2_1 candidate drives four copies of the same candidate (Y into the copy's A, YB into its AB, with the copy's B at 1 and BB at 0 so that the copies switch) and 0.6 fF of wire. Each output of a dvnand2_2 candidate drives eight copies of the chosen dvnand2_1 point and 1.2 fF, so every drive-2 candidate sees one load, twice the drive-1 load. A load that grows with the candidate's own input leaves the delay nearly independent of size, and under it both drives once chose one layout. The drive-1 table is therefore made first, and the drive-2 bench and table name the drive-1 point that loaded them (`--loaded-by`, bench `loaded_by`). A bench result whose load differs from its table's is refused. The inputs are straight ramps of 50 ps from 20 to 80%, the middle slew of the Liberty grid, and every input pair switches both ways at each level of the other pair, 3 ns apart.
 
 | figure | definition |
 |---|---|
@@ -312,20 +317,18 @@ A candidate whose outputs are not within 10% of their rails 2.7 ns after an even
 
 ### Choice
 
-The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j7 all drawn size compare` wrote at commit 79b283d (5 min 43 s on seven cores, with the whole library):
+The chosen candidate has the least worst delay over tt_025C_1v80 and ss_100C_1v60. Among the candidates within 5% of that delay (the template's `sizing_band`), the least worst skew wins, then the fewest sites, then the least total width. These are the tables that `make -j8 size` wrote on the tree committed as d7963d1:
 
-| cell | choice | worst delay (ps) | worst skew (ps) | sites | routed | rejected | unroutable |
-|---|---|---|---|---|---|---|---|
-| dvnand2_1 | t2x072_l087 | 179.8 at ss | 200.4 at ss | 10 | 28 | 2 | 2 |
-| dvnand2_2 | t2x072_l087 | 258.5 at ss | 298.5 at ss | 10 | 28 | 2 | 2 |
+| cell | range | load | choice | worst delay (ps) | worst skew (ps) | sites | routed | rejected | unroutable |
+|---|---|---|---|---|---|---|---|---|---|
+| dvnand2_1 | one finger | 4 copies of itself, 0.6 fF | t1x072_l042 | 217.4 at ss | 253.8 at ss | 6 | 13 | 2 | 2 |
+| dvnand2_2 | two fingers | 8 copies of t1x072_l042, 1.2 fF | t2x072_l072 | 192.9 at ss | 242.7 at ss | 9 | 15 | 0 | 0 |
 
-Both cells take the widest tree of the grid, two fingers of 0.72 um, which lies on the grid's edge. The load of 0.87 um lies inside it: for dvnand2_1 the 0.57 um load was 4.2% faster at ss, but inside the band its skew was 62 ps larger. With its own fanout of eight, dvnand2_2 ranks the points as dvnand2_1 does, so the two cells are one circuit and one layout. The two points with 1.02 um loads in one finger do not route, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
+dvnand2_1 takes the widest one-finger tree and the narrowest load, both on the edge of its range. Its next point, t1x072_l057, is 6.5% slower at ss and falls outside the band. dvnand2_2 takes the widest tree of its range, two fingers of 0.72 um, and a load of 0.72 um inside the grid: t2x072_l042 and t2x072_l057 were 3.3% and 0.5% faster at ss, but inside the band their skews were 119 and 50 ps larger. The one-finger points with 1.02 um loads at 0.57 and 0.72 um trees find no route in any attempt, and the 0.42 um tree fails to switch at ss under loads of 0.87 and 1.02 um.
 
-Each point is laid out from the recovered path in the gate columns plus one site first, and in two where that order does not route in one. 12 of the 28 points that route take one site, each a site narrower than at 32511f0, and 11 of those came out slower for dvnand2_1, by up to 12.7% (t1x042_l042, 450.0 against 399.4 ps at ss). Their wires differ from those of the wider frame, and the two extractions were not compared wire by wire. The chosen point routes only in two sites, as before, so the choice, its figures and both cells are unchanged.
+Every one-finger point routes as the compacted order in columns plus two, 6 sites, after the compacted order and the one re-placed candidate (lclayout-1) fail in columns plus one. Ten two-finger points route the recovered order of dvnand2_2 in columns plus one, 9 sites, and five (t2x042_l102, t2x057_l087, t2x057_l102, t2x072_l087 and t2x072_l102) route lclayout-1 in columns plus one after the recovered order fails there. So every two-finger point takes 9 sites.
 
-With lclayout's search, at commit f9c79d7, both cells took t2x072_l072 (173.1 ps and 217.3 ps for dvnand2_1). The compiled router draws every candidate's wires again. The least delay of dvnand2_1 rose from 170.0 to 172.3 ps and that of the 0.87 um load fell from 180.3 to 179.8 ps, which brings it inside the band, where its skew is the least.
-
-CI runs the sweep on every landing (`make size` is part of `make test`), and `rebuilt` compares each table with the committed one. A test also holds each sized cell to its chosen candidate, shape for shape.
+CI runs the sweep on every landing (`make size` is part of `make test`), and `rebuilt` compares each table with the committed one. Tests hold each sized cell to its chosen candidate, shape for shape, and to the attempt that the table recorded.
 
 ### The other topologies
 
@@ -348,15 +351,20 @@ CI runs the sweep on every landing (`make size` is part of `make test`), and `re
 
 tap_1 has area and power pins only. `icor.verilog` writes one model a cell into build/icor_hs/verilog/, whose outputs go to x when an input pair is not complementary and otherwise follow the Liberty function, with one `specify` path for each arc whose delays are the middle point of the typical table. `make views` commits both views into lib/ and verilog/.
 
-`make compare` runs `icor.compare`, one deck a corner, on dvnand2_1 and dvnand2_2 beside the kit's sky130_fd_sc_hd__nand2_1 and and2_1, each extracted by `signoff extract` with wire resistance. It writes build/reports/comparison.md, which `make views` commits as reports/comparison.md, and then checks dvnand2_1's differential delay and skew against its sizing table within 15% or 3 ps. At tt, from reports/comparison.md:
+`make compare` runs `icor.compare`, one deck a corner, on dvnand2_1 and dvnand2_2 beside the kit's sky130_fd_sc_hd__nand2_1 and and2_1, each extracted by `signoff extract` with wire resistance. It writes build/reports/comparison.md, which `make views` commits as reports/comparison.md, and then checks dvnand2_1's differential delay and skew against its sizing table within 15% or 3 ps. In its FO4 bench every cell drives four copies of itself. From reports/comparison.md, made by `make compare` at commit d7963d1:
 
-| cell | worst 50% delay at FO4 (ps) | skew (ps) | input capacitance (fF) | energy (fJ) | delay at 10 fF (ps) | area (um2) |
-|---|---|---|---|---|---|---|
-| icor_hs__dvnand2_1 | 194.7 | 143.4 | 2.84 | 75.9 | 218.3 | 15.98 |
-| sky130_fd_sc_hd__nand2_1 | 131.2 | | 2.48 | 21.7 | 134.2 | 3.75 |
-| sky130_fd_sc_hd__and2_1 | 183.5 | | 1.63 | 21.8 | 202.3 | 6.26 |
+| cell | corner | worst 50% delay at FO4 (ps) | differential delay (ps) | skew (ps) | input capacitance (fF) | energy (fJ) | delay at 10 fF (ps) | area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| icor_hs__dvnand2_1 | tt | 230.2 | 135.2 | 172.6 | 1.56 | 43.4 | 365.4 | 9.59 |
+| icor_hs__dvnand2_2 | tt | 211.6 | 115.5 | 163.6 | 2.94 | 74.4 | 234.2 | 14.39 |
+| sky130_fd_sc_hd__nand2_1 | tt | 131.2 | | | 2.48 | 21.7 | 134.2 | 3.75 |
+| sky130_fd_sc_hd__and2_1 | tt | 183.5 | | | 1.63 | 21.8 | 202.3 | 6.26 |
+| icor_hs__dvnand2_1 | ss | 343.4 | 217.4 | 253.8 | 1.52 | 35.3 | 552.9 | 9.59 |
+| icor_hs__dvnand2_2 | ss | 301.3 | 181.9 | 221.2 | 2.87 | 60.3 | 341.6 | 14.39 |
+| sky130_fd_sc_hd__nand2_1 | ss | 169.8 | | | 2.43 | 17.1 | 178.5 | 3.75 |
+| sky130_fd_sc_hd__and2_1 | ss | 284.0 | | | 1.58 | 17.2 | 312.9 | 6.26 |
 
-The sized dvnand2_1 (t2x072_l087) is 6% slower than and2_1 at its own FO4 at tt and 1% faster at ss, with 3.5 times its energy and 2.6 times its area. Its differential delay (113.1 ps at tt) is shorter than either kit cell's 50% delay, because the falling output leads and the rising one lags by the skew.
+nand2_1 and and2_1 together give both rails of dvnand2_1. Against that pair, the sized dvnand2_1 (t1x072_l042) takes 1.00 times the energy and 0.96 times the area, and its worst 50% delay is 1.25 times and2_1's at tt and 1.21 times at ss. Its differential delay (135.2 ps at tt) is shorter than and2_1's 50% delay, because the falling output leads and the rising one lags by the skew. dvnand2_2 (t2x072_l072) takes 1.71 times the pair's energy and 1.44 times its area, and at 10 fF it is 1.16 times and2_1's delay at tt.
 
 ## Views and sign-off
 
