@@ -818,11 +818,11 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
 
     tried = []
     chosen = None
-    placed = []
+    placed = {}
     for label, placement, frame in tries:
         placement_path = os.path.join(out_dir, f'placement-{label}.json')
-        if label not in (done for done, _ in placed):
-            placed.append((label, placement))
+        if label not in placed:
+            placed[label] = placement
             write_placement(placement_path, name, placement)
         result, routed = route(template_path, name, netlist, placement_path, iterations, frame)
         tried.append(dict(result, candidate=label, frame=frame))
@@ -844,15 +844,15 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
     if attempt is not None:
         summary['attempt'] = attempt
     if chosen is None:
-        reasons = '; '.join(f'{result["candidate"]} in columns plus {result["frame"]}: {result["reason"]}'
-                            for result in tried)
         if attempt is not None:
             summary.update({'outcome': 'unrouted', 'reason': f'the recorded attempt {attempt["candidate"]} in columns '
                             f'plus {attempt["frame"]} no longer routes ({tried[0]["reason"]})'})
         else:
+            reasons = '; '.join(f'{result["candidate"]} in columns plus {result["frame"]}: {result["reason"]}'
+                                for result in tried)
             summary.update({'outcome': 'unrouted', 'reason': f'no candidate routed ({reasons})'})
         # draw from the first candidate that the writer can draw
-        for label, _ in placed if fallback else []:
+        for label in placed if fallback else []:
             placement_path = os.path.join(out_dir, f'placement-{label}.json')
             try:
                 drawn = draw.write_drawn(tech, netlist, placement_path, out_dir)
@@ -889,7 +889,7 @@ def place(template_path, cell, netlist, out_dir, iterations=ROUTE_ITERATIONS, co
         'routed': result['candidate'],
         'frame': result['frame'],
         'rows': result['rows'],
-        'devices': device_rows(dict(placed)[result['candidate']]),
+        'devices': device_rows(placed[result['candidate']]),
         'columns': cell_layout._abstract_cell.width,
         'iterations': result['iterations'],
         'contacts': [{'x': x, 'net': net, 'licons': count, 'row': 'n' if layer == l_ndiffusion else 'p'}
