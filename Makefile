@@ -112,9 +112,11 @@ $(eval $(call NETLISTS,icor_hs,$(HS_TEMPLATE)))
 
 # source drawings, then the rows read back from each
 # Every source cell that routes does so on lclayout's first placement or on its
-# split forms, so the others are not tried.
+# split forms, so the others are not tried. The 1.14 um between the source rows
+# needs more PathFinder iterations than the target's bound (210 in one round of d2s_2).
+HD_ITERATIONS := 400
 $(HD_ROUTED:%=$(HD)/%/raw.gds): $(HD)/%/raw.gds: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOURCES)
-	$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* --candidates 1 $< $(@D)
+	$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* --candidates 1 --iterations $(HD_ITERATIONS) $< $(@D)
 
 $(HD)/%/paths.json: $(HD)/gds/icor_hd__%.gds $(HD)/spice/icor_hd__%.spice $(HD_TEMPLATE) $(EULER_SOURCES)
 	$(PYTHON) -m icor.euler recover --template $(HD_TEMPLATE) --cell icor_hd__$* \

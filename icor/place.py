@@ -45,6 +45,7 @@ lclayout_router.remove_illegal_routing_edges = routes.remove_illegal_routing_edg
 routing_graph.edges_inside = routes.edges_inside
 routing_graph.interacting = routes.points_interacting
 routing_graph.inside = routes.points_inside
+lclayout_router.create_virtual_terminal_nodes = routes.create_virtual_terminal_nodes
 
 
 class PlaceError(Exception):
@@ -457,6 +458,33 @@ def aligned(cell):
     return euler_placer._assemble_cell([None] * shift + lower, upper)
 
 
+def apart(cell, overlap=True):
+    """The cell with its rows slid against each other to part the gates of different nets.
+
+    Where an n gate and a p gate of different nets share a column, both gate
+    contacts must fit in the channel, which the 2.72 um rows leave too
+    narrow for many such columns. The rows take the offset with the fewest
+    such columns, then the narrowest cell, then the least shift, the n row
+    slid right before the p row on a tie. Without overlap, the offsets
+    include those that leave the rows wholly side by side.
+    """
+    lower = euler_placer._trim_none(list(cell.lower))
+    upper = euler_placer._trim_none(list(cell.upper))
+
+    def rows(shift):
+        return [None] * max(-shift, 0) + lower, [None] * max(shift, 0) + upper
+
+    def cost(shift):
+        low, high = rows(shift)
+        parted = sum(1 for first, second in zip(low, high)
+                     if first is not None and second is not None and first.gate_net != second.gate_net)
+        return parted, max(len(low), len(high)), abs(shift), shift
+
+    reach = 0 if overlap else 1
+    shift = min(range(1 - reach - len(upper), len(lower) + reach), key=cost)
+    return euler_placer._assemble_cell(*rows(shift))
+
+
 def break_columns(tech):
     """Empty columns that a diffusion break takes, so that difftap.3 holds across it."""
     pitch = tech.unit_cell_width
@@ -584,6 +612,8 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=()):
     Without a recovered path these are lclayout's first placements, then
     the first of them split into shorter diffusions where the template gives
     split_runs, then the paired one unless an earlier candidate equals it.
+    Where the template slides the rows by gates, the last is the first
+    placement with its rows free to stand side by side.
     With one, the recovered orders come first (compacted, then kept as
     recovered), and the others follow less any with the gate order and
     orientation of either.
@@ -603,6 +633,8 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=()):
     def fresh(cell):
         return cell_key(cell) not in found and order_key(cell) not in recovered_orders
 
+    slide = apart if getattr(tech, 'slide', 'nets') == 'gates' else aligned
+
     # each row's orders once, for both placers
     orders = tuple(row_orders(row) for row in channel_rows(transistors))
     placer = lclayout_placer(transistors, orders)
@@ -611,7 +643,7 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=()):
     for cell in itertools.islice(placer.place(transistors), count):
         if first is None:
             first = cell
-        cell = aligned(widened(cell, columns))
+        cell = slide(widened(cell, columns))
         if not fresh(cell):
             continue
         number += 1
@@ -620,7 +652,7 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=()):
 
     # lclayout's first placement in shorter diffusions, where the template asks for it
     for length in getattr(tech, 'split_runs', ()) if first else ():
-        cell = aligned(widened(split(first, length), columns))
+        cell = slide(widened(split(first, length), columns))
         if fresh(cell):
             found[cell_key(cell)] = (f'split-{length}', cell)
             yield found[cell_key(cell)]
@@ -630,10 +662,17 @@ def candidates(template_path, name, netlist, count=CANDIDATES, recovered=()):
               f'{placer.ranked} pairs ranked')
     paired, ranked = paired_placement(orders, inputs)
     print(f'icor.place: {name}: paired candidate from {ranked} pairs')
-    paired = aligned(widened(paired, columns))
+    paired = slide(widened(paired, columns))
     if fresh(paired):
         found[cell_key(paired)] = ('paired', paired)
         yield found[cell_key(paired)]
+
+    # lclayout's first placement with its rows side by side, where they slide by gates;
+    # the rows alone are those of the first candidate, so only the offset tells them apart
+    if slide is apart and first:
+        cell = apart(widened(first, columns), overlap=False)
+        if device_rows(cell) != device_rows(slide(widened(first, columns))):
+            yield 'apart', cell
 
 
 def order_key(cell):

@@ -363,7 +363,7 @@ class ExactRouter(GraphRouter):
         self.iterations = iterations
         self.repairs = repairs
         self.pin_pitch, self.pin_offset = tech.pin_track[0], 0
-        self.frame_width = None
+        self.frame_span = None
         self.tracks = set(templates.met1_tracks(tech))
         self.failure = None
         self.rounds = 0
@@ -388,9 +388,14 @@ class ExactRouter(GraphRouter):
         return {}
 
     def set_frame(self, frame, width):
-        """Pin tracks of a cell drawn in its gate columns plus frame sites, and its width in a one-site frame."""
+        """Pin tracks of a cell drawn in its gate columns plus frame sites, and the span between its sides.
+
+        A one-site frame has lclayout's sides. In two sites finish centres the
+        gates in their sites, so each side lies half a site outside lclayout's.
+        """
         self.pin_offset = templates.pin_offset(self.tech, frame)
-        self.frame_width = width if frame == 1 else None
+        outside = 0 if frame == 1 else self.tech.unit_cell_width // 2
+        self.frame_span = (-outside, width + outside)
 
     def leaves_frame(self, node):
         """True where a node's shapes come nearer a cell side than their edge margin."""
@@ -403,7 +408,8 @@ class ExactRouter(GraphRouter):
         if node[0] == l_poly_contact:
             half = tech.via_size[l_poly_contact] // 2 + tech.npc['enclosure'] + margins['npc']
             reach.append((node[1][0] - half, node[1][0] + half))
-        return any(low < 0 or high > self.frame_width for low, high in reach)
+        left, right = self.frame_span
+        return any(low < left or high > right for low, high in reach)
 
     def spacing(self, first, second):
         rules = self.tech.min_spacing
@@ -441,8 +447,8 @@ class ExactRouter(GraphRouter):
         graph.remove_nodes_from([node for node in list(graph)
                                  if node[0] == l_metal2 and node[1][1] not in self.tracks])
 
-        # every shape half its spacing inside the sides of a one-site frame
-        if self.frame_width is not None:
+        # every shape half its spacing inside the cell sides
+        if self.frame_span is not None:
             graph.remove_nodes_from([node for node in list(graph) if not _virtual(node) and self.leaves_frame(node)])
 
         # pins land where a pin track crosses a met1 track, and a pin is never a shortcut
@@ -869,6 +875,21 @@ def edges_inside(graph, region, margin):
     # a path's box names its segment, and every edge of one segment has the same path
     chosen = {edge for polygon in paths.inside(region).each() for edge in at[polygon.bbox()]}
     return [edge for edge in edges if edge in chosen]
+
+
+def create_virtual_terminal_nodes(graph, terminals_by_net, io_pins, tech):
+    """lclayout's create_virtual_terminal_nodes(), then the pieces of grid that hold no terminal are dropped.
+
+    Every wire edge of lclayout's graph carries a loop on its first node, so
+    its pruning of dead ends never removes a stray piece, and the graph fails
+    its connectivity check. On the 2.72 um rows a poly row between a rail and
+    its diffusion is such a piece.
+    """
+    virtual = routing_graph.create_virtual_terminal_nodes(graph, terminals_by_net, io_pins, tech)
+    for piece in list(nx.connected_components(graph)):
+        if not any(_virtual(node) for node in piece):
+            graph.remove_nodes_from(piece)
+    return virtual
 
 
 def remove_illegal_routing_edges(graph, shapes, tech):

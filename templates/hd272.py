@@ -8,7 +8,12 @@ site = {'name': 'unithd', 'width': 460, 'height': 2720}
 # rows and gates
 unit_cell_width = 460
 unit_cell_height = 2720
-transistor_offset_y = 235
+
+# The rows sit 0.37 um from the rails, 0.135 um further in than the kit's.
+# lvtn and the hvtp band stay 0.19 um clear of each rail, where a kit cell
+# may stand across it, and keep 0.18 um from every gate of ours (lvtn.4b
+# and hvtp.4).
+transistor_offset_y = 370
 
 # Sites beyond the gate columns. An outer gate needs 0.47 um to its side,
 # 10 nm more than one 0.46 um site, so every cell takes two.
@@ -45,6 +50,11 @@ sizing_band = 0.05
 # lclayout's placement fails, it is tried again split into runs of three
 # devices and then of two, each break two columns wide.
 split_runs = (3, 2)
+
+# Rows slide against each other to the offset with the fewest columns whose
+# n and p gates differ (icor.place.apart), because the 1.14 um between the
+# rows holds few pairs of gate contacts.
+slide = 'gates'
 
 # Least channel in nm for each finger count. A gate contact between the rows
 # needs 0.19 + 0.17 + 0.235 um. Not measured with the router on this template.

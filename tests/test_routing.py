@@ -216,6 +216,55 @@ def test_shorter_row_slides_over_the_net_it_shares(shared, shift):
     assert placed[:shift] == ['0'] * shift and placed[shift] == 'P0'
 
 
+def names(row):
+    return '-'.join(device.name if device else '0' for device in row)
+
+
+@pytest.mark.parametrize('n_gates, p_gates, lower, upper', [
+    # p gates over two different n gates: slide the n row right by one
+    (['A', 'X', 'X', 'B'], ['Y', 'X', 'X', 'X'], '0-N0-N2-N4-N6', 'P0-P2-P4-P6-0'),
+    # the same with the rows swapped: slide the p row right by one
+    (['Y', 'X', 'X', 'X'], ['A', 'X', 'X', 'B'], 'N0-N2-N4-N6-0', '0-P0-P2-P4-P6'),
+    # two loads beside a longer tree: a column wider leaves no gate of one net over another's
+    (['A', 'B', 'C', 'D'], ['D', 'E'], 'N0-N2-N4-N6-0', '0-0-0-P0-P2'),
+])
+def test_rows_slide_apart_to_part_different_gates(n_gates, p_gates, lower, upper):
+    from lclayout.place import euler_placer
+
+    def row(channel, gates, prefix):
+        nets = [f'{prefix.lower()}0']
+        for index, gate in enumerate(gates):
+            nets += [gate, f'{prefix.lower()}{index + 1}']
+        return row_of(channel, nets, prefix)
+
+    cell = place.apart(euler_placer._assemble_cell(row('n', n_gates, 'N'), row('p', p_gates, 'P')))
+    print(f'n {names(cell.lower)}, p {names(cell.upper)}')
+    assert (names(cell.lower), names(cell.upper)) == (lower, upper)
+
+
+@pytest.mark.parametrize('overlap, lower, upper', [(True, 'N0', 'P0'), (False, '0-N0', 'P0-0')])
+def test_rows_stand_side_by_side_only_without_overlap(overlap, lower, upper):
+    from lclayout.place import euler_placer
+    cell = place.apart(euler_placer._assemble_cell(row_of('n', ['LO', 'HI', 'VGND'], 'N'),
+                                                   row_of('p', ['VPWR', 'LO', 'HI'], 'P')), overlap=overlap)
+    print(f'overlap {overlap}: n {names(cell.lower)}, p {names(cell.upper)}')
+    assert (names(cell.lower), names(cell.upper)) == (lower, upper)
+
+
+def test_grid_pieces_without_a_terminal_are_dropped(target):
+    import networkx as nx
+    graph = nx.Graph()
+    for x in (0, 120, 240):
+        graph.add_edge(('poly', (x, 1000)), ('poly', (x + 120, 1000)), weight=1)
+        graph.add_edge(('poly', (x, 185)), ('poly', (x + 120, 185)), weight=1)
+        graph.add_edge(('poly', (x, 185)), ('poly', (x, 185)), weight=1)
+    route.create_virtual_terminal_nodes(graph, [('A', [('poly', (0, 1000)), ('poly', (360, 1000))])], [], target)
+    pieces = sorted(len(piece) for piece in nx.connected_components(graph))
+    print(f'pieces left: {pieces}')
+    assert pieces == [5]
+    assert ('poly', (0, 185)) not in graph
+
+
 @pytest.mark.parametrize('template, dx, crowds', [
     ('hd272.py', 376, True), ('hd272.py', 377, False), ('hs333.py', 0, False),
 ])
@@ -358,11 +407,20 @@ def test_nodes_keep_their_margins_inside_a_one_site_frame(target, layer, least, 
         assert router.leaves_frame((layer, (spot, 1500))) == outside
 
 
-def test_two_site_frame_keeps_lclayout_grid(target):
-    router = route.ExactRouter(target)
+# In two sites each side lies half a site outside lclayout's: 240 nm on the
+# target, 230 nm on the source.
+@pytest.mark.parametrize('template_name, half', [('hs333.py', 240), ('hd272.py', 230)])
+@pytest.mark.parametrize('layer, least', [('metal1', 170), ('poly_contact', 320)])
+@pytest.mark.parametrize('side', ['left', 'right'])
+def test_nodes_keep_their_margins_inside_a_two_site_frame(template_name, half, layer, least, side):
+    tech = template.load(os.path.join(ROOT, 'templates', template_name))
+    router = route.ExactRouter(tech)
     router.set_frame(2, 960)
-    print('a two-site frame has no side for the router to keep')
-    assert router.frame_width is None
+    least += tech.edge_margins['npc'] - 135 if layer == 'poly_contact' else 0
+    for x, outside in ((least - half, False), (least - half - 5, True)):
+        spot = x if side == 'left' else 960 - x
+        print(f'{layer} node at x = {spot} nm in a 960 nm cell of {template_name} in two sites')
+        assert router.leaves_frame((layer, (spot, 1500))) == outside
 
 
 @pytest.mark.parametrize('frame, x, span', [
