@@ -20,6 +20,7 @@ from icor import template as templates
 ROUTE_ITERATIONS = 100
 HISTORY_GROWTH = 0.25
 REPAIR_ROUNDS = 6
+FILL_PASSES = 3
 PIN_WEIGHT = 10 ** 13
 SPOT_BIAS = 1 << 20
 SPOT_SCALE = 1 << 22
@@ -676,18 +677,30 @@ class ExactRouter(GraphRouter):
                     region.insert(box)
                 rule = self.spacing(layer, layer)
                 region.merge()
-                apart = list(region.isolated_check(rule).each())
-                pairs = apart + [pair for pair in region.notch_check(rule).each()
-                                 if pair.distance() >= tech.minimum_notch.get(layer, 0)]
-                for number, pair in enumerate(pairs):
-                    if layer == l_poly:
-                        fill = self.poly_fill(pair, others, joins=number < len(apart))
-                        if fill is not None:
-                            self.fills.append((net, fill))
-                            continue
-                    spot = pair.bbox().enlarged(1, 1)
-                    nodes = {node for box, node in pieces[net][layer] if box.touches(spot)}
-                    faults.append((f'{net} {layer} at {pair.bbox().center()}', self._culprits(nodes)))
+
+                # The fills of separate gaps can ring a hole that none of them
+                # covers, so poly is checked again with its fills until no gap
+                # is left, a gap cannot be filled, or the passes run out.
+                for passes in itertools.count(1):
+                    apart = list(region.isolated_check(rule).each())
+                    pairs = apart + [pair for pair in region.notch_check(rule).each()
+                                     if pair.distance() >= tech.minimum_notch.get(layer, 0)]
+                    fills = []
+                    for number, pair in enumerate(pairs):
+                        if layer == l_poly and passes <= FILL_PASSES:
+                            fill = self.poly_fill(pair, others, joins=number < len(apart))
+                            if fill is not None:
+                                fills.append(fill)
+                                continue
+                        spot = pair.bbox().enlarged(1, 1)
+                        nodes = {node for box, node in pieces[net][layer] if box.touches(spot)}
+                        faults.append((f'{net} {layer} at {pair.bbox().center()}', self._culprits(nodes)))
+                    self.fills += [(net, fill) for fill in fills]
+                    if not fills or len(fills) < len(pairs):
+                        break
+                    for fill in fills:
+                        region.insert(fill)
+                    region.merge()
 
                 # Pads and strips of one net that meet only near a corner leave
                 # a neck under poly.1a or li.1, which the checks above take as one

@@ -446,3 +446,19 @@ def test_pin_pad_over_the_end_of_a_contact_strip(target, overlap, fault):
     necks = [text for text, _ in faults if 'metal1 neck' in text]
     print(f'pad over the strip end by 60 nm and its side by {overlap} nm: {necks}')
     assert bool(necks) == fault
+
+
+# Fills of one net's poly gaps once ringed a 0.19 x 0.09 um hole between the
+# gate contacts of the source inv_4; every built cell keeps poly.2 within its poly.
+@pytest.mark.parametrize('library', ['icor_hd', 'icor_hs'])
+@pytest.mark.parametrize('cell', TRANSISTOR_CELLS)
+def test_built_poly_keeps_its_spacing(library, cell):
+    gds = os.path.join(ROOT, 'build', library, 'gds', f'{library}__{cell}.gds')
+    if not os.path.exists(gds):
+        pytest.fail(f'{gds} is missing: run make first')
+    layout = db.Layout()
+    layout.read(gds)
+    poly = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(66, 20))).merged()
+    gaps = [str(pair.bbox().center()) for pair in poly.space_check(210).each()]
+    print(f'{library}__{cell}: poly gaps under 0.21 um at {gaps or "none"}')
+    assert not gaps
