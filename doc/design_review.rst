@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. P4, H5 and B8 are rows of the plan's second review that the compiled router, the bounded placer and the source probe answer, and Y1 to Y5 came from building them. H1 to H4 and U1 are rows of the same review that the narrower frame and the drawing fixes answer, and Z1 to Z5 came from building them. D1, D2, O1 and K1 to K5 came from a review at 4efc87e, in which the sized cells were measured against the kit's, the held-out circuits went through the layout step again, and one reviewer given the requirements and the changed plan broke it; the closed source breaks, the one layout routine and the per-drive sizing answer them. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
+The plan of Icor was reviewed once before any design work, by three reviewers who had only the requirements and the plan. Their findings are R1 to R13. Findings R14 to R18 came from building the first target cell, R19 to R25 from putting met1 inside the cells and drawing the single-rail cells and converters, R26 to R32 from drawing the dual-rail XOR and majority cells, the drive-2 cells and the fallback writer, and R33 to R41 from the source template and retargeting. The changes that R14 and R15 made to the layout step were reviewed once, by a reviewer given the requirements and the plan, before they went in, and that review's findings are part of their fixes. S1 to S4 are the cases of a second review of the plan, which was done by reading alone. B1 to B3 came from a probe that placed and routed landed cells in OpenROAD, P1 to P3 from a probe of the layout step on the next cells, T1 to T5 from the review of the plan's answer to that probe, which moved intra-cell wires onto met1, V1 to V10 from the review of the source template and retargeting, and W1 to W5 from the review of the split source placements, each by one reviewer given the requirements, the plan and the proposal. X1 to X12 came from the sizing sweep of dvnand2, its characterisation and comparison, and the review of that proposal by one reviewer given the issue's requirements and the plan. P4, H5 and B8 are rows of the plan's second review that the compiled router, the bounded placer and the source probe answer, and Y1 to Y5 came from building them. H1 to H4 and U1 are rows of the same review that the narrower frame and the drawing fixes answer, and Z1 to Z5 came from building them. D1, D2, O1 and K1 to K5 came from a review at 4efc87e, in which the sized cells were measured against the kit's, the held-out circuits went through the layout step again, and one reviewer given the requirements and the changed plan broke it; the closed source breaks, the one layout routine and the per-drive sizing answer them. F1 and F2 came from a report that ran the kit's front-end rules on the source library at b62bb4d, and F3 to F7 from moving the source rows to meet them. Each row gives the failing case, its severity, the fix, and the test or run that covers it. Where the part is not built yet, the row names the part that will cover it, and signoff/pending holds it.
 
 Severities are, from the worst: blocks the mission, breaks a requirement (or the acceptance), costs quality.
 
@@ -559,3 +559,38 @@ Severities are, from the worst: blocks the mission, breaks a requirement (or the
      - costs quality
      - the width check of retarget.csv covers the source cells, whose columns and width the report gives
      - tests: ``test_source_cell_wider_than_its_columns_plus_frame_fails``, ``test_report_gives_the_source_width_in_source_sites``; run: reports/retarget.csv
+   * - F1
+     - on every source cell the hvtp band across VPWR came within 0.045 um of the pfet channels, against hvtp.4's 0.18 um (3 markers on buf_2 alone, 1,221 in the rows of the sign-off's abutment), and the sign-off's deck has no such rule
+     - breaks a requirement
+     - the source rows lie 0.37 um from the rails, so the band keeps 0.18 um from the channels; ``icor.frontend`` runs the kit's sky130A.lydrc with its front-end rules on both libraries, alone and in rows
+     - tests: ``test_limits_of_lvtn_and_hvtp_around_gates``, ``test_front_end_rules_hold`` (every icor_hd and icor_hs cell alone and in rows), ``test_deck_without_its_switch_fails``, ``test_report_without_front_end_categories_fails``, ``test_garbled_report_fails``, ``test_missing_layout_fails``, ``test_marker_outside_every_cell_fails``
+   * - F2
+     - lvtn enclosed the nfet_01v8_lvt channels of every source cell by 0.045 um, against lvtn.4b's 0.18 um (3,091 markers in the abutment rows); lvtn cannot move towards VGND, where it must keep lvtn.2's 0.38 um from the lvtn of a source cell across the rail
+     - breaks a requirement
+     - as F1: the n row starts 0.37 um (0.19 + 0.18) from VGND
+     - tests: as F1
+   * - F3
+     - with the rows 0.37 um from the rails, the poly row between each rail and its diffusion is a piece of the routing graph that lclayout's pruning keeps, because every wire edge carries a loop on its first node, and every source cell failed with "Routing graph is not connected"
+     - blocks the mission
+     - pieces of the graph that hold no terminal are dropped after the virtual terminals are added
+     - test: ``test_grid_pieces_without_a_terminal_are_dropped``; run: ``make`` routes every source cell
+   * - F4
+     - the 1.14 um channel holds both gate contacts of a column whose n and p gates differ only at its ends (y = 1.065 and 1.61 um), and d2s_2, dvxor2_1, dvmaj3_1 and dvnand2_1 routed on no candidate with the loads over the trees
+     - blocks the mission
+     - the rows of a source candidate slide to the offset with the fewest such columns (``slide = 'gates'``), a last candidate stands the rows side by side (conb_1), and source cells route with up to 400 PathFinder iterations a round
+     - tests: ``test_rows_slide_apart_to_part_different_gates``, ``test_rows_stand_side_by_side_only_without_overlap``; run: ``make`` (README, Source library)
+   * - F5
+     - in a two-site frame the router could put a gate contact beyond the outer gate, which made dvmaj3_2 and d2s_2 one site wider than their frame and failed the source width check
+     - costs quality
+     - in two sites the router keeps every node's edge margins from sides half a site outside lclayout's, as it does in one site
+     - test: ``test_nodes_keep_their_margins_inside_a_two_site_frame``; run: reports/retarget.csv (every source cell is its columns plus two)
+   * - F6
+     - the front-end rules also find lvtn.9 beside the kit's cells (0.235 um against 0.38 um), hvtp.1 where the band meets a kit cell in the top row (0.19 um), and the least areas of both taps' bands alone
+     - breaks a requirement
+     - not fixed; listed in the README under Known issues
+     - tests: the expected failures of ``test_front_end_rules_hold``
+   * - F7
+     - on the source inv_4 the poly fills of separate gaps of net A ringed two holes of 0.19 x 0.09 um between its gate contacts, which the router never saw, and the sign-off's drc and abutment failed on poly.2
+     - breaks a requirement
+     - the poly of a net is checked again with its fills, up to three passes, and a gap left after them is a fault that the router mends
+     - test: ``test_built_poly_keeps_its_spacing`` (every built cell of both libraries); run: ``signoff run signoff/icor_hd.toml --only drawn``

@@ -20,6 +20,7 @@ You need a Debian machine with the tools below on PATH and the SKY130 kit in `$P
 | Python 3.13 from Debian (`/usr/bin/python3`, with python3-venv) | the `.venv` environment with lclayout 0.0.18, klayout 0.29.12, gdstk, scipy, numpy and pytest, pinned in constraints.txt |
 | xschem | LVS netlists of the schematics in cells/ |
 | Magic | LEF abstracts, and the extraction that reads the source cells back |
+| KLayout (`klayout`) | the kit's sky130A.lydrc deck with its front-end rules on (`icor.frontend`) |
 | ngspice | the sizing benches, characterisation and the comparison bench, with the kit's models in libs.tech/combined |
 | Icarus Verilog (`iverilog`, `vvp`) | a test of the Verilog models |
 | signoff | the sign-off of the library, and `signoff extract`, which writes every netlist that is simulated |
@@ -57,7 +58,7 @@ icor_hs__tap_1 is one site wide. Its p-tap (0.505 to 1.09 um) sits under psdm th
 
 A cell takes its gate columns plus one site. The gates lie on site edges, so the outer gates sit 0.48 um from the cell sides and the pin tracks fall between the gates. At each row end the contacts move in to 0.215 um from the gate centre (licon.11) and the diffusion ends 0.04 um past them (licon.5a), with 0.06 um of enclosure along y (licon.5c). The outer diffusion then ends 0.34 um from its gate, and with the 0.135 um kept inside the cell it needs 0.475 um to the side. inv_1 is two sites wide, and inv_4 five.
 
-A contact strip that moved in lies 0.025 um beside the pin track, so its li1 is drawn over the track as well (0.195 um wide), and a pin on that track holds its landing cut. The router drops every node whose shapes would come nearer a cell side than their edge margins, npc around a gate contact included, so no shape leaves the frame. A candidate can also be placed in its gate columns plus two sites, as lclayout draws it, with the gates on site centres, and icor.finish moves it by 0.24 um so that its pins, which then lie on the gate columns, reach the pin tracks. The candidates and the two frames are tried in order of width in sites (see Retargeting), so a candidate in columns plus two comes before a wider one in columns plus one. reports/retarget.csv gives every cell's gate columns, its frame and its width, and the report fails on a routed cell whose width is not its columns plus its frame, and on a source cell whose width is not its columns plus two.
+A contact strip that moved in lies 0.025 um beside the pin track, so its li1 is drawn over the track as well (0.195 um wide), and a pin on that track holds its landing cut. The router drops every node whose shapes would come nearer a cell side than their edge margins, npc around a gate contact included, so no shape leaves the frame. A candidate can also be placed in its gate columns plus two sites, as lclayout draws it, with the gates on site centres, and icor.finish moves it by 0.24 um so that its pins, which then lie on the gate columns, reach the pin tracks. In that frame each side lies half a site outside lclayout's, and the router keeps the same margins from it, so a gate contact beyond the outer gate cannot widen the cell by a site. The candidates and the two frames are tried in order of width in sites (see Retargeting), so a candidate in columns plus two comes before a wider one in columns plus one. reports/retarget.csv gives every cell's gate columns, its frame and its width, and the report fails on a routed cell whose width is not its columns plus its frame, and on a source cell whose width is not its columns plus two.
 
 ### Met1 and pin landings
 
@@ -82,15 +83,16 @@ templates/hd272.py is the template of the source library icor_hd, drawn to abut 
 | rails | met1 0.48 um wide and li1 0.17 um wide, centred on the cell edge, with an mcon on every site centre |
 | met1 tracks | 0.17 + 0.34k um from the bottom edge, the kit's hd routing grid; the six from 0.51 to 2.21 um lie between the rails |
 | pins | li1, only where a pin track (0.23 + 0.46k um) crosses one of the six met1 tracks |
-| transistor rows | 0.235 um from each rail, as in the kit's cells |
+| transistor rows | 0.37 um from each rail, 0.135 um further in than the kit's, leaving 1.14 um between the n and p diffusions |
 | widths | every finger 0.42 um |
 | diffusion breaks | two empty columns |
 | cell width | the gate columns plus two sites; an outer gate needs 0.47 um to its side, 10 nm more than one site |
-| placement candidates | lclayout's first placement, then the same split into runs of three and of two devices (`split_runs`), then the paired one |
+| placement candidates | lclayout's first placement, then the same split into runs of three and of two devices (`split_runs`), then the paired one, then the first with its rows free to stand side by side (`apart`); the rows of each slide against each other to part gates of different nets (`slide = 'gates'`) |
+| PathFinder iterations | 400 a round (`HD_ITERATIONS` in the Makefile) |
 | nwell | from y = 1.305 um to 0.19 um past the top edge and each side, as in the kit's cells |
 | nsdm, psdm | nsdm up to y = 1.015 um and psdm from y = 1.355 um, as in the kit's cells |
-| lvtn | from y = 0.19 um to 1.015 um |
-| hvtp | a band from y = 2.53 to 2.91 um across the VPWR rail, clear of the pfet channels |
+| lvtn | from y = 0.19 um to 1.015 um, 0.18 um past the nfet channels |
+| hvtp | a band from y = 2.53 to 2.91 um across the VPWR rail, 0.18 um from the pfet channels |
 | npc | as on the target, but 0.27 um from the cell side |
 | taps | logic cells are tapless; icor_hd__tap_1 has its p-tap from 0.32 to 0.845 um and its n-tap from 1.525 to 2.40 um, and keeps 0.19 um of the logic implant along each rail, as the kit's tapvpwrvgnd_1 does |
 
@@ -98,7 +100,9 @@ The source cells are not swept, and every finger is drawn at the least width of 
 
 One empty column at 0.46 um pitch leaves 0.24 um between the diffusions on each side of a break, where difftap.3 asks 0.27 um. A break therefore takes two empty columns on this template, and one on the target. icor.place computes the count from the pitch and the contact reach, and widens lclayout's own placements in the same way.
 
-The implants and the nwell follow the kit's cells, so a source cell abuts a kit cell with both layers continuous. lvtn stops 0.19 um short of the rails, because a kit cell has none and two lvtn corners would otherwise meet across a rail next to it. The kit's cells carry hvtp from 1.25 um to the top edge, and the source cells have no hvt device, so two kit cells placed diagonally across VPWR with source cells beside them would meet at one hvtp corner. The hvtp band across the rail joins the kit's hvtp on both sides. The kit's npc runs to the cell side, so a source cell keeps its npc the whole 0.27 um of npc.2 away from its side. The 0.34 um met1 pitch leaves 0.11 um between the mcon pads of neighbouring tracks, so the router keeps the mcon pads of other nets clear of each pin landing's pad by the 0.14 um of met1.2.
+The implants and the nwell follow the kit's cells, so a source cell abuts a kit cell with both layers continuous. lvtn stops 0.19 um short of the rails, because a kit cell has none and two lvtn corners would otherwise meet across a rail next to it. The kit's cells carry hvtp from 1.25 um to the top edge, and the source cells have no hvt device, so two kit cells placed diagonally across VPWR with source cells beside them would meet at one hvtp corner. The hvtp band across the rail joins the kit's hvtp on both sides.
+
+Both bands fix where the rows can lie. lvtn must enclose each nfet_01v8_lvt channel by 0.18 um (lvtn.4b), and the hvtp band must keep 0.18 um from every pfet channel outside it (hvtp.4). At 0.235 um from the rails, as in the kit's cells, lvtn enclosed the channels by 0.045 um and the band came within 0.045 um of them. Neither band can move towards its rail. lvtn that reached nearer VGND than 0.19 um would come within lvtn.2's 0.38 um of the lvtn of a source cell across the rail, and lvtn that joined it there would meet it at a single corner where two source cells sit diagonally across the rail with kit cells beside them. The band must be 0.38 um high (hvtp.1) where two source cells face each other across VPWR. The rows therefore start 0.37 um (0.19 + 0.18) from each rail. The kit's npc runs to the cell side, so a source cell keeps its npc the whole 0.27 um of npc.2 away from its side. The 0.34 um met1 pitch leaves 0.11 um between the mcon pads of neighbouring tracks, so the router keeps the mcon pads of other nets clear of each pin landing's pad by the 0.14 um of met1.2.
 
 ## Cells
 
@@ -139,20 +143,21 @@ Each cell is built in its own folder, build/LIBRARY/CELL/, and the finished view
 | abstract | `icor.abstract` (Magic `lef write`) | lef/icor_hs__CELL.lef |
 | read back (source only) | `icor.euler recover` (Magic extraction) | CELL/paths.json, paths.records.json |
 
-icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions (see Source library) and the paired one, and on the target the recovered orders come first and every candidate is tried in each frame in order of width (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. place.json holds, for every candidate tried, its frame, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit b7292d7 (`make -j6 source-probe candidates` on six cores, 43 s for both), 17 of the 23 candidates routed. dvmaj3_1 routed on its paired candidate only (45 PathFinder iterations), and dvmaj3_2 on lclayout's first and third (85), which are the same rows. dvxor2_2 routed on three of four, and every candidate of dvxor2_1, dvnand2_1 and dvnand2_2 routed. dvnand2_1 was drawn in two fingers at that commit, so its candidates were those of dvnand2_2. The same probe at commit d1bd570, with lclayout's search, took 21 minutes and routed 14 of 21.
+icor.place tries placement candidates in turn and keeps the first that routes. The candidates are lclayout's first three placements and one with each input beside its complement (`paired`), less any that repeat an earlier one. On the source template they are lclayout's first placement, the same split into shorter diffusions and the paired one, then the first placement with its rows side by side (see Source library), and on the target the recovered orders come first and every candidate is tried in each frame in order of width (see Retargeting). The paired candidate takes, among the first 200 Euler tours of the n row, the one with the most complementary pairs side by side, and pairs it with the p row that lclayout's own measures (gates shared across the rows, then wire length) rank first. lclayout starts both rows at the left side, which left the cross-coupled loads of dvmaj3_1 far from the nets they drive, so the shorter row of every candidate slides to the offset with the least distance between the mean x of each shared net in one row and in the other. On the source template the rows slide instead to part the gates of different nets (see Source library). place.json holds, for every candidate tried, its frame, its rows, whether it routed, the PathFinder iterations of each round, its time and the router's reason. The build stops at the first candidate that routes. `make candidates` routes every candidate of the six DCVSL cells (`icor.place --every`) and collects them in build/reports/candidates.csv, which `make views` copies to reports/candidates.csv. CI never runs it. At commit b7292d7 (`make -j6 source-probe candidates` on six cores, 43 s for both), 17 of the 23 candidates routed. dvmaj3_1 routed on its paired candidate only (45 PathFinder iterations), and dvmaj3_2 on lclayout's first and third (85), which are the same rows. dvxor2_2 routed on three of four, and every candidate of dvxor2_1, dvnand2_1 and dvnand2_2 routed. dvnand2_1 was drawn in two fingers at that commit, so its candidates were those of dvnand2_2. The same probe at commit d1bd570, with lclayout's search, took 21 minutes and routed 14 of 21.
 
-icor.place changes lclayout in ten ways at run time:
+icor.place changes lclayout in eleven ways at run time:
 
 1. Both well-tap steps do nothing, because lclayout would otherwise tie the bare nwell to VPWR inside a tapless cell.
-2. The router stops after 100 PathFinder iterations, and it reroutes at most six times (see 5).
+2. The router stops after 100 PathFinder iterations (400 on the source template), and it reroutes at most six times (see 5).
 3. Icor fits the diffusions and draws the source and drain contacts before routing: a column of licons at 0.34 um pitch under a 0.17 um li1 strip, on every diffusion region whose net goes anywhere else. lclayout only draws square via enclosures, and square li1 pads do not fit between gates at 0.48 um pitch. Where two devices of different width share a diffusion, the licons cover only the narrower device, and the wider diffusion steps back to 0.075 um from the narrower gate (poly.4). Two diffusions one empty column apart would be 0.19 um apart, so on each side of such a break the licons move to 0.215 um from the gate (licon.11) and the diffusion ends 0.04 um past them (licon.5a), which leaves the 0.27 um of difftap.3. In a cell drawn in its gate columns plus one site the row ends are drawn the same way (see Cell width).
 4. The routing grid reaches both sides of the cell, so a one-column cell such as inv_1 has three pin tracks, and it gains a row where a gate contact first clears each diffusion height (licon.14).
-5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again. A poly neck narrower than poly.1a, where two pads of one net meet only near a corner, counts as such a fault too, and a poly gap of one net is filled only where the fill runs along at least 0.15 um of both edges, because a shorter fill left a 0.09 um neck in buf_2 (design review Y5).
+5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again. A poly neck narrower than poly.1a, where two pads of one net meet only near a corner, counts as such a fault too, and a poly gap of one net is filled only where the fill runs along at least 0.15 um of both edges, because a shorter fill left a 0.09 um neck in buf_2 (design review Y5). The net's poly is checked again with its fills, up to three passes, because the fills of separate gaps once ringed a 0.19 x 0.09 um hole between the gate contacts of the source inv_4 (design review F7).
 6. Each poly contact and mcon gets its directional pads after routing, the footprints that the wrapper assumed.
 7. The view must hold exactly the cell's subcircuit, because lclayout only asserts on any other.
 8. lclayout's PathFinder and corner-cost wrapper are replaced by Icor's own in icor.route (see Router). The weight of each node's congestion history grows by 0.25 every iteration, where lclayout holds it at 1. At 1 the negotiation on dvxor2_1 circled for 100 iterations (42, 30, 132 and 89 colliding nodes after iterations 25, 50, 75 and 100).
 9. A row with more than 200 Euler tours, or a cell whose rows give more than 10,000 pairs, is placed by a bounded form of lclayout's Euler placer. Each row's orders come from its first 200 tours, found once. Up to 10,000 pairs of n and p rows are ranked by lclayout's own measures. Past that, each side keeps its best rows by their own wire length and input order, as many as the bound allows, and each row kept also meets the first row of the other side with the same gates in the same order, which is where a static cell's gates line up. lclayout's meta placer counts only 200 tours and then lets the Euler placer list all of them, which did not end within 15 minutes on the 16 nfets of dvmaj3_2, and its hierarchical placer did not end within 2 minutes. A static mirror adder of 14 nfets and 14 pfets (tests/cases/mirror_adder_view.sp) has 1,200 orders in each row, 10,004 pairs are ranked, and it reaches the router in about 15 s.
 10. lclayout checks its routing graph against the drawn shapes one point or edge at a time (`remove_illegal_routing_edges`, `interacting`, `inside`, `edges_inside`). icor.route makes the same checks on all points of a layer at once, with the same KLayout region operations, and tests compare them with lclayout's on points just inside and just past each margin.
+11. Pieces of the routing graph that hold no terminal are dropped before lclayout checks that the graph is connected. Every wire edge of lclayout's graph carries a loop on its first node, so its pruning of dead ends never removes such a piece. On the 2.72 um rows the poly row between each rail and its diffusion is one, and every source cell failed with "Routing graph is not connected" until it was dropped.
 
 After routing, the drawing is compared with the netlist as lclayout's own LVS does, but without its removal of extracted pins that the netlist lacks, because KLayout 0.29.12 crashed in the comparison that followed on dvxor2_1. icor.place stops on a mismatch. It prints each candidate's PathFinder iterations and time.
 
@@ -213,16 +218,16 @@ The source cells read back as follows (reports/retarget.csv, written by `make` a
 
 | cell | n path | p path | breaks that the compacted order closes |
 |---|---|---|---|
-| dvxor2_2 | B-B-BB-0-B-BB-BB-0-AB-AB-B-0-BB-A-A | Y-YB | 3 of 3 |
-| dvmaj3_2 | C-C-CB-0-BB-BB-CB-0-BB-A-A-0-B-B-BB-0-B-AB-AB-0-B | Y-YB | 5 of 5 |
-| dvmaj3_1 | B-C-0-B-BB-0-CB-BB-0-A-AB | Y-YB | 3 of 3 |
-| dvxor2_1 | B-BB-0-B-BB-0-A-AB | YB-Y | 2 of 2 |
+| dvxor2_2 | B-B-BB-B-BB-BB-AB-AB-B-BB-A-A | Y-YB | none |
+| dvmaj3_2 | C-C-CB-BB-BB-CB-BB-A-A-B-B-BB-B-AB-AB-B | Y-YB | none |
+| dvmaj3_1 | B-C-B-0-BB-CB-BB-0-A-AB | Y-YB | 2 of 2 |
+| dvxor2_1 | B-BB-B-0-BB-A-AB | YB-Y | 1 of 1 |
 | dvnand2_2 | B-A-A-B-BB-BB-AB-AB | Y-YB | none |
-| d2s_2 | A-XB-XB-0-AB | X-XB-XB-0-XB | 2 of 2 |
+| d2s_2 | A-XB-XB-AB | X-XB-XB-XB | none |
 | s2d_1 | A-A-0-AN | A-Y-0-YB | 0 of 2 |
 | dvnand2_1 | A-B-BB-0-AB | YB-Y | 1 of 1 |
 | buf_2 | A-AN-AN | A-AN-AN | none |
-| inv_4 | A-A-A-A | A-A-A-A | none |
+| inv_4 | A-A-A-0-A | A-A-A-0-A | 2 of 2 |
 | inv_1 | A | A | none |
 | conb_1 | HI | LO | none |
 
@@ -244,7 +249,7 @@ The facing nets decide only which breaks close. A kept placement turns each run 
 
 build/reports/retarget.csv holds each target cell's recovered paths, its outcome, the candidate that routed, the breaks that it closed, its gate columns, its frame and its width in sites, and the gate columns and width of its source cell (in source sites), and `make views` commits it as reports/retarget.csv, which sign-off compares with the built one (`rebuilt`). A target cell whose source cell is not drawn has no path, is placed from its schematic as before, and stands in the report as unrecovered. At the end of `make test`, `icor.retarget count` reads the report and the drc and lvs items of `signoff run signoff/icor_hs.toml` and prints how many of the twelve transistor cells were kept or re-placed with both clean, then every miss with its reason. tap_1 has no transistors, is drawn by design, and is outside the count. The brief's figure is ten.
 
-With the compacted orders, `make -j8 all drawn size compare` on the tree committed as d7963d1 built these cells, and `make test` ends with this count, with no miss:
+With the source rows 0.37 um from the rails, `make -j8 all drawn size compare` on the tree committed as 76833a2 built these cells, and `make test` ends with this count, with no miss:
 
 ```
 icor.retarget: 12 of 12 transistor cells kept or re-placed and clean in drc and lvs
@@ -254,23 +259,46 @@ icor.retarget: 12 of 12 transistor cells kept or re-placed and clean in drc and 
 |---|---|---|---|---|---|---|---|
 | dvnand2_1 | kept | compacted, at the chosen one-finger point | 1 | 4 | 2 | 6 | 10 |
 | dvnand2_2 | kept | kept, at the chosen two-finger point | 0 | 8 | 1 | 9 | 10 |
-| dvxor2_1 | kept | compacted | 2 | 6 | 2 | 8 | 9 |
-| dvxor2_2 | kept | compacted | 3 | 12 | 2 | 14 | 16 |
+| dvxor2_1 | kept | compacted | 1 | 6 | 2 | 8 | 9 |
+| dvxor2_2 | kept | kept | 0 | 12 | 2 | 14 | 16 |
 | dvmaj3_1 | re-placed | paired | 0 | 8 | 2 | 10 | 12 |
-| dvmaj3_2 | kept | compacted | 5 | 16 | 2 | 18 | 22 |
-| d2s_2 | kept | compacted | 2 | 4 | 2 | 6 | 7 |
+| dvmaj3_2 | kept | kept | 0 | 16 | 2 | 18 | 22 |
+| d2s_2 | kept | kept | 0 | 4 | 2 | 6 | 7 |
 | s2d_1 | kept | kept | 0 | 4 | 1 | 5 | 5 |
 | buf_2 | kept | kept | 0 | 3 | 1 | 4 | 4 |
 | inv_1 | kept | kept | 0 | 1 | 1 | 2 | 2 |
-| inv_4 | kept | kept | 0 | 4 | 1 | 5 | 5 |
+| inv_4 | kept | compacted | 2 | 4 | 1 | 5 | 5 |
 | conb_1 | re-placed | lclayout-1, the mirror image of the kept placement | 0 | 1 | 2 | 3 | 3 |
 | all twelve | | | | | | 90 | 106 |
 
-No compacted order routes in columns plus one within 100 PathFinder iterations, and every one of them except dvmaj3_1's routes in columns plus two, which is still narrower than the recovered order in columns plus one. dvmaj3_1's compacted order (8 columns) routes in neither frame. Its paired placement routes in columns plus two after 45 iterations, and the recovered order, 11 columns, was not tried, because in 12 sites it would be wider. dvmaj3_2's compacted order routes after 85 of the 100 iterations, so a later change to the router can lose it (see Router, and design review Y2). conb_1 tried its kept order and lclayout's placements in columns plus one, and its two cross-coupled gates share one column of a two-site cell. The source cells are their gate columns plus two sites each, and the report fails on a source cell of another width, as on a target cell.
+Every target cell has the rows and the abstract that it had with the source rows at 0.235 um. Where a source cell now routes in one diffusion (dvxor2_2, dvmaj3_2, d2s_2), its recovered order is the compacted order of before, and where it now carries a break that its facing nets close (inv_4), the compacted order is the recovered one of before. dvnand2_1, dvxor2_1, dvxor2_2, dvmaj3_2 and d2s_2 route their compacted or unbroken order in columns plus two, and none of them routes in columns plus one within 100 PathFinder iterations. dvmaj3_1's compacted order (8 columns) routes in neither frame. Its paired placement routes in columns plus two after 45 iterations, and the recovered order, 10 columns, was not tried, because in 11 sites it would be wider. dvmaj3_2's kept order routes after 85 of the 100 iterations, so a later change to the router can lose it (see Router, and design review Y2). conb_1 tried its kept order and lclayout's placements in columns plus one, and its two cross-coupled gates share one column of a two-site cell. The source cells are their gate columns plus two sites each, and the report fails on a source cell of another width, as on a target cell.
 
 ### Source library
 
-With 0.42 um devices the source rows leave 1.41 um between the n and p diffusions, against 2.02 um on the target, and lclayout's placements of the dual-rail trees do not route in it. The source template therefore gives `split_runs = (3, 2)`. After lclayout's first placement fails, icor.place tries it again split into runs of three devices, then of two, each break two columns wide, before the paired placement and the writer. dvxor2_2, d2s_2, dvnand2_1 and dvmaj3_2 route split into runs of three, and dvxor2_1 and dvmaj3_1 into runs of two. Only lclayout's first placement is tried on the source template, because every source cell that routes does so on it or on its split forms.
+With 0.42 um devices the source rows leave 1.14 um between the n and p diffusions, against 2.02 um on the target. A gate contact must keep 0.19 um from n diffusion and 0.235 um from p diffusion (licon.14), so the contacts of one column fit only between y = 1.065 and 1.61 um, and where an n gate and a p gate of different nets share a column both of them must fit there. Three things make the source cells route in that channel.
+
+- The rows of every candidate slide against each other to the offset with the fewest columns whose n and p gates differ, then the narrowest cell, then the least shift (`slide = 'gates'`, `icor.place.apart`). The loads of a DCVSL stage then sit over a break or an empty column, wherever the rows allow it.
+- After lclayout's first placement fails, icor.place tries it again split into runs of three devices, then of two, each break two columns wide (`split_runs = (3, 2)`), then the paired placement, then the first placement with its rows free to stand side by side (`apart`), and last the writer.
+- PathFinder runs up to 400 iterations a round (`HD_ITERATIONS`). d2s_2 settled after 210 iterations in one of its four rounds, and dvxor2_2 after 172.
+
+With the tree committed as 76833a2, `make` routes the source cells as follows (build/icor_hd/CELL/place.json):
+
+| cell | candidates tried (PathFinder iterations of each round) | gate columns | sites |
+|---|---|---|---|
+| dvnand2_1 | lclayout-1 (400), split-3 (31) | 6 | 8 |
+| dvnand2_2 | lclayout-1 (10) | 9 | 11 |
+| dvxor2_1 | lclayout-1 (400), split-3 (86) | 8 | 10 |
+| dvxor2_2 | lclayout-1 (166, 172) | 13 | 15 |
+| dvmaj3_1 | lclayout-1 (400), split-3 (110) | 12 | 14 |
+| dvmaj3_2 | lclayout-1 (126, 91) | 17 | 19 |
+| d2s_2 | lclayout-1 (89, 210, 39, 121) | 5 | 7 |
+| s2d_1 | lclayout-1 (8, 8) | 6 | 8 |
+| buf_2 | lclayout-1 (9) | 3 | 5 |
+| inv_4 | lclayout-1 (a same-net fault after 7 rounds), split-3 (2) | 6 | 8 |
+| inv_1 | lclayout-1 (2) | 1 | 3 |
+| conb_1 | lclayout-1 (400), paired (400), apart (2) | 2 | 4 |
+
+The twelve take 112 sites, against 126 with the rows at 0.235 um, because more of them route in one diffusion. The slide costs a column where it parts gates (dvnand2_2, d2s_2 and s2d_1 gain one), and conb_1, whose two gates differ and share the only column, takes a fourth site to stand its rows side by side. dvxor2_2 and d2s_2 settle past 100 iterations, so a change to the router can lose them (design review Y2). Only lclayout's first placement is tried on the source template.
 
 `make source-probe` routes every candidate of each source cell that the Makefile lists in `HD_MISSING`, a cell that `make` does not draw, with the writer after. With the compiled router it routes both majority cells, which were listed until now, in about a minute on one core (`make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` at commit 50818cb, reports/source_probe.csv), with 100 PathFinder iterations a round:
 
@@ -279,7 +307,7 @@ With 0.42 um devices the source rows leave 1.41 um between the n and p diffusion
 | dvmaj3_1 | lclayout-1, lclayout-2, lclayout-3 and split-3 (100 each), split-2 (98), paired (100) | split-2 routes |
 | dvmaj3_2 | lclayout-1, lclayout-2 and lclayout-3 (100 each), split-3 (28), split-2 (86, then 100 in a second round), paired (100) | split-3 and split-2 route |
 
-The same probe with lclayout's search, at commit 8559ef5, took 48 minutes and routed only dvmaj3_2's split-2. Both cells are now drawn, so `HD_MISSING` is empty and `make source-probe` has nothing to do. In the order that `make` uses, dvmaj3_2 routes on split-3 after lclayout-1 fails, and dvmaj3_1 on split-2 after lclayout-1 and split-3 fail. dvmaj3_1 settles after 98 of its 100 iterations, so a change to the router can lose it (design review Y2). Run `make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` after such a change. The thirteen source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`.
+The same probe with lclayout's search, at commit 8559ef5, took 48 minutes and routed only dvmaj3_2's split-2. Both probes ran with the rows at 0.235 um. Both cells are now drawn, so `HD_MISSING` is empty and `make source-probe` has nothing to do. Run `make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` after a change to the router. The thirteen source cells pass drc, abutment beside the kit's cells, lvs, pex, lef and original in `signoff run signoff/icor_hd.toml --only drawn`, and the kit's front-end rules hold on each of them alone, apart from the misses under Known issues.
 
 Probes of dvxor2_1's first candidate, with the router as it was before the landing rule of design review row R39, found that neither 300 PathFinder iterations, a met1 pitch of 0.37 um, cheaper poly or mcons, gate-contact pads long in x nor a coarser grid made it route in one diffusion, while the same template at 3.33 um height routed it in 35 iterations. The fallback writer fails on the majority cells, because it puts every gate contact on a met1 track, and only two of the six tracks lie in the channel far enough from both diffusions.
 
@@ -373,5 +401,31 @@ nand2_1 and and2_1 together give both rails of dvnand2_1. Against that pair, the
 signoff/icor_hs.toml lists all fifteen cells of the library and includes the locked signoff/icor_hs.limits.toml (kind, kit and the two corners tt_025C_1v80 and ss_100C_1v60). It states `legal` for every dual-rail cell (`(A ^ AB) & (B ^ BB)`, with `& (C ^ CB)` for dvmaj3_1 and dvmaj3_2, and `A ^ AB` for d2s_2), so each input pair switches together. fill_1 and fill_2 are not drawn yet and stand in signoff/pending. Each corner names its Liberty file in lib/, every cell takes its Verilog model from verilog/, and `parasitics = "rc"` makes sign-off simulate the same netlists that the sweep and the characterisation use. It has three faults. tests/faults/diode_loads.patch ties the load gates of cells/dvnand2_1.sch to their own drains, remakes that cell's GDS with the committed sizing, and must fail `logic`. tests/faults/narrow_site.patch writes the site as 0.46 um wide, re-finishes every cell from its raw drawing with `make refinish`, and must fail `lef`. tests/faults/dropped_break.patch makes icor.euler leave out the first break that it writes into a paths file, and `make check-paths`, which reads every source cell back again and checks each path against its source netlist, must print "a diffusion break is missing" (s2d_1's n row). signoff/icor_hs_drawn.toml (name icor_hs-drawn) includes the same limits and signs off the writer's drawings.
 
 signoff/icor_hd.toml does the same for the source library under the icor_hd__ prefix, with the locked signoff/icor_hd.limits.toml and icor_hd__tap_1 as its tap. The site is the kit's unithd, so `abutment` places the source cells beside three of the kit's cells as well. CI runs it with `--only drawn` until the source library has Liberty and Verilog, and a pending row says so. Because that leaves out its `rebuilt` check, signoff/icor_hs.toml compares the committed source abstracts with the built ones as well.
+
+### Front-end rules
+
+The sign-off's KLayout deck (the kit's sky130A_mr.drc) has no rules for hvtp and lvtn around gates, so `icor.frontend` runs the kit's other deck, sky130A.lydrc, with its front-end section switched on and one thread. It copies the deck into its work folder with those two lines changed, and fails if either line is not in the deck exactly once. It checks every cell alone, and every cell in seven rows that share their rails, beside its mirror image, a neighbour and pads one site wide. The rows are shifted so that the cell meets the row across each rail squarely, one site along, and one and two of its own widths along. On the source template the neighbour is the kit's sky130_fd_sc_hd__inv_1 and the pad sky130_fd_sc_hd__fill_1, and on the target icor_hs__inv_1 and icor_hs__tap_1. The sheets are flattened, so each marker counts once for every placement, and a marker is charged to the cell or the rows that it lies in. A report without the front-end categories, a marker outside every cell and a klayout run that stops all fail.
+
+```
+.venv/bin/python -m icor.frontend --template templates/hd272.py \
+    --neighbour $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds:sky130_fd_sc_hd__inv_1 \
+    --pad $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds:sky130_fd_sc_hd__fill_1 \
+    --work build/frontend/icor_hd --report build/reports/frontend_hd.txt build/icor_hd/gds/*.gds
+```
+
+`make test` runs the same checks on both libraries in tests/test_frontend.py, with a case just inside and just past hvtp.4 and lvtn.4b, and lists each miss below as an expected failure. With the tree committed as 76833a2, every target cell is clean alone and in rows except tap_1 alone, and every source cell is clean alone except tap_1.
+
+### Known issues
+
+These break the kit's rules but not the sign-off's deck, which does not check them. The names are those of the front-end check.
+
+| item | figure | reason |
+|---|---|---|
+| icor_hd rows: lvtn.9, every cell beside sky130_fd_sc_hd__inv_1 (25 markers in each cell's rows) | 0.235 um against 0.38 um | a source cell's lvtn ends at 1.015 um, and the kit's hvtp beside it starts at 1.25 um; lvtn must reach 0.97 um to enclose the nfet channels (lvtn.4b) |
+| icor_hd rows: hvtp.1, every cell in the top row beside a kit cell (4 markers in each cell's rows) | 0.19 um against 0.38 um | the hvtp band crosses the VPWR rail of the top row, where the kit's hvtp beside it stops, so the two meet in a step 0.19 um high |
+| icor_hd__tap_1 alone: hvtp.5, n/psdm.10a, n/psdm.10b | 0.175 um2 against 0.265 um2 | the tap's hvtp band and its implant bands along the rails are 0.46 um wide and 0.38 um high; a neighbour on either side completes them, and the kit's tapvpwrvgnd_1 alone gives the same n/psdm.10a and n/psdm.10b |
+| icor_hs__tap_1 alone: n/psdm.10a, n/psdm.10b | 0.182 um2 against 0.265 um2 | as icor_hd__tap_1, with bands 0.38 um high on 0.48 um |
+
+None of the items of the report on b62bb4d (icor_hd:drc:CELL/hvtp.4 and CELL/lvtn.4b on the twelve transistor cells, and icor_hd:abutment:rows_2.72um/hvtp.4 and lvtn.4b) fails now.
 
 doc/design_review.rst is the review table of the plan: each finding, its severity, its fix and the test or run that covers it.

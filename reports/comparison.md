@@ -1,6 +1,6 @@
 # DCVSL cells against the kit
 
-This report was written at commit d7963d1 by `python -m icor.compare run --template templates/hs333.py --limits signoff/icor_hs.limits.toml build/compare`, which you can run again from the project root.
+This report was written at commit 76833a2 by `python -m icor.compare run --template templates/hs333.py --limits signoff/icor_hs.limits.toml build/compare`, which you can run again from the project root.
 
 Every cell is simulated in one ngspice session a corner, on the netlist that `signoff extract` writes with wire resistance. The inputs are straight ramps of 50 ps (20 to 80%), and a complementary input switches together with its rail. Each input switches both ways at every level of the other input. In the FO4 bench each output drives the first input of 4 copies of the same cell and 0.6 fF of wire. A second instance of each cell drives 10 fF on every output.
 
