@@ -111,9 +111,10 @@ $(eval $(call NETLISTS,icor_hd,$(HD_TEMPLATE)))
 $(eval $(call NETLISTS,icor_hs,$(HS_TEMPLATE)))
 
 # source drawings, then the rows read back from each
-# Every source cell that routes does so on lclayout's first placement or on its
-# split forms, so the others are not tried. The 1.14 um between the source rows
-# needs more PathFinder iterations than the target's bound (210 in one round of d2s_2).
+# Only lclayout's first placement is tried, with its split, paired and
+# side-by-side forms, because every source cell routes on one of them. The
+# 1.14 um between the source rows needs more PathFinder iterations than the
+# target's bound (210 in one round of d2s_2).
 HD_ITERATIONS := 400
 $(HD_ROUTED:%=$(HD)/%/raw.gds): $(HD)/%/raw.gds: $(HD)/%/lclayout.sp $(HD_TEMPLATE) $(PLACE_SOURCES)
 	$(PYTHON) -m icor.place --template $(HD_TEMPLATE) --cell $* --candidates 1 --iterations $(HD_ITERATIONS) $< $(@D)

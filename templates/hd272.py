@@ -10,9 +10,9 @@ unit_cell_width = 460
 unit_cell_height = 2720
 
 # The rows sit 0.37 um from the rails, 0.135 um further in than the kit's.
-# lvtn and the hvtp band stay 0.19 um clear of each rail, where a kit cell
-# may stand across it, and keep 0.18 um from every gate of ours (lvtn.4b
-# and hvtp.4).
+# lvtn stops 0.19 um short of VGND and the hvtp band reaches 0.19 um either
+# side of VPWR, and both keep 0.18 um from every gate of ours (lvtn.4b and
+# hvtp.4).
 transistor_offset_y = 370
 
 # Sites beyond the gate columns. An outer gate needs 0.47 um to its side,

@@ -147,6 +147,12 @@ def test_rows_share_rails_and_end_together():
     assert any(flipped) and not all(flipped)
 
 
+def placed(spec):
+    """GDS path, from the project root, and cell name of a GDS:CELL argument."""
+    path, name = spec.split(':')
+    return os.path.join(ROOT, path), name
+
+
 @pytest.fixture(scope='module')
 def library_markers(tmp_path_factory):
     found = {}
@@ -166,9 +172,8 @@ def library_markers(tmp_path_factory):
         for label, rules in alone.check(deck_path, work, 'cells').items():
             found[(library, label.split('__')[1], 'alone')] = rules
         sheet = frontend.Sheet()
-        near = sheet.cell(*(part if index else os.path.join(ROOT, part)
-                            for index, part in enumerate(neighbour.split(':'))))
-        filler = sheet.cell(*(part if index else os.path.join(ROOT, part) for index, part in enumerate(pad.split(':'))))
+        near = sheet.cell(*placed(neighbour))
+        filler = sheet.cell(*placed(pad))
         for path in layouts:
             cell = sheet.cell(path)
             sheet.rows(cell.name, cell, near, filler, tech.site['height'])
