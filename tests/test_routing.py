@@ -448,8 +448,8 @@ def test_pin_pad_over_the_end_of_a_contact_strip(target, overlap, fault):
     assert bool(necks) == fault
 
 
-# Fills of one net's poly gaps once ringed a 0.19 x 0.09 um hole between the
-# gate contacts of the source inv_4; every built cell keeps poly.2 within its poly.
+# The fills of separate poly gaps of one net can ring a hole that none of
+# them covers, so every built cell is held to poly.2 within its own poly.
 @pytest.mark.parametrize('library', ['icor_hd', 'icor_hs'])
 @pytest.mark.parametrize('cell', TRANSISTOR_CELLS)
 def test_built_poly_keeps_its_spacing(library, cell):

@@ -102,7 +102,7 @@ One empty column at 0.46 um pitch leaves 0.24 um between the diffusions on each 
 
 The implants and the nwell follow the kit's cells, so a source cell abuts a kit cell with both layers continuous. lvtn stops 0.19 um short of the rails, because a kit cell has none and two lvtn corners would otherwise meet across a rail next to it. The kit's cells carry hvtp from 1.25 um to the top edge, and the source cells have no hvt device, so two kit cells placed diagonally across VPWR with source cells beside them would meet at one hvtp corner. The hvtp band across the rail joins the kit's hvtp on both sides.
 
-Both bands fix where the rows can lie. lvtn must enclose each nfet_01v8_lvt channel by 0.18 um (lvtn.4b), and the hvtp band must keep 0.18 um from every pfet channel outside it (hvtp.4). At 0.235 um from the rails, as in the kit's cells, lvtn enclosed the channels by 0.045 um and the band came within 0.045 um of them. Neither band can move towards its rail. lvtn that reached nearer VGND than 0.19 um would come within lvtn.2's 0.38 um of the lvtn of a source cell across the rail, and lvtn that joined it there would meet it at a single corner where two source cells sit diagonally across the rail with kit cells beside them. The band must be 0.38 um high (hvtp.1) where two source cells face each other across VPWR. The rows therefore start 0.37 um (0.19 + 0.18) from each rail. The kit's npc runs to the cell side, so a source cell keeps its npc the whole 0.27 um of npc.2 away from its side. The 0.34 um met1 pitch leaves 0.11 um between the mcon pads of neighbouring tracks, so the router keeps the mcon pads of other nets clear of each pin landing's pad by the 0.14 um of met1.2.
+Both bands fix where the rows can lie. lvtn must enclose each nfet_01v8_lvt channel by 0.18 um (lvtn.4b), and the hvtp band must keep 0.18 um from every pfet channel outside it (hvtp.4). At the kit's 0.235 um from the rails, lvtn would enclose the channels by 0.045 um and the band would come within 0.045 um of them. Neither band can move towards its rail. lvtn that reached nearer VGND than 0.19 um would come within lvtn.2's 0.38 um of the lvtn of a source cell across the rail, and lvtn that joined it there would meet it at a single corner where two source cells sit diagonally across the rail with kit cells beside them. The band must be 0.38 um high (hvtp.1) where two source cells face each other across VPWR. The rows therefore start 0.37 um (0.19 + 0.18) from each rail. The kit's npc runs to the cell side, so a source cell keeps its npc the whole 0.27 um of npc.2 away from its side. The 0.34 um met1 pitch leaves 0.11 um between the mcon pads of neighbouring tracks, so the router keeps the mcon pads of other nets clear of each pin landing's pad by the 0.14 um of met1.2.
 
 ## Cells
 
@@ -151,13 +151,13 @@ icor.place changes lclayout in eleven ways at run time:
 2. The router stops after 100 PathFinder iterations (400 on the source template), and it reroutes at most six times (see 5).
 3. Icor fits the diffusions and draws the source and drain contacts before routing: a column of licons at 0.34 um pitch under a 0.17 um li1 strip, on every diffusion region whose net goes anywhere else. lclayout only draws square via enclosures, and square li1 pads do not fit between gates at 0.48 um pitch. Where two devices of different width share a diffusion, the licons cover only the narrower device, and the wider diffusion steps back to 0.075 um from the narrower gate (poly.4). Two diffusions one empty column apart would be 0.19 um apart, so on each side of such a break the licons move to 0.215 um from the gate (licon.11) and the diffusion ends 0.04 um past them (licon.5a), which leaves the 0.27 um of difftap.3. In a cell drawn in its gate columns plus one site the row ends are drawn the same way (see Cell width).
 4. The routing grid reaches both sides of the cell, so a one-column cell such as inv_1 has three pin tracks, and it gains a row where a gate contact first clears each diffusion height (licon.14).
-5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again. A poly neck narrower than poly.1a, where two pads of one net meet only near a corner, counts as such a fault too, and a poly gap of one net is filled only where the fill runs along at least 0.15 um of both edges, because a shorter fill left a 0.09 um neck in buf_2 (design review Y5). The net's poly is checked again with its fills, up to three passes, because the fills of separate gaps once ringed a 0.19 x 0.09 um hole between the gate contacts of the source inv_4 (design review F7).
+5. The router is wrapped. The wrapper adds conflicts between the footprints that are really drawn (via to via as well, which lclayout does not pair), gives nodes near a drawn shape to that shape's net, and drops every node that two nets claim unless it is a net's own terminal. It keeps met1 on the template's tracks and lands each pin where a pin track crosses one of them, with the 0.4 um keep-out as a conflict between the landing and other nets' met1, and another between the landing and any other net's mcon whose pad on a neighbouring track would come within 0.14 um of the landing's pad (only on the source template's 0.34 um pitch). It makes a pin too dear to serve as a shortcut between two parts of a net. PathFinder never weighs two shapes of one net against each other, so after each route the wrapper looks for shapes of one net that do not touch and break a spacing rule (licon.2 between two gate contacts, poly.2 between a poly end and a contact pad), takes away the contacts or wires that caused them, and routes again. A poly neck narrower than poly.1a, where two pads of one net meet only near a corner, counts as such a fault too, and a poly gap of one net is filled only where the fill runs along at least 0.15 um of both edges, because a shorter fill left a 0.09 um neck in buf_2 (design review Y5). The net's poly is checked again with its fills, up to three passes, because the fills of separate gaps can ring a hole that none of them covers (design review F7).
 6. Each poly contact and mcon gets its directional pads after routing, the footprints that the wrapper assumed.
 7. The view must hold exactly the cell's subcircuit, because lclayout only asserts on any other.
 8. lclayout's PathFinder and corner-cost wrapper are replaced by Icor's own in icor.route (see Router). The weight of each node's congestion history grows by 0.25 every iteration, where lclayout holds it at 1. At 1 the negotiation on dvxor2_1 circled for 100 iterations (42, 30, 132 and 89 colliding nodes after iterations 25, 50, 75 and 100).
 9. A row with more than 200 Euler tours, or a cell whose rows give more than 10,000 pairs, is placed by a bounded form of lclayout's Euler placer. Each row's orders come from its first 200 tours, found once. Up to 10,000 pairs of n and p rows are ranked by lclayout's own measures. Past that, each side keeps its best rows by their own wire length and input order, as many as the bound allows, and each row kept also meets the first row of the other side with the same gates in the same order, which is where a static cell's gates line up. lclayout's meta placer counts only 200 tours and then lets the Euler placer list all of them, which did not end within 15 minutes on the 16 nfets of dvmaj3_2, and its hierarchical placer did not end within 2 minutes. A static mirror adder of 14 nfets and 14 pfets (tests/cases/mirror_adder_view.sp) has 1,200 orders in each row, 10,004 pairs are ranked, and it reaches the router in about 15 s.
 10. lclayout checks its routing graph against the drawn shapes one point or edge at a time (`remove_illegal_routing_edges`, `interacting`, `inside`, `edges_inside`). icor.route makes the same checks on all points of a layer at once, with the same KLayout region operations, and tests compare them with lclayout's on points just inside and just past each margin.
-11. Pieces of the routing graph that hold no terminal are dropped before lclayout checks that the graph is connected. Every wire edge of lclayout's graph carries a loop on its first node, so its pruning of dead ends never removes such a piece. On the 2.72 um rows the poly row between each rail and its diffusion is one, and every source cell failed with "Routing graph is not connected" until it was dropped.
+11. Pieces of the routing graph that hold no terminal are dropped before lclayout checks that the graph is connected. Every wire edge of lclayout's graph carries a loop on its first node, so its pruning of dead ends never removes such a piece. On the 2.72 um rows the poly row between each rail and its diffusion is one, and without the drop every source cell fails with "Routing graph is not connected".
 
 After routing, the drawing is compared with the netlist as lclayout's own LVS does, but without its removal of extracted pins that the netlist lacks, because KLayout 0.29.12 crashed in the comparison that followed on dvxor2_1. icor.place stops on a mismatch. It prints each candidate's PathFinder iterations and time.
 
@@ -271,7 +271,7 @@ icor.retarget: 12 of 12 transistor cells kept or re-placed and clean in drc and 
 | conb_1 | re-placed | lclayout-1, the mirror image of the kept placement | 0 | 1 | 2 | 3 | 3 |
 | all twelve | | | | | | 90 | 106 |
 
-Every target cell has the rows and the abstract that it had with the source rows at 0.235 um. Where a source cell now routes in one diffusion (dvxor2_2, dvmaj3_2, d2s_2), its recovered order is the compacted order of before, and where it now carries a break that its facing nets close (inv_4), the compacted order is the recovered one of before. dvnand2_1, dvxor2_1, dvxor2_2, dvmaj3_2 and d2s_2 route their compacted or unbroken order in columns plus two, and none of them routes in columns plus one within 100 PathFinder iterations. dvmaj3_1's compacted order (8 columns) routes in neither frame. Its paired placement routes in columns plus two after 45 iterations, and the recovered order, 10 columns, was not tried, because in 11 sites it would be wider. dvmaj3_2's kept order routes after 85 of the 100 iterations, so a later change to the router can lose it (see Router, and design review Y2). conb_1 tried its kept order and lclayout's placements in columns plus one, and its two cross-coupled gates share one column of a two-site cell. The source cells are their gate columns plus two sites each, and the report fails on a source cell of another width, as on a target cell.
+dvxor2_2, dvmaj3_2 and d2s_2 come back in one diffusion a row and are kept as recovered, and inv_4 comes back with a break in each row that its facing nets close. dvnand2_1, dvxor2_1, dvxor2_2, dvmaj3_2 and d2s_2 route their compacted or unbroken order in columns plus two, and none of them routes in columns plus one within 100 PathFinder iterations. dvmaj3_1's compacted order (8 columns) routes in neither frame. Its paired placement routes in columns plus two after 45 iterations, and the recovered order, 10 columns, was not tried, because in 11 sites it would be wider. dvmaj3_2's kept order routes after 85 of the 100 iterations, so a later change to the router can lose it (see Router, and design review Y2). conb_1 tried its kept order and lclayout's placements in columns plus one, and its two cross-coupled gates share one column of a two-site cell. The source cells are their gate columns plus two sites each, and the report fails on a source cell of another width, as on a target cell.
 
 ### Source library
 
@@ -298,7 +298,7 @@ With the tree committed as 76833a2, `make` routes the source cells as follows (b
 | inv_1 | lclayout-1 (2) | 1 | 3 |
 | conb_1 | lclayout-1 (400), paired (400), apart (2) | 2 | 4 |
 
-The twelve take 112 sites, against 126 with the rows at 0.235 um, because more of them route in one diffusion. The slide costs a column where it parts gates (dvnand2_2, d2s_2 and s2d_1 gain one), and conb_1, whose two gates differ and share the only column, takes a fourth site to stand its rows side by side. dvxor2_2 and d2s_2 settle past 100 iterations, so a change to the router can lose them (design review Y2). Only lclayout's first placement is tried on the source template.
+The twelve take 112 sites. The slide costs a column where it parts gates (dvnand2_2, d2s_2 and s2d_1 gain one), and conb_1, whose two gates differ and share the only column, takes a fourth site to stand its rows side by side. dvxor2_2 and d2s_2 settle past 100 iterations, so a change to the router can lose them (design review Y2). Only lclayout's first placement is tried on the source template.
 
 `make source-probe` routes every candidate of each source cell that the Makefile lists in `HD_MISSING`, a cell that `make` does not draw, with the writer after. With the compiled router it routes both majority cells, which were listed until now, in about a minute on one core (`make source-probe HD_MISSING='dvmaj3_1 dvmaj3_2'` at commit 50818cb, reports/source_probe.csv), with 100 PathFinder iterations a round:
 
