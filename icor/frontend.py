@@ -223,6 +223,37 @@ def kit_root(tech):
     return os.path.join(os.environ['PDK_ROOT'], tech.kit)
 
 
+def check_layouts(tech, layouts, work, neighbour=None, pad=None):
+    """Markers of each rule for every cell alone and, given a neighbour and a pad, in rows.
+
+    neighbour and pad are (GDS, cell name) pairs. Returns two dicts keyed by
+    cell name, alone and in rows; the second is empty without a neighbour.
+    """
+    os.makedirs(work, exist_ok=True)
+    deck_path = deck(kit_root(tech), work)
+
+    # cells alone
+    alone = Sheet()
+    for gds in layouts:
+        cell = alone.cell(gds)
+        alone.add(cell.name, cell)
+    print(f'icor.frontend: {len(layouts)} cells alone')
+    found_alone = alone.check(deck_path, work, 'cells')
+
+    # cells in rows
+    found_rows = {}
+    if neighbour is not None:
+        sheet = Sheet()
+        near = sheet.cell(*neighbour)
+        filler = sheet.cell(*pad)
+        for gds in layouts:
+            cell = sheet.cell(gds)
+            sheet.rows(cell.name, cell, near, filler, tech.site['height'])
+        print(f'icor.frontend: {len(layouts)} cells in rows')
+        found_rows = sheet.check(deck_path, work, 'rows')
+    return found_alone, found_rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog='icor.frontend')
     parser.add_argument('--template', required=True)
@@ -236,30 +267,14 @@ def main(argv=None):
         parser.error('--neighbour and --pad go together')
     try:
         tech = templates.load(args.template)
-        os.makedirs(args.work, exist_ok=True)
-        deck_path = deck(kit_root(tech), args.work)
-
-        # cells alone
-        alone = Sheet()
-        for gds in args.layouts:
-            cell = alone.cell(gds)
-            alone.add(cell.name, cell)
-        print(f'icor.frontend: {len(args.layouts)} cells alone')
-        found = alone.check(deck_path, args.work, 'cells')
-
-        # cells in rows
-        if args.neighbour:
-            sheet = Sheet()
-            neighbour = sheet.cell(*args.neighbour.split(':'))
-            pad = sheet.cell(*args.pad.split(':'))
-            for gds in args.layouts:
-                cell = sheet.cell(gds)
-                sheet.rows(f'{cell.name} in rows', cell, neighbour, pad, tech.site['height'])
-            print(f'icor.frontend: {len(args.layouts)} cells in rows')
-            found.update(sheet.check(deck_path, args.work, 'rows'))
+        alone, rows = check_layouts(tech, args.layouts, args.work,
+                                    args.neighbour and tuple(args.neighbour.split(':')),
+                                    args.pad and tuple(args.pad.split(':')))
     except (FrontendError, templates.TemplateError, OSError) as error:
         print(f'icor.frontend: {error}', file=sys.stderr)
         return 1
+    found = dict(alone)
+    found.update((f'{name} in rows', rules) for name, rules in rows.items())
     lines = summary(found)
     with open(args.report, 'w') as handle:
         handle.write('\n'.join(lines) + '\n')

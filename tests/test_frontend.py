@@ -158,28 +158,15 @@ def library_markers(tmp_path_factory):
     found = {}
     for library, (template_name, neighbour, pad) in LIBRARIES.items():
         tech = templates.load(os.path.join(ROOT, 'templates', template_name))
-        work = str(tmp_path_factory.mktemp(library))
-        deck_path = frontend.deck(frontend.kit_root(tech), work)
         layouts = [os.path.join(ROOT, 'build', library, 'gds', f'{library}__{cell}.gds') for cell in CELLS]
         missing = [path for path in layouts if not os.path.exists(path)]
         if missing:
             pytest.fail(f'{", ".join(missing)} missing: run make first')
-        alone = frontend.Sheet()
-        for path in layouts:
-            cell = alone.cell(path)
-            alone.add(cell.name, cell)
-        print(f'{library}: {len(layouts)} cells alone')
-        for label, rules in alone.check(deck_path, work, 'cells').items():
-            found[(library, label.split('__')[1], 'alone')] = rules
-        sheet = frontend.Sheet()
-        near = sheet.cell(*placed(neighbour))
-        filler = sheet.cell(*placed(pad))
-        for path in layouts:
-            cell = sheet.cell(path)
-            sheet.rows(cell.name, cell, near, filler, tech.site['height'])
-        print(f'{library}: {len(layouts)} cells in rows')
-        for label, rules in sheet.check(deck_path, work, 'rows').items():
-            found[(library, label.split('__')[1], 'rows')] = rules
+        alone, rows = frontend.check_layouts(tech, layouts, str(tmp_path_factory.mktemp(library)),
+                                             placed(neighbour), placed(pad))
+        for where, markers in (('alone', alone), ('rows', rows)):
+            for name, rules in markers.items():
+                found[(library, name.split('__')[1], where)] = rules
     return found
 
 
