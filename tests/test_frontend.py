@@ -1,5 +1,4 @@
 # Front-end rules of the kit's KLayout deck on both libraries
-import glob
 import os
 
 import klayout.db as db
@@ -21,7 +20,7 @@ LIBRARIES = {
 }
 CELLS = ['dvnand2_1', 'dvxor2_1', 'dvmaj3_1', 's2d_1', 'd2s_2', 'inv_1', 'inv_4', 'buf_2', 'conb_1', 'dvnand2_2',
          'dvxor2_2', 'dvmaj3_2', 'tap_1']
-ALONE = ('the tap\'s implant bands along the rails are 0.46 um wide and 0.38 um high, under the least area, as '
+ALONE = ('the tap\'s implant bands along the rails are one site wide and 0.38 um high, under the least area, as '
          'in the kit\'s tapvpwrvgnd_1 alone; a neighbour on either side completes them')
 MISSES = {
     ('icor_hd', 'tap_1', 'alone'): ALONE + '; its hvtp band is as short (hvtp.5)',
